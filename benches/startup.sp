@@ -1,0 +1,100 @@
+startup: constant-gm reference from the all-off state, four ways in, against a reference with the start-up cut off
+.include benches/fixture.spice
+.include cells/core.spice
+.include cells/biquad.spice
+.include cells/bias.spice
+
+* vdd ramps from supply_start*vdd over ramp, enable from enable_start*vdd over enable_rise,
+* and enable dips to glitch_level*vdd for 20 ns at glitch_at
+.param supply_start=1 ramp=1n enable_start=0 enable_rise=1n glitch_at=50u glitch_level=1
+.param cut=1m kick=0
+
+* trapezoidal integration rings on the ammeter currents, so gear is used
+.option method=gear
+
+vsupply vdd 0 pwl(0 {supply_start * vdd} 1u {supply_start * vdd} {1u + ramp} {vdd})
+venable enable_drive 0 pwl(0 {enable_start * vdd} 1u {enable_start * vdd} {1u + enable_rise} {vdd}
++ {glitch_at} {vdd} {glitch_at + 1n} {glitch_level * vdd} {glitch_at + 21n} {glitch_level * vdd} {glitch_at + 22n} {vdd})
+renable enable_drive enable 1k
+
+* bias with its start-up path through an ammeter, the rest of the section as its load
+vbias vdd vdd_bias 0
+vstartup loop startup_path 0
+rcut startup_path inject {cut}
+ikick loop 0 pwl(0 0 0.2u 0 0.21u {kick} 0.4u {kick} 0.41u 0)
+xbias enable en enb nbias vcm_ref inject loop vdd_bias 0 bias_core
+xcore inp_i inn_i inp_q inn_q sum_p sum_n nbias vdd 0 core
+xbiquad sum_p sum_n outp outn nbias vcm_ref en vdd 0 biquad
+vdiff_i diff_i 0 0
+vdiff_q diff_q 0 0
+xsource diff_i diff_q inp_i inn_i inp_q inn_q 0 mixer_source
+cload_p outp 0 1p
+cload_n outn 0 1p
+cwire_nbias nbias 0 60f
+cwire_vcm vcm_ref 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* REFERENCE, START-UP CUT OFF AND THE LOOP KICKED ONCE
+alterparam cut=1e12
+alterparam kick=10u
+alterparam enable_start=1
+reset
+tran 1n 6u 0 2n
+linearize
+let ibias = i(vbias)
+wrdata startup_ref.dat ibias
+
+* ENABLE EDGE
+alterparam cut=1m
+alterparam kick=0
+alterparam enable_start=0
+reset
+tran 1n 6u 0 2n
+linearize
+let ibias = i(vbias)
+let isu = i(vstartup)
+let trigger = v(enable)
+wrdata startup_enable.dat ibias isu trigger
+
+* SUPPLY RAMPS WITH ENABLE FOLLOWING VDD
+alterparam supply_start=0
+alterparam ramp=1u
+alterparam enable_rise=1u
+reset
+tran 1n 7u 0 2n
+linearize
+let ibias = i(vbias)
+let isu = i(vstartup)
+let trigger = v(vdd)
+wrdata startup_ramp1.dat ibias isu trigger
+
+alterparam ramp=20u
+alterparam enable_rise=20u
+reset
+tran 2n 26u 0 4n
+linearize
+let ibias = i(vbias)
+let isu = i(vstartup)
+let trigger = v(vdd)
+wrdata startup_ramp20.dat ibias isu trigger
+
+* 20 NS ENABLE GLITCH FROM THE RUNNING STATE
+alterparam supply_start=1
+alterparam enable_start=1
+alterparam ramp=1n
+alterparam enable_rise=1n
+alterparam glitch_at=3u
+alterparam glitch_level=0
+reset
+tran 1n 8u 0 2n
+linearize
+let ibias = i(vbias)
+let isu = i(vstartup)
+let trigger = v(enable)
+wrdata startup_glitch.dat ibias isu trigger
+.endc
+.end

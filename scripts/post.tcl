@@ -1,0 +1,283 @@
+# Figures of one bench from the data files that its deck wrote.
+# Usage: tclsh scripts/post.tcl BENCH [DIRECTORY]; the directory defaults to $SIGNOFF_DIR.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval ::post {
+    # failing values printed when a bench cannot measure
+    variable failing {
+        irr {irr_min_db 0}
+        gain {gain_db 0 ripple_db 1000}
+        noise {vn_nv 1000}
+        im3 {im3_dbc 0}
+        wake {wake_us 1000}
+        powerdown {idd_off_ua 1000}
+        idd {idd_ma 1000}
+        function {rejection_db 0 gain_db 0}
+        stability {pm_int1_deg -180 pm_int2_deg -180}
+        startup {t_start_us 1000}
+    }
+    variable band_start 3e6
+    variable band_stop 5e6
+    variable band_points 201
+    variable centre 4e6
+}
+
+proc ::post::emit {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc ::post::table {directory name} {
+    return [measure::read_table [file join $directory $name]]
+}
+
+# FREQUENCY-DOMAIN BENCHES
+
+proc ::post::band_curve {table columns} {
+    variable band_start
+    variable band_stop
+    variable band_points
+    set frequencies [measure::column $table frequency]
+    measure::check_grid $frequencies $band_start $band_stop $band_points
+    set result [list $frequencies]
+    foreach name $columns {
+        lappend result [measure::column $table $name]
+    }
+    return $result
+}
+
+proc ::post::irr {directory} {
+    lassign [band_curve [table $directory irr.dat] {wanted image}] frequencies wanted image
+    lassign [measure::rejection_min $frequencies $wanted $image] worst at
+    emit irr_min_db $worst
+    emit irr_min_mhz [expr {$at / 1e6}]
+}
+
+proc ::post::gain {directory} {
+    variable centre
+    lassign [band_curve [table $directory gain.dat] {gain}] frequencies gain
+    emit gain_db [measure::db [measure::value_at $frequencies $gain $centre]]
+    emit ripple_db [measure::ripple_db $frequencies $gain $centre]
+}
+
+# The .noise input-referred figure uses the I-only gain, half the quadrature gain, so only the
+# output density is taken from .noise and it is divided by the quadrature gain of the .ac run.
+proc ::post::noise {directory} {
+    variable centre
+    lassign [band_curve [table $directory noise.dat] {onoise inoise}] frequencies onoise inoise
+    lassign [band_curve [table $directory noise_gain.dat] {gain}] gain_frequencies gain
+    set output [measure::value_at $frequencies $onoise $centre]
+    set quadrature [measure::value_at $gain_frequencies $gain $centre]
+    set single [expr {$output / [measure::value_at $frequencies $inoise $centre]}]
+    emit vn_nv [expr {1e9 * [measure::input_noise $output $quadrature]}]
+    emit gain_quadrature_db [measure::db $quadrature]
+    emit gain_i_only_db [measure::db $single]
+    emit onoise_nv [expr {1e9 * $output}]
+}
+
+proc ::post::stability {directory} {
+    foreach node {1 2} {
+        set table [table $directory loop$node.dat]
+        set result [measure::phase_margin [measure::column $table frequency] \
+                        [measure::column $table loop_re] [measure::column $table loop_im]]
+        if {$result eq {}} {
+            emit pm_int${node}_deg -180
+            puts stderr "stability: loop $node has no 0 dB crossing"
+            continue
+        }
+        emit pm_int${node}_deg [lindex $result 0]
+        emit crossover${node}_mhz [expr {[lindex $result 1] / 1e6}]
+    }
+}
+
+# TIME-DOMAIN BENCHES
+
+proc ::post::span {times} {
+    return [list [lindex $times 0] [lindex $times end]]
+}
+
+proc ::post::im3 {directory} {
+    set table [table $directory im3.dat]
+    set times [measure::column $table time]
+    lassign [span $times] t0 t1
+    lassign [measure::im3 $times [measure::column $table vout] 3.8e6 4.2e6 $t0 $t1] worst low high
+    lassign [measure::im3 $times [measure::column $table vsum] 3.8e6 4.2e6 $t0 $t1] summer
+    emit tone_low_mv [expr {1e3 * $low}]
+    emit tone_high_mv [expr {1e3 * $high}]
+    emit im3_summer_dbc $summer
+    foreach level [list $low $high] {
+        if {abs([measure::db [expr {$level / 0.1}]]) > 0.1} {
+            puts stderr "im3: a tone is [format %.1f [expr {1e3 * $level}]] mV, more than 0.1 dB off 100 mV"
+            emit im3_dbc 0
+            return
+        }
+    }
+    emit im3_dbc $worst
+}
+
+proc ::post::function {directory} {
+    set table [table $directory function.dat]
+    set times [measure::column $table time]
+    lassign [span $times] t0 t1
+    set output [measure::column $table vout]
+    set input [measure::column $table vin]
+    set wanted_in [lindex [measure::tone $times $input 3.5e6 $t0 $t1] 0]
+    set image_in [lindex [measure::tone $times $input 4.5e6 $t0 $t1] 0]
+    set wanted_out [lindex [measure::tone $times $output 3.5e6 $t0 $t1] 0]
+    set image_out [lindex [measure::tone $times $output 4.5e6 $t0 $t1] 0]
+    emit gain_db [measure::db [expr {$wanted_out / $wanted_in}]]
+    emit image_gain_db [measure::db [expr {$image_out / $image_in}]]
+    emit rejection_db [measure::db [expr {($wanted_out / $wanted_in) / ($image_out / $image_in)}]]
+}
+
+# Time of the last rising crossing of level.
+proc ::post::last_rise {times values level} {
+    set found {}
+    set previous_t {}
+    set previous_v {}
+    foreach t $times v $values {
+        if {$previous_v ne {} && $previous_v < $level && $v >= $level} {
+            set found [expr {$previous_t + ($level - $previous_v) / ($v - $previous_v) * ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    if {$found eq {}} {
+        error "post: signal never rises through $level"
+    }
+    return $found
+}
+
+proc ::post::wake {directory} {
+    set table [table $directory wake.dat]
+    set times [measure::column $table time]
+    set enable [measure::column $table enable]
+    set edge [last_rise $times $enable [expr {0.5 * [lindex $enable end]}]]
+    set end [lindex $times end]
+    set expected [measure::value_at [measure::column [table $directory wake_ac.dat] frequency] \
+                      [measure::column [table $directory wake_ac.dat] amplitude] 4e6]
+
+    # settled and long-settle references
+    set vout [measure::column $table vout]
+    set vcm [measure::column $table vcm]
+    set settled [lindex [measure::tone $times $vout 4e6 [expr {$edge + 3e-6}] [expr {$edge + 5e-6}]] 0]
+    set cm_settled [measure::average $times $vcm [expr {$edge + 3e-6}] [expr {$edge + 5e-6}]]
+    set cm_long [measure::average $times $vcm [expr {$end - 2e-6}] $end]
+    emit settled_mv [expr {1e3 * $settled}]
+    emit expected_mv [expr {1e3 * $expected}]
+    emit cm_long_v $cm_long
+    if {abs([measure::db [expr {$settled / $expected}]]) > 0.5} {
+        puts stderr "wake: settled amplitude is more than 0.5 dB off the .ac amplitude"
+        emit wake_us 1000
+        return
+    }
+    if {abs($cm_settled - $cm_long) > 0.02} {
+        puts stderr "wake: common mode 3 us after enable is more than 20 mV off its long settle"
+        emit wake_us 1000
+        return
+    }
+
+    # last exit from each band
+    set envelope [measure::envelope $times $vout 4e6]
+    set ratio [expr {pow(10.0, 1.0 / 20.0)}]
+    set t_amplitude [expr {[measure::settle_time $envelope [expr {$settled / $ratio}] [expr {$settled * $ratio}]] - $edge}]
+    set pairs {}
+    foreach t $times v $vcm {
+        lappend pairs $t $v
+    }
+    set t_cm [expr {[measure::settle_time $pairs [expr {$cm_long - 0.02}] [expr {$cm_long + 0.02}]] - $edge}]
+    emit t_amplitude_us [expr {1e6 * $t_amplitude}]
+    emit t_cm_us [expr {1e6 * $t_cm}]
+    emit wake_us [expr {1e6 * max($t_amplitude, $t_cm, 0.0)}]
+}
+
+proc ::post::supply {directory name scale} {
+    set table [table $directory idd.dat]
+    set times [measure::column $table time]
+    set end [lindex $times end]
+    emit $name [expr {$scale * [measure::average $times [measure::column $table idd] [expr {$end - 1e-6}] $end]}]
+}
+
+proc ::post::powerdown {directory} {
+    supply $directory idd_off_ua 1e6
+}
+
+proc ::post::idd {directory} {
+    supply $directory idd_ma 1e3
+}
+
+# Start-up: each case's final current against the reference taken with the start-up device cut off.
+proc ::post::startup {directory} {
+    set reference_table [table $directory startup_ref.dat]
+    set times [measure::column $reference_table time]
+    set end [lindex $times end]
+    set reference [measure::average $times [measure::column $reference_table ibias] [expr {$end - 1e-6}] $end]
+    if {$reference <= 0} {
+        error "post: reference current $reference is not positive"
+    }
+    emit reference_ua [expr {1e6 * $reference}]
+    set worst 0.0
+    set failed 0
+    foreach case {enable ramp1 ramp20 glitch} {
+        set table [table $directory startup_$case.dat]
+        set times [measure::column $table time]
+        set end [lindex $times end]
+        set current [measure::column $table ibias]
+        set final [measure::average $times $current [expr {$end - 1e-6}] $end]
+        set leftover [measure::average $times [measure::column $table isu] [expr {$end - 1e-6}] $end]
+        set trigger [measure::column $table trigger]
+        set threshold [expr {($case eq "enable" || $case eq "glitch" ? 0.5 : 0.99) * [lindex $trigger end]}]
+        set edge [last_rise $times $trigger $threshold]
+        emit ${case}_final_ratio [expr {$final / $reference}]
+        emit ${case}_startup_pct [expr {100.0 * abs($leftover) / $reference}]
+        if {$final < 0.95 * $reference || $final > 1.05 * $reference} {
+            puts stderr "startup: $case settles at [format %.3f [expr {$final / $reference}]] of the reference"
+            set failed 1
+            continue
+        }
+        if {abs($leftover) > 0.01 * $reference} {
+            puts stderr "startup: $case leaves the start-up device carrying [format %.2f [expr {100.0 * abs($leftover) / $reference}]] % of the reference"
+            set failed 1
+            continue
+        }
+        set pairs {}
+        foreach t $times v $current {
+            lappend pairs $t $v
+        }
+        set settle [expr {[measure::settle_time $pairs [expr {0.95 * $final}] [expr {1.05 * $final}]] - $edge}]
+        emit ${case}_us [expr {1e6 * max($settle, 0.0)}]
+        set worst [expr {max($worst, $settle)}]
+    }
+    emit t_start_us [expr {$failed ? 1000 : 1e6 * $worst}]
+}
+
+proc ::post::main {arguments} {
+    variable failing
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: post.tcl BENCH ?DIRECTORY?"
+        return 2
+    }
+    lassign $arguments bench directory
+    if {![dict exists $failing $bench]} {
+        puts stderr "post: unknown bench $bench"
+        return 2
+    }
+    if {$directory eq {}} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            puts stderr "post: no directory and no SIGNOFF_DIR"
+            dict for {name value} [dict get $failing $bench] { emit $name $value }
+            return 1
+        }
+        set directory $::env(SIGNOFF_DIR)
+    }
+    if {[catch {$bench $directory} message]} {
+        puts stderr "$bench: cannot measure: $message"
+        dict for {name value} [dict get $failing $bench] { emit $name $value }
+        return 1
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [::post::main $argv]
+}
