@@ -19,6 +19,7 @@ unit:
 	tclsh tests/all.tcl
 
 signoff:
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

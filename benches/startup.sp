@@ -21,7 +21,7 @@ renable enable_drive enable 1k
 vbias vdd vdd_bias 0
 vstartup loop startup_path 0
 rcut startup_path inject {cut}
-ikick loop 0 pwl(0 0 0.2u 0 0.21u {kick} 0.4u {kick} 0.41u 0)
+ikick loop 0 pwl(0 0 1.2u 0 1.21u {kick} 1.4u {kick} 1.41u 0)
 xbias enable en enb nbias vcm_ref inject loop vdd_bias 0 bias_core
 xcore inp_i inn_i inp_q inn_q sum_p sum_n nbias vdd 0 core
 xbiquad sum_p sum_n outp outn nbias vcm_ref en vdd 0 biquad
@@ -38,10 +38,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* REFERENCE, START-UP CUT OFF AND THE LOOP KICKED ONCE
+* REFERENCE, START-UP CUT OFF AND THE LOOP KICKED ONCE AFTER ENABLE
 alterparam cut=1e12
 alterparam kick=10u
-alterparam enable_start=1
 reset
 tran 1n 6u 0 2n
 linearize
@@ -51,7 +50,6 @@ wrdata startup_ref.dat ibias
 * ENABLE EDGE
 alterparam cut=1m
 alterparam kick=0
-alterparam enable_start=0
 reset
 tran 1n 6u 0 2n
 linearize

@@ -41,3 +41,45 @@ Two-point .ac sweep returned one point
 --------------------------------------
 ``ac lin 2 3.8e6 4.2e6`` returns a single frequency in ngspice 45, so the level setting of the
 im3 bench indexed a scalar. The bench runs one single-point sweep per tone.
+
+A pfet diode could not close the common-mode loop
+-------------------------------------------------
+The first cmfb summed its sense pairs into a diode-connected pfet that set pgate directly. At the
+load current density the pfet_01v8 needs 1.0 to 1.2 V of VSG, which puts pgate at 0.40 V at
+ss_cold and 0.70 V at tt, below what the drains of sense pairs gated at 1.3 to 1.5 V can reach.
+The replica pfet is now diode-connected through an lvt follower, and a MIM on its drain damps
+that local loop.
+
+mult on a kit MOSFET does not multiply its current
+--------------------------------------------------
+The kit's MOSFET subcircuits use ``mult`` only in the mismatch term. A W = 3.2 um pfet with
+``mult=5`` carried one fifth of the current of a 16 um device. Widths are now set with W and
+``nf``, and no cell uses ``mult``.
+
+Finger width moved the node common mode
+---------------------------------------
+A 16 um single-finger pfet load carries 18% less current per um than the 3.2 um replica finger,
+and a 25 um single-finger tail 6% more than the 5 um unit. Together they put node 2 of the
+biquad 66 mV off its reference. Every load and tail now uses ``nf`` so its fingers match the
+device it mirrors.
+
+Half-unit cmfb tails mirrored badly
+-----------------------------------
+Tails of 2.5 um against the 5 um reference carried an error of their own. Each cmfb pair now
+has a whole unit, and the two halves of a sense pair share it through their degeneration
+resistors.
+
+Biquad tuned to the phase zero instead of the peak
+--------------------------------------------------
+The first tuning put the zero of the band-pass phase at 4 MHz. The second integrator is lossy
+(about 4.8 degrees of lead), which moves the magnitude peak 5.6% above the phase zero (4.22
+against 4.00 MHz). The capacitors are now set for the magnitude peak at 4.0 MHz, and the shape
+matches an ideal band-pass of Q = 0.7.
+
+Split tails carry most of the biquad noise
+------------------------------------------
+Each split tail's noise reaches the output almost in full, and the tails give about 70% of the
+biquad's noise power (84 nV/rtHz at the biquad input at tt). Tails of four units lowered this to
+74 nV/rtHz but left the feedback cell's tail at 2.6 times its peak signal current at ff_hot,
+under the 3 times that linearity needs. The cells keep five units. The section still meets the
+noise row because the 12 dB ahead of the biquad divides its share.
