@@ -107,3 +107,21 @@ corners, mismatch samples or crossings of the second release, the table says so.
        extracted core to irr of at least 25 dB over the three corners and 20 samples, and the
        whole-section benches will simulate the extracted core.
      - Listed in ``signoff/pending`` under ``core_analog``.
+
+Status after the first release
+------------------------------
+Figures from ``signoff run signoff/cutwater_image.toml`` in the CI of the first release, on the
+schematic at tt, ss_cold and ff_hot.
+
+- Cases 1, 2 and 9: worst image rejection 28.51 dB over the three corners and 20 samples each.
+- Cases 3 and 10: IM3 at most -49.7 dBc (ss_cold). Both tones land within 0.1 dB of 100 mV.
+- Cases 4 and 5: input noise at most 38.4 nV/rtHz (ff_hot). The passive-network test reads a
+  ratio of 2.00.
+- Case 6: gain at least 17.4 dB and IM3 as above at ff_hot. The headroom sweep is still open.
+- Case 7: phase margins of at least 63.6 and 85.5 degrees over 10 samples at each corner. The two
+  margins differ by about 20 degrees, not the 5 degrees the fix aimed at, and the common-mode
+  overshoot at wake has no bench yet. Both stand in ``signoff/pending`` under
+  ``cm_loop_balance``.
+- Case 8: start-up within 0.54 us, and the planted fault is caught at every corner.
+- Case 11: the function rows read 28.5 to 54.4 dB.
+- Case 12: open until the core is drawn.

@@ -26,7 +26,31 @@ it within a microsecond, for a tracker that sleeps between short position fixes.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/cutwater_image.toml` (signoff 1.6c, CI of this release), all on
+the schematic with estimated wire loads. The tt column is the typical corner (1.8 V, 27 C), with
+the worst of 20 or 10 mismatch samples where the row has them. The last column is the worst
+over tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and
+cap low). Nothing is extracted yet.
+
+| Row | Limit | tt | Worst of three corners |
+|---|---|---|---|
+| image rejection, 3 to 5 MHz, worst sample | >= 25 dB (stretch 28) | 28.53 dB | 28.51 dB (ff_hot) |
+| gain at 4 MHz | >= 6 dB | 18.17 dB | 17.37 dB (ff_hot) |
+| gain flatness, 3 to 5 MHz | <= 3 dB | 0.82 dB | 1.40 dB (ss_cold) |
+| input noise at 4 MHz | <= 45 nV/rtHz | 34.5 nV/rtHz | 38.4 nV/rtHz (ff_hot) |
+| IM3, 2 x 100 mV at the output | <= -36 dBc | -53.3 dBc | -49.7 dBc (ss_cold) |
+| wake time | <= 2 us (stretch 1) | 0.47 us | 0.66 us (ss_cold) |
+| power-down current | <= 1 uA | 0.09 nA | 0.89 nA (ff_hot) |
+| supply current at 1.8 V, 27 C | <= 0.8 mA | 0.437 mA | tt only |
+| function, wanted 3.5 MHz against image 4.5 MHz | >= 25 dB | 30.8 dB | 28.5 dB (ff_hot) |
+| common-mode phase margin, output node, worst sample | >= 45 deg | 63.7 deg | 63.6 deg (ss_cold) |
+| common-mode phase margin, second node, worst sample | >= 45 deg | 85.6 deg | 85.5 deg (ss_cold) |
+| bias start-up, worst case and sample | <= 1 us | 0.45 us | 0.54 us (ss_cold) |
+| model against transistors | <= 1.5 dB | not built | listed in `signoff/pending` |
+
+The verdict of that run is `SIGNOFF OPEN`: every row is met except the model row, which waits
+for the Verilog-A model. The planted fault (start-up device left on) is caught by the startup
+bench at every corner.
 
 ## Ports
 
