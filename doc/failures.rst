@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the section, with its cause and the fix. Figures come from
-schematic runs at the corner named.
+schematic block runs at the corner named, made while designing and not kept in the repository,
+except the two bench failures, which come from ``signoff sim`` runs of the benches at tt.
 
 Bias leaked through a logic pfet in power-down
 ----------------------------------------------
