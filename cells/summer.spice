@@ -1,22 +1,28 @@
 .subckt summer ip_i in_i ip_q in_q outp outn nbias vdd vss
 
 * LOADS
-* 10 kOhm at tt, shared by both pairs
+* 10 kOhm at tt, shared by both pairs and drawn side by side
 xload_p vdd outp vss sky130_fd_pr__res_high_po_1p41 l=42.21
 xload_n vdd outn vss sky130_fd_pr__res_high_po_1p41 l=42.21
 
 * PAIR I
 * Each positive gate drives the negative output, so both pairs are
-* non-inverting and the output is I plus Q.
+* non-inverting and the output is I plus Q. Every device is two halves,
+* placed ABBA with its partner's halves between them.
 * gm/Id 15 and gm 300 uS at 20 uA (tt)
-xpair_i_p outn ip_i tail_i vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xpair_i_n outp in_i tail_i vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=13.16 ps=13.16
-* 8 mirror units, 40 uA
-xtail_i tail_i nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xpair_i_p_a outn ip_i tail_i vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xpair_i_p_b outn ip_i tail_i vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xpair_i_n_a outp in_i tail_i vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xpair_i_n_b outp in_i tail_i vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+
+* 8 fingers of the 5 um mirror unit, 40 uA
+xtail_i tail_i nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=46.32 ps=46.32
 
 * PAIR Q
-xpair_q_p outn ip_q tail_q vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xpair_q_n outp in_q tail_q vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xtail_q tail_q nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xpair_q_p_a outn ip_q tail_q vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xpair_q_p_b outn ip_q tail_q vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xpair_q_n_a outp in_q tail_q vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xpair_q_n_b outp in_q tail_q vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xtail_q tail_q nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=46.32 ps=46.32
 
 .ends summer
