@@ -11,6 +11,8 @@ test read_table-good {header and columns} -body {
     set path [makeFile "  frequency  wanted  image\n 3e6 1.0 0.1\n 4e6 2.0 0.05\n" good.dat]
     set table [measure::read_table $path]
     list [measure::column $table wanted] [measure::column $table frequency]
+} -cleanup {
+    removeFile good.dat
 } -result {{1.0 2.0} {3000000.0 4000000.0}}
 
 test read_table-missing {missing file fails} -body {
@@ -19,22 +21,32 @@ test read_table-missing {missing file fails} -body {
 
 test read_table-garbled {non-number fails} -body {
     measure::read_table [makeFile "frequency wanted\n3e6 1.0\n4e6 1.0x\n" garbled.dat]
+} -cleanup {
+    removeFile garbled.dat
 } -returnCodes error -match glob -result {*bad number*}
 
 test read_table-nan {nan fails} -body {
     measure::read_table [makeFile "frequency wanted\n3e6 1.0\n4e6 nan\n" nan.dat]
+} -cleanup {
+    removeFile nan.dat
 } -returnCodes error -match glob -result {*bad number*}
 
 test read_table-short-line {field count fails} -body {
     measure::read_table [makeFile "frequency wanted image\n3e6 1.0 0.2\n4e6 1.0\n" short.dat]
+} -cleanup {
+    removeFile short.dat
 } -returnCodes error -match glob -result {*fields*}
 
 test read_table-no-header {numbers in the header fail} -body {
     measure::read_table [makeFile "3e6 1.0\n4e6 1.0\n5e6 1.0\n" headless.dat]
+} -cleanup {
+    removeFile headless.dat
 } -returnCodes error -match glob -result {*header*}
 
 test read_table-complex {a complex column written twice fails} -body {
     measure::read_table [makeFile "frequency v(out) v(out)\n3e6 1.0 0.0\n4e6 1.0 0.1\n" complex.dat]
+} -cleanup {
+    removeFile complex.dat
 } -returnCodes error -match glob -result {*repeats*}
 
 test column-missing {unknown column fails} -body {
