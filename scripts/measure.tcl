@@ -277,6 +277,28 @@ proc ::measure::settle_time {pairs low high} {
     return $entry
 }
 
+# Overshoot of a step that runs from level before to level settled, as {percent extreme}.
+# The extreme is the furthest sample in the direction of the step, so a dip below the start of a
+# rising step is not counted. The percentage is the excursion beyond settled over the step size.
+proc ::measure::overshoot {values before settled minimum_step} {
+    if {[llength $values] < 2} {
+        error "measure: overshoot needs at least two samples"
+    }
+    set step [expr {$settled - $before}]
+    if {abs($step) < $minimum_step} {
+        error "measure: step of [format %.4g $step] is smaller than $minimum_step"
+    }
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+    set extreme [lindex $values 0]
+    foreach v $values {
+        if {$sign * $v > $sign * $extreme} {
+            set extreme $v
+        }
+    }
+    set excess [expr {max(0.0, $sign * ($extreme - $settled))}]
+    return [list [expr {100.0 * $excess / abs($step)}] $extreme]
+}
+
 # LOOP GAIN
 
 # Phase margin from a loop gain sweep: the unwrapped phase at the first fall through 0 dB, plus 180 degrees.

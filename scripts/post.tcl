@@ -10,7 +10,7 @@ namespace eval ::post {
         gain {gain_db 0 ripple_db 1000}
         noise {vn_nv 1000}
         im3 {im3_dbc 0}
-        wake {wake_us 1000}
+        wake {wake_us 1000 cm_overshoot_pct 1000}
         powerdown {idd_off_ua 1000}
         idd {idd_ma 1000}
         function {rejection_db 0 gain_db 0}
@@ -166,6 +166,21 @@ proc ::post::wake {directory} {
     emit settled_mv [expr {1e3 * $settled}]
     emit expected_mv [expr {1e3 * $expected}]
     emit cm_long_v $cm_long
+
+    # common-mode overshoot
+    # The step runs from the level held over the 0.2 us before enable to the long settle. A step
+    # under 50 mV means the section never slept or never woke, and gives no ratio.
+    set cm_before [measure::average $times $vcm [expr {$edge - 0.2e-6}] $edge]
+    set awake {}
+    foreach t $times v $vcm {
+        if {$t >= $edge} {
+            lappend awake $v
+        }
+    }
+    lassign [measure::overshoot $awake $cm_before $cm_long 0.05] overshoot peak
+    emit cm_before_v $cm_before
+    emit cm_peak_v $peak
+    emit cm_overshoot_pct $overshoot
     if {abs([measure::db [expr {$settled / $expected}]]) > 0.5} {
         puts stderr "wake: settled amplitude is more than 0.5 dB off the .ac amplitude"
         emit wake_us 1000

@@ -136,16 +136,44 @@ test post-startup-high {a final current 10 percent above the reference prints 10
 
 # WAKE
 
-proc wake_data {directory amplitude expected} {
+# Linear between {time value} breakpoints, held flat outside them.
+proc piecewise {points t} {
+    lassign $points t0 v0
+    if {$t <= $t0} {
+        return $v0
+    }
+    foreach {t1 v1} [lrange $points 2 end] {
+        if {$t <= $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        lassign [list $t1 $v1] t0 v0
+    }
+    return $v0
+}
+
+# Without breakpoints the common mode rises from 1.0 to 1.2 V with the envelope.
+proc wake_data {directory amplitude expected {common_mode {}} {columns {time vout vcm enable}}} {
     set rows {}
     set w [expr {2 * acos(-1) * 4e6}]
     for {set i 0} {$i <= 11000} {incr i} {
         set t [expr {$i * 1e-9}]
         set on [expr {$t < 1e-6 ? 0.0 : 1.0 - exp(-($t - 1e-6) / 1e-7)}]
-        lappend rows [list $t [expr {$amplitude * $on * sin($w * $t)}] [expr {1.0 + 0.2 * $on}] [expr {$t < 1e-6 ? 0.0 : 1.8}]]
+        set vcm [expr {$common_mode eq {} ? 1.0 + 0.2 * $on : [piecewise $common_mode $t]}]
+        set row [dict create time $t vout [expr {$amplitude * $on * sin($w * $t)}] vcm $vcm \
+                     enable [expr {$t < 1e-6 ? 0.0 : 1.8}]]
+        lappend rows [lmap name $columns {dict get $row $name}]
     }
-    write_columns [file join $directory wake.dat] {time vout vcm enable} $rows
+    write_columns [file join $directory wake.dat] $columns $rows
     write_columns [file join $directory wake_ac.dat] {frequency amplitude} [list [list 4e6 $expected]]
+}
+
+proc figures {output names} {
+    lmap name $names {
+        if {![regexp "$name = (\\S+)" $output -> value]} {
+            return "no $name in: $output"
+        }
+        format %.3f $value
+    }
 }
 
 test post-wake-good {first-order envelope, 0.37 us through a one-period window} -body {
@@ -167,6 +195,72 @@ test post-wake-dead {a settled amplitude far from the .ac value prints 1000} -bo
 } -cleanup {
     removeDirectory wake_dead
 } -result {0 1000}
+
+# WAKE COMMON-MODE OVERSHOOT
+
+test post-wake-overshoot {a 0.25 V spike on a 1.2 V rising step is 20.83 percent} -body {
+    set directory [fresh_directory wake_overshoot]
+    wake_data $directory 0.1 0.1 {1e-6 0.2 1.02e-6 1.65 1.05e-6 1.4}
+    lassign [run_post wake $directory] code output
+    list $code [figures $output {cm_before_v cm_peak_v cm_long_v cm_overshoot_pct}]
+} -cleanup {
+    removeDirectory wake_overshoot
+} -result {0 {0.200 1.650 1.400 20.833}}
+
+test post-wake-overshoot-falling {a falling step overshoots downward, after a larger bump upward} -body {
+    set directory [fresh_directory wake_falling]
+    wake_data $directory 0.1 0.1 {1e-6 1.6 1.01e-6 1.9 1.03e-6 0.15 1.05e-6 0.4}
+    lassign [run_post wake $directory] code output
+    list $code [figures $output {cm_peak_v cm_overshoot_pct}]
+} -cleanup {
+    removeDirectory wake_falling
+} -result {0 {0.150 20.833}}
+
+test post-wake-overshoot-wrong-side {a larger dip below the start of a rising step is not counted} -body {
+    set directory [fresh_directory wake_dip]
+    wake_data $directory 0.1 0.1 {1e-6 0.2 1.01e-6 -0.3 1.03e-6 1.52 1.05e-6 1.4}
+    lassign [run_post wake $directory] code output
+    list $code [figures $output {cm_peak_v cm_overshoot_pct}]
+} -cleanup {
+    removeDirectory wake_dip
+} -result {0 {1.520 10.000}}
+
+test post-wake-no-step {a common mode that never moves prints failing values} -body {
+    set directory [fresh_directory wake_flat]
+    wake_data $directory 0.1 0.1 {1e-6 1.2 2e-6 1.22}
+    run_post wake $directory
+} -cleanup {
+    removeDirectory wake_flat
+} -match glob -result {1 {*step of 0.02 is smaller than 0.05*wake_us = 1000
+cm_overshoot_pct = 1000}}
+
+test post-wake-no-common-mode {a wake table without its vcm column prints failing values} -body {
+    set directory [fresh_directory wake_no_vcm]
+    wake_data $directory 0.1 0.1 {} {time vout enable}
+    run_post wake $directory
+} -cleanup {
+    removeDirectory wake_no_vcm
+} -match glob -result {1 {*no column vcm*wake_us = 1000
+cm_overshoot_pct = 1000}}
+
+test post-wake-garbled-common-mode {a garbled common-mode sample prints failing values} -body {
+    set directory [fresh_directory wake_garbled]
+    wake_data $directory 0.1 0.1 {1e-6 0.2 1.02e-6 1.65 1.05e-6 1.4}
+    set path [file join $directory wake.dat]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    set row [lindex $lines 1021]
+    lset lines 1021 [lreplace $row 2 2 1.65x]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    run_post wake $directory
+} -cleanup {
+    removeDirectory wake_garbled
+} -match glob -result {1 {*bad number '1.65x'*wake_us = 1000
+cm_overshoot_pct = 1000}}
 
 # NOISE NORMALISATION ON THE PASSIVE NETWORK
 
