@@ -26,6 +26,10 @@ xshift vdd sum pgate vss sky130_fd_pr__nfet_01v8_lvt w={4*load} l=0.5 ad={1.16*l
 xsink pgate nbias vss vss sky130_fd_pr__nfet_01v8 w={5*load} l=1 nf={floor(load+0.5)} ad={1.45*load} as={1.45*load} pd={2*(5*load+0.58)} ps={2*(5*load+0.58)}  $ 1 unit
 
 * POWER-DOWN
+* sum is held at vdd while off, so the follower keeps pgate high when nbias
+* returns. Left floating, sum sat near 0.2 V, the sink alone pulled pgate
+* to 0.3 V and the loads threw the output common mode 20 to 23% past its step.
 xoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xpreset sum en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 .ends cmfb

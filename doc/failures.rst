@@ -84,3 +84,17 @@ biquad's noise power (84 nV/rtHz at the biquad input at tt). Tails of four units
 74 nV/rtHz but left the feedback cell's tail at 2.6 times its peak signal current at ff_hot,
 under the 3 times that linearity needs. The cells keep five units. The section still meets the
 noise row because the 12 dB ahead of the biquad divides its share.
+
+Output common mode overshot at wake
+-----------------------------------
+About 20 ns after the bias came up, the output common mode passed its settled level by 21.2%,
+22.8% and 20.2% of its step at tt, ss_cold and ff_hot (peaks of 1.655, 1.494 and 1.808 V against
+1.400, 1.296 and 1.505 V), from ``signoff sim signoff/cutwater_image.toml wake --corner C
+--samples 0`` on the schematic. Probes of the same deck showed the cause. In power-down the cmfb
+switch holds pgate at VDD, which also cuts off the replica pfet, so the sum node drifted down to
+between 0.06 and 0.27 V. When nbias returned, the sink pulled pgate down while the level-shift
+follower, gated from that low node, was still off. pgate fell to between 0.11 and 0.47 V, and the
+loads of the output node drove it up until the replica had recharged sum. A second pfet now
+holds sum at VDD in power-down, so the follower controls pgate from the first nanosecond. The
+overshoot is under 0.02% at the three corners, the wake time fell by 1 ns, and the phase
+margins moved by less than 0.05 degrees. The row ``wake_cm_overshoot`` holds it under 20%.
