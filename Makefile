@@ -1,8 +1,9 @@
 CONFIG := signoff/cutwater_image.toml
 BENCHES := function irr gain noise im3 wake powerdown idd stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+comma := ,
 
-.PHONY: all section test unit signoff clean $(BENCHES)
+.PHONY: all section test unit signoff clean crossings findings montecarlo $(BENCHES)
 
 all: section
 
@@ -23,6 +24,56 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# CORNERS CLOSED
+# Long runs outside CI. Each target reruns its simulations and rewrites its tables in
+# doc/corners/. corners/crossings.toml adds the crossing corners and the review benches to
+# the section's configuration and stays out of signoff/ so that CI never runs it.
+JOBS := 4
+CROSSING_CONFIG := corners/crossings.toml
+CROSSINGS := ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low
+SECTION_BENCHES := $(shell awk '/^\[/ {bench = ($$0 == "[[bench]]")} bench && /^name *=/ {gsub(/[" ]/, ""); sub(/^name=/, ""); print}' $(CONFIG))
+PASSIVES := ff_rc_high ss_rc_low
+NOISE_CORNERS := tt ss_cold ff_hot ff_rc_high
+HEADROOM_CORNERS := tt ss_cold ff_hot ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low
+MC_CONFIG ?= $(if $(wildcard signoff/core.toml),signoff/core.toml,signoff/cutwater_image.toml)
+MC_CORNERS := tt ss_cold ff_hot
+MC_SAMPLES := 200
+
+# Runs a command and keeps it beside its out folder, where the tables name it.
+define run
+	echo "$(2)" > $(1).command; echo "== $(2)"; $(2) > $(1).log 2>&1 || echo "   (exit $$?, see $(1).log)"
+endef
+
+# Writes a table only if its generator read every run; 3 means written with runs that failed.
+define table
+	status=0; tclsh scripts/corners.tcl $(2) > $(1).new || status=$$?; \
+	if [ $$status -eq 0 -o $$status -eq 3 ]; then mv $(1).new $(1); echo "wrote $(1)"; else rm -f $(1).new; fi; \
+	exit $$status
+endef
+
+crossings:
+	@rm -rf build/corners/crossings && mkdir -p build/corners/crossings doc/corners
+	@$(foreach case,$(CROSSINGS),$(call run,build/corners/crossings/$(case),signoff sim $(CROSSING_CONFIG) $(SECTION_BENCHES) --corner $(case) --samples 0 -j $(JOBS) --out build/corners/crossings/$(case));)
+	@$(call table,doc/corners/crossings.rst,crossings $(CROSSING_CONFIG) build/corners/crossings "function_tt supply_current" $(CROSSINGS))
+
+findings:
+	@rm -rf build/corners/passives build/corners/noise build/corners/headroom
+	@mkdir -p build/corners/passives build/corners/noise build/corners/headroom doc/corners
+	@$(foreach corner,$(PASSIVES),$(call run,build/corners/passives/$(corner),signoff sim $(CROSSING_CONFIG) irr --corner $(corner) --samples 20 -j $(JOBS) --out build/corners/passives/$(corner));)
+	@$(call run,build/corners/noise,signoff sim $(CROSSING_CONFIG) noise_shares --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/noise)
+	@$(call run,build/corners/headroom/margins,signoff sim $(CROSSING_CONFIG) headroom --corner $(subst $() ,$(comma),$(HEADROOM_CORNERS)) --schematic --samples 0 -j $(JOBS) --out build/corners/headroom/margins)
+	@$(call run,build/corners/headroom/rows,signoff sim $(CROSSING_CONFIG) gain im3 --corner $(subst $() ,$(comma),$(HEADROOM_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/headroom/rows)
+	@status=0; \
+	($(call table,doc/corners/passives_irr.rst,samples findings build/corners/passives irr 20 "25 28" $(PASSIVES))) || status=1; \
+	($(call table,doc/corners/noise_shares.rst,noise build/corners/noise $(NOISE_CORNERS))) || status=1; \
+	($(call table,doc/corners/headroom.rst,headroom build/corners/headroom $(HEADROOM_CORNERS))) || status=1; \
+	exit $$status
+
+montecarlo:
+	@rm -rf build/corners/montecarlo && mkdir -p build/corners/montecarlo doc/corners
+	@$(foreach corner,$(MC_CORNERS),$(call run,build/corners/montecarlo/$(corner),signoff sim $(MC_CONFIG) irr --corner $(corner) --samples $(MC_SAMPLES) -j $(JOBS) --out build/corners/montecarlo/$(corner));)
+	@$(call table,doc/corners/montecarlo.rst,samples montecarlo build/corners/montecarlo irr $(MC_SAMPLES) "25 28" $(MC_CORNERS))
 
 clean:
 	rm -rf build

@@ -8,8 +8,9 @@ namespace eval ::measure {
 # TABLES
 
 # Reads a file written by ngspice's wrdata with wr_singlescale and wr_vecnames.
-# Returns a dict from column name to a list of numbers.
-proc ::measure::read_table {path} {
+# Returns a dict from column name to a list of numbers. With repeated_scale set, a later
+# copy of the first column (what "wrdata all" writes) is dropped if it equals the first.
+proc ::measure::read_table {path {repeated_scale 0}} {
     if {![file readable $path]} {
         error "measure: no file $path"
     }
@@ -21,11 +22,15 @@ proc ::measure::read_table {path} {
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set width [llength $names]
+    set dropped -1
+    if {$repeated_scale} {
+        set dropped [lsearch -exact -start 1 $names [lindex $names 0]]
+    }
     if {$width < 2} {
         error "measure: $path has no data column"
     }
     set table [dict create]
-    foreach name $names {
+    foreach name [expr {$dropped > 0 ? [lreplace $names $dropped $dropped] : $names}] {
         if {[dict exists $table $name]} {
             error "measure: $path repeats column $name"
         }
@@ -40,7 +45,13 @@ proc ::measure::read_table {path} {
         if {[llength $fields] != $width} {
             error "measure: $path line [expr {$row + 1}] has [llength $fields] fields, expected $width"
         }
-        foreach name $names value $fields {
+        if {$dropped > 0} {
+            if {[lindex $fields $dropped] != [lindex $fields 0]} {
+                error "measure: $path line [expr {$row + 1}] has a second [lindex $names 0] column that differs"
+            }
+            set fields [lreplace $fields $dropped $dropped]
+        }
+        foreach name [expr {$dropped > 0 ? [lreplace $names $dropped $dropped] : $names}] value $fields {
             if {![string is double -strict $value] || [string match -nocase *nan* $value]
                     || [string match -nocase *inf* $value]} {
                 error "measure: $path line [expr {$row + 1}] has a bad number '$value'"
@@ -314,4 +325,61 @@ proc ::measure::phase_margin {frequencies real imaginary} {
         set previous_frequency $f
     }
     return {}
+}
+
+# HEADROOM
+
+# Least |VDS| - |VDSAT| of each device over a transient, from the columns @m.PATH[vds] and
+# @m.PATH[vdsat] that ngspice saves. Returns a dict from PATH to the least margin in volts.
+proc ::measure::headroom {table} {
+    set margins [dict create]
+    foreach name [dict keys $table] {
+        if {![regexp {^@m\.(.+)\[vds\]$} $name -> path]} {
+            continue
+        }
+        set saturation [column $table "@m.$path\[vdsat\]"]
+        set least {}
+        foreach vds [column $table $name] vdsat $saturation {
+            if {$vds eq {} || $vdsat eq {}} {
+                error "measure: vds and vdsat of $path differ in length"
+            }
+            set margin [expr {abs($vds) - abs($vdsat)}]
+            if {$least eq {} || $margin < $least} {
+                set least $margin
+            }
+        }
+        dict set margins $path $least
+    }
+    if {[dict size $margins] == 0} {
+        error "measure: no device vds column"
+    }
+    return $margins
+}
+
+# NOISE GENERATORS
+
+# Output density of each noise generator at one point of a .noise sweep written with a
+# summary at every point. A column that extends another column's name by a dot or an
+# underscore is a part of that generator (its 1/f or thermal share) and is left out.
+proc ::measure::noise_generators {table frequency} {
+    set names [lsort [lsearch -all -inline -regexp [dict keys $table] {^onoise[._]}]]
+    set names [lsearch -all -inline -not -exact $names onoise_spectrum]
+    set frequencies [column $table frequency]
+    set generators [dict create]
+    foreach name $names {
+        set part 0
+        foreach other $names {
+            if {$other ne $name && ([string first "$other." $name] == 0 || [string first "${other}_" $name] == 0)} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            dict set generators $name [value_at $frequencies [column $table $name] $frequency]
+        }
+    }
+    if {[dict size $generators] == 0} {
+        error "measure: no noise generator columns"
+    }
+    return $generators
 }

@@ -16,6 +16,23 @@ namespace eval ::post {
         function {rejection_db 0 gain_db 0}
         stability {pm_int1_deg -180 pm_int2_deg -180}
         startup {t_start_us 1000}
+        headroom {im3_dbc 0}
+        noise_shares {vn_nv 1000}
+    }
+    # block of each noise generator, first match wins
+    variable noise_blocks {
+        source    xbench.xsource.*
+        polyphase xbench.xdut.xcore.xpolyphase.*
+        summer    xbench.xdut.xcore.xsummer.*
+        core      xbench.xdut.xcore.*
+        gm_in     xbench.xdut.xbiquad.xloop.xgm_in.*
+        gm_fb     xbench.xdut.xbiquad.xloop.xgm_fb.*
+        gm_2      xbench.xdut.xbiquad.xloop.xgm_2.*
+        damping   xbench.xdut.xbiquad.xloop.xrd_*
+        cmfb_1    xbench.xdut.xbiquad.xloop.xcmfb_1.*
+        cmfb_2    xbench.xdut.xbiquad.xloop.xcmfb_2.*
+        bias      xbench.xdut.xbias.*
+        other     *
     }
     variable band_start 3e6
     variable band_stop 5e6
@@ -73,6 +90,61 @@ proc ::post::noise {directory} {
     emit gain_quadrature_db [measure::db $quadrature]
     emit gain_i_only_db [measure::db $single]
     emit onoise_nv [expr {1e9 * $output}]
+}
+
+# Share of each block in the input noise at 4 MHz. Every generator's output density is
+# referred to the input by the quadrature gain, like vn_nv.
+proc ::post::noise_block {generator} {
+    variable noise_blocks
+    regsub {^onoise(\.m\.|_r\.)} $generator {} path
+    foreach {block pattern} $noise_blocks {
+        if {[string match $pattern $path]} {
+            return $block
+        }
+    }
+}
+
+proc ::post::noise_shares {directory} {
+    variable centre
+    noise $directory
+    set table [measure::read_table [file join $directory noise_devices.dat] 1]
+    measure::check_grid [measure::column $table frequency] 3e6 5e6 201
+    set generators [measure::noise_generators $table $centre]
+    set total [measure::value_at [measure::column $table frequency] [measure::column $table onoise_spectrum] $centre]
+    lassign [band_curve [table $directory noise_gain.dat] {gain}] gain_frequencies gain
+    set quadrature [measure::value_at $gain_frequencies $gain $centre]
+
+    set powers [dict create]
+    set sum 0.0
+    dict for {generator density} $generators {
+        set block [noise_block $generator]
+        if {![dict exists $powers $block]} {
+            dict set powers $block 0.0
+        }
+        dict set powers $block [expr {[dict get $powers $block] + $density ** 2}]
+        set sum [expr {$sum + $density ** 2}]
+    }
+    # The generators must add up to the total, or some were missed or counted twice.
+    if {abs(sqrt($sum) / $total - 1.0) > 0.01} {
+        error "noise generators add up to [format %.4g [expr {sqrt($sum)}]] V/rtHz against a total of [format %.4g $total]"
+    }
+    foreach block [lsort [dict keys $powers]] {
+        set power [dict get $powers $block]
+        emit vn_${block}_nv [expr {1e9 * sqrt($power) / $quadrature}]
+        emit share_${block}_pct [expr {100.0 * $power / $sum}]
+    }
+}
+
+# Least VDS - VDSAT of every saved device over the IM3 waveform, named by its instance path
+# without the bench levels and the leading x of each level.
+proc ::post::headroom {directory} {
+    im3 $directory
+    set margins [measure::headroom [measure::read_table [file join $directory headroom.dat] 1]]
+    dict for {path margin} $margins {
+        regsub {^xbench\.xdut\.} $path {} name
+        set name [join [lmap level [lrange [split $name .] 0 end-1] {string range $level 1 end}] _]
+        emit hr_${name}_mv [expr {1e3 * $margin}]
+    }
 }
 
 proc ::post::stability {directory} {

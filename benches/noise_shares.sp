@@ -1,0 +1,32 @@
+noise_shares: output noise of every device at 4 MHz, for the share of each block
+.include benches/fixture.spice
+.include cells/core.spice
+.include cells/biquad.spice
+.include cells/cutwater_image.spice
+
+* KLU gives wrong .noise results
+.option sparse
+
+vdd vdd 0 {vdd}
+venable enable 0 {vdd}
+vdiff_i diff_i 0 dc 0 ac 1 0
+vdiff_q diff_q 0 dc 0 ac 1 -90
+xbench diff_i diff_q enable outp outn vdd 0 section
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 201 3e6 5e6
+let gain = abs(v(outp,outn))
+wrdata noise_gain.dat gain
+
+* A summary every point makes .noise keep each generator's output density.
+noise v(outp,outn) vdiff_i lin 201 3e6 5e6 1
+setplot noise1
+let onoise = onoise_spectrum
+let inoise = inoise_spectrum
+wrdata noise.dat onoise inoise
+wrdata noise_devices.dat all
+.endc
+.end

@@ -1,0 +1,503 @@
+# Tables of the crossing, review and mismatch runs, from what signoff sim leaves in its out folders.
+# Usage: tclsh scripts/corners.tcl TABLE ARGUMENTS..., printing reStructuredText on stdout.
+
+namespace eval ::corners {
+    variable unmeasured 0
+    # headroom groups, first match wins
+    variable headroom_groups {
+        "summer tails"                     {hr_core_summer_tail_*}
+        "summer pairs"                     {hr_core_summer_pair_*}
+        "gm_cell tails"                    {hr_biquad_loop_gm_*_tail_*}
+        "gm_cell pfet loads"               {hr_biquad_loop_gm_*_load_*}
+        "gm_cell pairs"                    {hr_biquad_loop_gm_*_pair_*}
+        "cmfb tails"                       {hr_biquad_loop_cmfb_*_tail_*}
+        "cmfb sense and reference pairs"   {hr_biquad_loop_cmfb_*_sense_* hr_biquad_loop_cmfb_*_ref_*}
+        "cmfb replica, shift and sink"     {hr_biquad_loop_cmfb_*_replica_* hr_biquad_loop_cmfb_*_shift_* hr_biquad_loop_cmfb_*_sink_*}
+        "bias reference and mirrors"       {hr_bias_core_ref_* hr_bias_core_k?_* hr_bias_core_cascode_* hr_bias_core_cn_* hr_bias_core_mirror_*}
+        "bias replica"                     {hr_bias_core_rep_*}
+        "start-up (sense in triode, start off)" {hr_bias_core_sense_* hr_bias_core_start_* hr_bias_core_pullup_*}
+    }
+}
+
+# READING
+
+proc ::corners::read_lines {path} {
+    if {![file readable $path]} {
+        error "corners: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [split [string trim $text] \n]
+}
+
+proc ::corners::number {text where} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        error "corners: $where has a bad number '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# spec/values.csv: one row a figure, as dicts of row, where, value, unit and netlist.
+proc ::corners::read_values {path} {
+    set lines [read_lines $path]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "corners: $path does not start with the header row,where,value,unit,netlist"
+    }
+    set result {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "corners: $path line $line_number has [llength $fields] fields, expected 5"
+        }
+        lassign $fields row where value unit netlist
+        lappend result [dict create row $row where $where value [number $value "$path line $line_number"] \
+                            unit $unit netlist $netlist]
+    }
+    return $result
+}
+
+# spec/table.md: limit, worst, where and status of each row, in the order of values.csv.
+proc ::corners::read_status {path} {
+    set lines [read_lines $path]
+    if {![string match {| Row | Limit | Worst | Unit | Where |*| Status |} [lindex $lines 0]]} {
+        error "corners: $path has no table header"
+    }
+    set result {}
+    foreach line [lrange $lines 2 end] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[llength $cells] != 8} {
+            error "corners: $path has a row of [llength $cells] cells: $line"
+        }
+        lassign $cells about limit worst unit where least greatest status
+        lappend result [dict create limit $limit worst [number $worst $path] where $where status $status]
+    }
+    return $result
+}
+
+# The two files name a row differently (values.csv by name, table.md by its words), so
+# they are paired in order and each pair is checked on its worst value and its place.
+proc ::corners::verdicts {folder} {
+    set values [read_values [file join $folder values.csv]]
+    set statuses [read_status [file join $folder table.md]]
+    set rows {}
+    foreach entry $values {
+        dict lappend rows [dict get $entry row] $entry
+    }
+    if {[dict size $rows] != [llength $statuses]} {
+        error "corners: $folder holds [dict size $rows] rows in values.csv and [llength $statuses] in table.md"
+    }
+    set result [dict create]
+    foreach row [dict keys $rows] status $statuses {
+        set match {}
+        foreach entry [dict get $rows $row] {
+            set value [dict get $entry value]
+            if {[dict get $entry where] eq [dict get $status where]
+                    && abs($value - [dict get $status worst]) <= 1e-3 * abs($value) + 1e-12} {
+                set match $entry
+            }
+        }
+        if {$match eq {}} {
+            error "corners: row $row of values.csv does not hold the worst value of table.md ([dict get $status worst] at [dict get $status where])"
+        }
+        dict set result $row [dict merge $match [dict create limit [dict get $status limit] \
+                                  status [dict get $status status] entries [dict get $rows $row]]]
+    }
+    return $result
+}
+
+# Figures that a post script printed as "name = number"; other lines are messages.
+proc ::corners::figures {path} {
+    set result [dict create]
+    foreach line [read_lines $path] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name [number $value "$path figure $name"]
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "corners: $path holds no figure"
+    }
+    return $result
+}
+
+# The figure of each [[spec]] row in a configuration and the files it includes.
+proc ::corners::spec_figures {config {root .}} {
+    set result [dict create]
+    set in_spec 0
+    set name {}
+    foreach line [read_lines [file join $root $config]] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line -> section]} {
+            set in_spec [expr {$section eq "spec"}]
+            set name {}
+        } elseif {[regexp {^include\s*=\s*(.+)$} $line -> included]} {
+            foreach path [regexp -all -inline {"[^"]+"} $included] {
+                set result [dict merge $result [spec_figures [string trim $path \"] $root]]
+            }
+        } elseif {$in_spec && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+        } elseif {$in_spec && [regexp {^figure\s*=\s*"([^"]+)"} $line -> figure]} {
+            if {$name eq {}} {
+                error "corners: $config gives a figure before the row's name"
+            }
+            dict set result $name $figure
+        }
+    }
+    return $result
+}
+
+# STATISTICS
+
+# Mean, sample standard deviation and the least value with its position (from 0).
+proc ::corners::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "corners: statistics need at least two values, got $count"
+    }
+    set sum 0.0
+    set least {}
+    set index 0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+        if {$least eq {} || $value < $least} {
+            set least $value
+            set at $index
+        }
+        incr index
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+                worst $least worst_index $at]
+}
+
+proc ::corners::count_below {values limit} {
+    set count 0
+    foreach value $values {
+        if {$value < $limit} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Sample figures of one row at one corner, in sample order, as {numbers values}.
+# Every sample from 1 to count must be there exactly once.
+proc ::corners::samples {entries corner count} {
+    set found [dict create]
+    foreach entry $entries {
+        if {![regexp "^[string map {. \\.} $corner] sample (\\d+)$" [dict get $entry where] -> number]} {
+            continue
+        }
+        if {[dict exists $found $number]} {
+            error "corners: sample $number of $corner appears twice"
+        }
+        dict set found $number [dict get $entry value]
+    }
+    set missing {}
+    set values {}
+    for {set number 1} {$number <= $count} {incr number} {
+        if {![dict exists $found $number]} {
+            lappend missing $number
+            continue
+        }
+        lappend values [dict get $found $number]
+    }
+    if {[llength $missing]} {
+        error "corners: $corner has no figure for samples [join $missing {, }]"
+    }
+    if {[dict size $found] != $count} {
+        error "corners: $corner has [dict size $found] samples, expected $count"
+    }
+    return $values
+}
+
+# Groups of hr_*_mv figures, each as {least device}; a figure in no group fails.
+proc ::corners::headroom_minima {figures} {
+    variable headroom_groups
+    set result [dict create]
+    dict for {name value} $figures {
+        if {![string match hr_*_mv $name]} {
+            continue
+        }
+        set group {}
+        foreach {candidate patterns} $headroom_groups {
+            foreach pattern $patterns {
+                if {[string match $pattern $name]} {
+                    set group $candidate
+                    break
+                }
+            }
+            if {$group ne {}} {
+                break
+            }
+        }
+        if {$group eq {}} {
+            error "corners: headroom figure $name is in no group"
+        }
+        set device [string range $name 3 end-3]
+        if {![dict exists $result $group] || $value < [lindex [dict get $result $group] 0]} {
+            dict set result $group [list $value $device]
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "corners: no headroom figure"
+    }
+    return $result
+}
+
+# OUTPUT
+
+proc ::corners::list_table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        if {[llength $row] != [llength $header]} {
+            error "corners: table row of [llength $row] cells under [llength $header] headings"
+        }
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::corners::command_of {path} {
+    return [string trim [join [read_lines $path] " "]]
+}
+
+proc ::corners::generated {target} {
+    return ".. Generated by 'make $target' (scripts/corners.tcl); rerun it rather than edit this file."
+}
+
+proc ::corners::netlists {entries} {
+    set kinds [lsort -unique [lmap entry $entries {dict get $entry netlist}]]
+    return [join $kinds " and "]
+}
+
+proc ::corners::format_value {value} {
+    return [format %.4g $value]
+}
+
+# TABLES
+
+# Every row judged at each crossing, one signoff sim run a case under ROOT/CASE.
+proc ::corners::crossings {config root skip args} {
+    set figures [spec_figures $config]
+    variable unmeasured 0
+    set rows {}
+    set commands {}
+    set kinds {}
+    foreach case $args {
+        lappend commands [command_of [file join $root $case.command]]
+        set folder [file join $root $case spec]
+        set verdicts [verdicts $folder]
+        set judged {}
+        dict for {row verdict} $verdicts {
+            if {![dict exists $figures $row]} {
+                error "corners: row $row is in no \[\[spec\]\] of $config"
+            }
+            lassign [split [dict get $figures $row] .] bench figure
+            lappend judged $bench
+            if {$row in $skip} {
+                continue
+            }
+            lappend rows [list $case $bench $row "[format_value [dict get $verdict value]] [dict get $verdict unit]" \
+                              [dict get $verdict limit] [dict get $verdict status]]
+            lappend kinds [dict get $verdict netlist]
+        }
+
+        # a bench that ran and left no judged figure
+        foreach bench [lsort [lmap path [glob -nocomplain -type d -directory $folder *] {file tail $path}]] {
+            if {$bench ni $judged} {
+                lappend rows [list $case $bench - "no figure" - "not measured, see its run.log"]
+                set unmeasured 1
+            }
+        }
+    }
+    set text [list [generated crossings] "" "Runs, on the [join [lsort -unique $kinds] { and }]:" ""]
+    foreach command $commands {
+        lappend text "- ``$command``"
+    }
+    lappend text "" [list_table {Case Bench Row Figure Limit Status} $rows]
+    return [join $text \n]
+}
+
+# Mismatch samples of one row at each corner, one signoff sim run a corner under ROOT/CORNER.
+proc ::corners::samples_table {target root row count thresholds args} {
+    set rows {}
+    set commands {}
+    set kinds {}
+    set header [list Corner Samples Mean "Std dev" "Worst (sample, seed)"]
+    foreach threshold $thresholds {
+        lappend header "Under $threshold"
+    }
+    lappend header Status
+    foreach corner $args {
+        set folder [file join $root $corner spec]
+        lappend commands [command_of [file join $root $corner.command]]
+        set verdicts [verdicts $folder]
+        if {![dict exists $verdicts $row]} {
+            error "corners: $folder has no row $row"
+        }
+        set verdict [dict get $verdicts $row]
+        set entries [dict get $verdict entries]
+        set values [samples $entries $corner $count]
+        set statistics [statistics $values]
+        set worst_sample [expr {[dict get $statistics worst_index] + 1}]
+        set seed [seed_of [file join $folder] $corner $worst_sample]
+        set line [list $corner $count [format %.2f [dict get $statistics mean]] \
+                      [format %.3f [dict get $statistics sigma]] \
+                      "[format %.2f [dict get $statistics worst]] ($worst_sample, $seed)"]
+        foreach threshold $thresholds {
+            lappend line [count_below $values $threshold]
+        }
+        lappend line [dict get $verdict status]
+        lappend rows $line
+        lappend kinds {*}[lmap entry $entries {dict get $entry netlist}]
+    }
+    set text [list [generated $target] "" "Runs, on the [join [lsort -unique $kinds] { and }], figures in [dict get $verdict unit]:" ""]
+    foreach command $commands {
+        lappend text "- ``$command``"
+    }
+    lappend text "" [list_table $header $rows]
+    return [join $text \n]
+}
+
+# Seed of one sample, from the deck that signoff wrote for it.
+proc ::corners::seed_of {folder corner sample} {
+    set decks [glob -nocomplain -directory $folder */${corner}_sample_$sample/run.sp]
+    if {[llength $decks] != 1} {
+        error "corners: [llength $decks] decks for $corner sample $sample under $folder"
+    }
+    foreach line [read_lines [lindex $decks 0]] {
+        if {[regexp {^\.option seed=(\d+)} $line -> seed]} {
+            return $seed
+        }
+    }
+    error "corners: no seed in [lindex $decks 0]"
+}
+
+# Input noise of each block at each corner, from the noise_shares bench under ROOT.
+proc ::corners::noise_table {root args} {
+    set columns {}
+    set blocks {}
+    foreach corner $args {
+        set figures [figures [file join $root spec noise_shares $corner post.log]]
+        dict set columns $corner $figures
+        foreach name [dict keys $figures] {
+            if {[regexp {^vn_(\w+)_nv$} $name -> block] && $block ni $blocks} {
+                lappend blocks $block
+            }
+        }
+    }
+    set rows {}
+    foreach block [concat [lsort $blocks] {{}}] {
+        set line [list [expr {$block eq {} ? "total" : $block}]]
+        foreach corner $args {
+            set figures [dict get $columns $corner]
+            if {$block eq {}} {
+                lappend line "[format %.1f [dict get $figures vn_nv]] (100%)"
+                continue
+            }
+            if {![dict exists $figures vn_${block}_nv] || ![dict exists $figures share_${block}_pct]} {
+                error "corners: $corner has no noise figure for $block"
+            }
+            lappend line "[format %.1f [dict get $figures vn_${block}_nv]] ([format %.1f [dict get $figures share_${block}_pct]]%)"
+        }
+        lappend rows $line
+    }
+    set text [list [generated findings] "" "Run: ``[command_of $root.command]``" "" \
+                  "Input-referred nV/rtHz at 4 MHz and share of the noise power." ""]
+    lappend text [list_table [concat Block $args] $rows]
+    return [join $text \n]
+}
+
+# Least VDS - VDSAT of each group at each corner, then gain and IM3 there.
+proc ::corners::headroom_table {root args} {
+    variable headroom_groups
+    set verdicts [verdicts [file join $root rows spec]]
+    set minima [dict create]
+    foreach corner $args {
+        dict set minima $corner [headroom_minima [figures [file join $root margins spec headroom $corner post.log]]]
+    }
+    set rows {}
+    foreach {group patterns} $headroom_groups {
+        set line [list $group]
+        foreach corner $args {
+            if {![dict exists $minima $corner $group]} {
+                error "corners: $corner has no headroom figure for $group"
+            }
+            lassign [dict get $minima $corner $group] value device
+            lappend line "[format %.0f $value] ($device)"
+        }
+        lappend rows $line
+    }
+    foreach row {gain im3} {
+        if {![dict exists $verdicts $row]} {
+            error "corners: the headroom run has no $row row"
+        }
+        set line [list "$row ([dict get $verdicts $row unit], [dict get $verdicts $row limit])"]
+        foreach corner $args {
+            set value {}
+            foreach entry [dict get $verdicts $row entries] {
+                if {[dict get $entry where] eq $corner} {
+                    set value [dict get $entry value]
+                }
+            }
+            if {$value eq {}} {
+                error "corners: no $row figure at $corner"
+            }
+            lappend line [format %.2f $value]
+        }
+        lappend rows $line
+    }
+    set text [list [generated findings] "" "Runs:" "" "- ``[command_of [file join $root margins.command]]``" \
+                  "- ``[command_of [file join $root rows.command]]``" "" \
+                  "Least VDS - VDSAT in mV over the IM3 waveform, with the device that sets it." ""]
+    lappend text [list_table [concat Group $args] $rows]
+    return [join $text \n]
+}
+
+proc ::corners::main {arguments} {
+    set usage "usage: corners.tcl crossings CONFIG ROOT SKIP CASE... | samples TARGET ROOT ROW COUNT THRESHOLDS CORNER...\
+               | noise ROOT CORNER... | headroom ROOT CORNER..."
+    set arguments [lassign $arguments table]
+    switch -- $table {
+        crossings { set minimum 4 }
+        samples { set minimum 6 }
+        noise - headroom { set minimum 2 }
+        default {
+            puts stderr $usage
+            return 2
+        }
+    }
+    if {[llength $arguments] < $minimum} {
+        puts stderr $usage
+        return 2
+    }
+    if {[catch {
+        switch -- $table {
+            crossings { set text [crossings {*}$arguments] }
+            samples { set text [samples_table {*}$arguments] }
+            noise { set text [noise_table {*}$arguments] }
+            headroom { set text [headroom_table {*}$arguments] }
+        }
+    } message]} {
+        puts stderr $message
+        return 1
+    }
+    puts $text
+    variable unmeasured
+    return [expr {$unmeasured ? 3 : 0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [::corners::main $argv]
+}

@@ -1,0 +1,308 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts corners.tcl]
+configure {*}$argv
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc fresh_directory {name} {
+    set directory [file join [temporaryDirectory] $name]
+    file delete -force $directory
+    file mkdir $directory
+    return $directory
+}
+
+proc table_md {rows} {
+    set text "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        lassign $row about limit worst where status
+        append text "| $about | $limit | $worst | dB | $where | $worst | $worst | $status |\n"
+    }
+    return $text
+}
+
+# An out folder of signoff sim with one irr row over count samples at one corner.
+proc sample_run {directory corner values} {
+    set csv "row,where,value,unit,netlist\n"
+    set number 0
+    foreach value $values {
+        incr number
+        append csv "irr,$corner sample $number,$value,dB,schematic\n"
+        write_file [file join $directory spec irr ${corner}_sample_$number run.sp] \
+            "* run at $corner\n.option seed=[expr {100 + $number}] \n.temp 27\n"
+    }
+    write_file [file join $directory spec values.csv] $csv
+    set worst [tcl::mathfunc::min {*}$values]
+    set index [expr {[lsearch -exact $values $worst] + 1}]
+    write_file [file join $directory spec table.md] \
+        [table_md [list [list "image rejection" "at least 25" $worst "$corner sample $index" "met on the schematic"]]]
+    write_file $directory.command "signoff sim signoff/x.toml irr --corner $corner --samples [llength $values]\n"
+}
+
+# READING
+
+test read_values-good {rows of values.csv} -body {
+    set path [makeFile "row,where,value,unit,netlist\ngain,tt,17.5,dB,schematic\nnoise,tt,34.5,nV/rtHz,extracted\n" values.csv]
+    lmap entry [corners::read_values $path] {list [dict get $entry row] [dict get $entry value] [dict get $entry netlist]}
+} -cleanup {
+    removeFile values.csv
+} -result {{gain 17.5 schematic} {noise 34.5 extracted}}
+
+test read_values-missing {a missing values.csv fails} -body {
+    corners::read_values [file join [temporaryDirectory] absent.csv]
+} -returnCodes error -match glob -result {*no file*}
+
+test read_values-garbled {a bad number fails} -body {
+    corners::read_values [makeFile "row,where,value,unit,netlist\ngain,tt,17.5x,dB,schematic\n" values.csv]
+} -cleanup {
+    removeFile values.csv
+} -returnCodes error -match glob -result {*bad number*}
+
+test read_values-header {another header fails} -body {
+    corners::read_values [makeFile "row,value\ngain,17.5\n" values.csv]
+} -cleanup {
+    removeFile values.csv
+} -returnCodes error -match glob -result {*header*}
+
+test read_values-fields {a short line fails} -body {
+    corners::read_values [makeFile "row,where,value,unit,netlist\ngain,tt,17.5,dB\n" values.csv]
+} -cleanup {
+    removeFile values.csv
+} -returnCodes error -match glob -result {*4 fields*}
+
+test read_status-header {a table without its header fails} -body {
+    corners::read_status [makeFile "| a | b |\n|---|---|\n| 1 | 2 |\n" table.md]
+} -cleanup {
+    removeFile table.md
+} -returnCodes error -match glob -result {*no table header*}
+
+test figures-good {figures among messages} -body {
+    set path [makeFile "im3: a tone is 99 mV\ntone_low_mv = 100.02\nim3_dbc = -52.6\n" post.log]
+    corners::figures $path
+} -cleanup {
+    removeFile post.log
+} -result {tone_low_mv 100.02 im3_dbc -52.6}
+
+test figures-garbled {a figure that is no number fails} -body {
+    corners::figures [makeFile "im3_dbc = -52.6dB\n" post.log]
+} -cleanup {
+    removeFile post.log
+} -returnCodes error -match glob -result {*bad number*}
+
+test figures-empty {a log with no figure fails} -body {
+    corners::figures [makeFile "cannot measure\n" post.log]
+} -cleanup {
+    removeFile post.log
+} -returnCodes error -match glob -result {*no figure*}
+
+test verdicts-paired {rows of both files are paired in order} -setup {
+    set directory [fresh_directory verdicts]
+} -body {
+    write_file [file join $directory values.csv] "row,where,value,unit,netlist\ngain,tt,17.2579,dB,schematic\nirr_nominal,tt,28.5888,dB,schematic\n"
+    write_file [file join $directory table.md] [table_md {{gain "at least 6" 17.258 tt "met on the schematic"}
+        {rejection "at least 25" 28.589 tt "missed on the schematic"}}]
+    set verdicts [corners::verdicts $directory]
+    list [dict get $verdicts gain limit] [dict get $verdicts irr_nominal status]
+} -cleanup {
+    file delete -force $directory
+} -result {{at least 6} {missed on the schematic}}
+
+test verdicts-mismatch {a table.md worst that is not in values.csv fails} -setup {
+    set directory [fresh_directory verdicts]
+} -body {
+    write_file [file join $directory values.csv] "row,where,value,unit,netlist\ngain,tt,17.2579,dB,schematic\nirr_nominal,tt,28.5888,dB,schematic\n"
+    write_file [file join $directory table.md] [table_md {{rejection "at least 25" 28.589 tt "met"}
+        {gain "at least 6" 17.258 tt "met"}}]
+    corners::verdicts $directory
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*does not hold the worst value*}
+
+test spec_figures-include {rows of the included file and of the configuration} -setup {
+    set directory [fresh_directory config]
+} -body {
+    write_file [file join $directory limits.toml] "kind = \"models\"\n\[\[corner\]\]\nname = \"tt\"\n\[\[spec\]\]\nname = \"gain\"\nfigure = \"gain.gain_db\"\nmin = 6\n"
+    write_file [file join $directory own.toml] "include = \"limits.toml\"\n\[\[bench\]\]\nname = \"irr\"\n\[\[spec\]\]\nname = \"irr_nominal\"\nfigure = \"irr.irr_min_db\"\n"
+    corners::spec_figures own.toml $directory
+} -cleanup {
+    file delete -force $directory
+} -result {gain gain.gain_db irr_nominal irr.irr_min_db}
+
+# STATISTICS
+
+test statistics-known {mean, sample deviation and worst of four values} -body {
+    set result [corners::statistics {28.0 30.0 26.0 29.0}]
+    list [format %.4f [dict get $result mean]] [format %.4f [dict get $result sigma]] \
+        [dict get $result worst] [dict get $result worst_index]
+} -result {28.2500 1.7078 26.0 2}
+
+test statistics-worst-first {the worst found as the first value} -body {
+    set result [corners::statistics {25.5 28.0 30.0}]
+    list [dict get $result worst] [dict get $result worst_index]
+} -result {25.5 0}
+
+test statistics-worst-last {the worst found as the last value} -body {
+    set result [corners::statistics {30.0 28.0 25.5}]
+    list [dict get $result worst] [dict get $result worst_index]
+} -result {25.5 2}
+
+test statistics-one {a single value has no deviation and fails} -body {
+    corners::statistics {28.0}
+} -returnCodes error -match glob -result {*at least two*}
+
+test count_below-edges {a value on the limit is not under it} -body {
+    list [corners::count_below {24.9 25.0 27.99 28.0 30.0} 25] [corners::count_below {24.9 25.0 27.99 28.0 30.0} 28]
+} -result {1 3}
+
+test samples-missing {a sample with no figure fails} -body {
+    corners::samples [list [dict create where "tt sample 1" value 28.0] [dict create where "tt sample 3" value 27.0]] tt 3
+} -returnCodes error -match glob -result {*no figure for samples 2*}
+
+test samples-twice {a sample given twice fails} -body {
+    corners::samples [list [dict create where "tt sample 1" value 28.0] [dict create where "tt sample 1" value 27.0]] tt 1
+} -returnCodes error -match glob -result {*twice*}
+
+test samples-order {samples come back in their own order, other corners left out} -body {
+    corners::samples [list [dict create where "tt sample 2" value 27.0] [dict create where "ff_hot sample 1" value 20.0] \
+                          [dict create where "tt sample 1" value 28.0] [dict create where "tt" value 29.0]] tt 2
+} -result {28.0 27.0}
+
+test samples_table-known {a mismatch record with its worst sample, seed and counts} -setup {
+    set directory [fresh_directory montecarlo]
+} -body {
+    sample_run [file join $directory tt] tt {28.6 24.8 27.9 28.3}
+    sample_run [file join $directory ff_hot] ff_hot {28.1 28.5 28.4 28.2}
+    corners::samples_table montecarlo $directory irr 4 {25 28} tt ff_hot
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {*schematic*   \* - tt
+     - 4
+     - 27.40
+     - 1.757
+     - 24.80 (2, 102)
+     - 1
+     - 2
+     - met on the schematic
+   \* - ff_hot
+     - 4
+     - 28.30
+     - 0.183
+     - 28.10 (1, 101)
+     - 0
+     - 0
+     - met on the schematic}
+
+test samples_table-short {a run with fewer samples than asked fails} -setup {
+    set directory [fresh_directory montecarlo]
+} -body {
+    sample_run [file join $directory tt] tt {28.6 24.8 27.9}
+    corners::samples_table montecarlo $directory irr 4 {25 28} tt
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*no figure for samples 4*}
+
+# HEADROOM
+
+test headroom-known {least margin over time, pfet signs taken as magnitudes} -body {
+    set table [dict create time {0 1 2} \
+        {@m.x1.mn[vds]} {0.30 0.25 0.35} {@m.x1.mn[vdsat]} {0.10 0.10 0.12} \
+        {@m.x2.mp[vds]} {-0.50 -0.40 -0.45} {@m.x2.mp[vdsat]} {-0.20 -0.20 -0.30}]
+    lmap {path margin} [measure::headroom $table] {list $path [format %.3f $margin]}
+} -result {{x1.mn 0.150} {x2.mp 0.150}}
+
+test headroom-triode {a device in triode reads negative} -body {
+    format %.3f [dict get [measure::headroom [dict create time {0 1} {@m.x1.mn[vds]} {0.05 0.04} {@m.x1.mn[vdsat]} {0.10 0.10}]] x1.mn]
+} -result -0.060
+
+test headroom-no-vdsat {a device without its vdsat fails} -body {
+    measure::headroom [dict create time {0 1} {@m.x1.mn[vds]} {0.3 0.3}]
+} -returnCodes error -match glob -result {*no column*vdsat*}
+
+test headroom_minima-both-orders {the tighter device is found whichever comes first} -body {
+    set a [corners::headroom_minima {hr_core_summer_tail_i_mv 191.4 hr_core_summer_tail_q_mv 120.0}]
+    set b [corners::headroom_minima {hr_core_summer_tail_i_mv 120.0 hr_core_summer_tail_q_mv 191.4}]
+    list [dict get $a "summer tails"] [dict get $b "summer tails"]
+} -result {{120.0 core_summer_tail_q} {120.0 core_summer_tail_i}}
+
+test headroom_minima-unknown {a device in no group fails} -body {
+    corners::headroom_minima {hr_core_summer_tail_i_mv 191.4 hr_core_new_device_mv 80.0}
+} -returnCodes error -match glob -result {*in no group*}
+
+# NOISE GENERATORS
+
+test read_table-repeated-scale {the second copy of the scale that wrdata all writes is dropped} -body {
+    set path [makeFile "frequency frequency onoise.m.x1.mn\n3e6 3e6 1e-9\n4e6 4e6 2e-9\n" wide.dat]
+    measure::read_table $path 1
+} -cleanup {
+    removeFile wide.dat
+} -result {frequency {3000000.0 4000000.0} onoise.m.x1.mn {1e-9 2e-9}}
+
+test read_table-repeated-scale-differs {a second scale column that differs fails} -body {
+    measure::read_table [makeFile "frequency frequency onoise.m.x1.mn\n3e6 3e6 1e-9\n4e6 5e6 2e-9\n" wide.dat] 1
+} -cleanup {
+    removeFile wide.dat
+} -returnCodes error -match glob -result {*differs*}
+
+test noise_generators-parts {the 1/f and thermal parts of a generator are left out} -body {
+    set table [dict create frequency {3e6 4e6} onoise_spectrum {5e-9 5e-9} \
+        onoise.m.x1.mn {3e-9 3e-9} onoise.m.x1.mn.id {2.9e-9 2.9e-9} onoise.m.x1.mn.1overf {1e-10 1e-10} \
+        onoise_r.x2.r0 {4e-9 4e-9} onoise_r.x2.r0_thermal {4e-9 4e-9} onoise_r.x2.r0_1overf {0 0}]
+    measure::noise_generators $table 4e6
+} -result {onoise.m.x1.mn 3e-9 onoise_r.x2.r0 4e-9}
+
+test post-noise-shares {shares of two blocks, 3 and 4 nV/rtHz at the output over a gain of 2} -setup {
+    set directory [fresh_directory shares]
+} -body {
+    set gain "frequency gain\n"
+    set noise "frequency onoise inoise\n"
+    set devices "frequency frequency onoise_spectrum onoise.m.xbench.xdut.xcore.xsummer.xtail_i.mn onoise.m.xbench.xdut.xcore.xsummer.xtail_i.mn.id onoise_r.xbench.xsource.rp_i onoise_r.xbench.xsource.rp_i_thermal\n"
+    for {set i 0} {$i <= 200} {incr i} {
+        set f [expr {3e6 + $i * 1e4}]
+        append gain "$f 2.0\n"
+        append noise "$f 5e-9 5e-9\n"
+        append devices "$f $f 5e-9 3e-9 3e-9 4e-9 4e-9\n"
+    }
+    write_file [file join $directory noise_gain.dat] $gain
+    write_file [file join $directory noise.dat] $noise
+    write_file [file join $directory noise_devices.dat] $devices
+    set channel [open |[list [info nameofexecutable] [file join $root scripts post.tcl] noise_shares $directory 2>@1] r]
+    set output [read $channel]
+    close $channel
+    lsearch -all -inline -regexp [split [string trim $output] \n] {^(vn_|share_)}
+} -cleanup {
+    file delete -force $directory
+} -result {{vn_nv = 2.5} {vn_source_nv = 2} {share_source_pct = 64} {vn_summer_nv = 1.5} {share_summer_pct = 36}}
+
+test post-noise-shares-missed {generators that do not add up to the total fail} -setup {
+    set directory [fresh_directory shares]
+} -body {
+    set gain "frequency gain\n"
+    set noise "frequency onoise inoise\n"
+    set devices "frequency frequency onoise_spectrum onoise.m.xbench.xdut.xcore.xsummer.xtail_i.mn\n"
+    for {set i 0} {$i <= 200} {incr i} {
+        set f [expr {3e6 + $i * 1e4}]
+        append gain "$f 2.0\n"
+        append noise "$f 5e-9 5e-9\n"
+        append devices "$f $f 5e-9 3e-9\n"
+    }
+    write_file [file join $directory noise_gain.dat] $gain
+    write_file [file join $directory noise.dat] $noise
+    write_file [file join $directory noise_devices.dat] $devices
+    set channel [open |[list [info nameofexecutable] [file join $root scripts post.tcl] noise_shares $directory 2>@1] r]
+    set output [read $channel]
+    set code [catch {close $channel}]
+    list $code [string match {*add up*vn_nv = 1000*} $output]
+} -cleanup {
+    file delete -force $directory
+} -result {1 1}
+
+cleanupTests
