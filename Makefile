@@ -55,7 +55,7 @@ endef
 crossings:
 	@rm -rf build/corners/crossings && mkdir -p build/corners/crossings doc/corners
 	@$(foreach case,$(CROSSINGS),$(call run,build/corners/crossings/$(case),signoff sim $(CROSSING_CONFIG) $(SECTION_BENCHES) --corner $(case) --samples 0 -j $(JOBS) --out build/corners/crossings/$(case));)
-	@$(call table,doc/corners/crossings.rst,crossings $(CROSSING_CONFIG) build/corners/crossings "function_tt supply_current" $(CROSSINGS))
+	@$(call table,doc/corners/crossings.rst,crossings $(CROSSING_CONFIG) build/corners/crossings "function_tt" $(CROSSINGS))
 
 findings:
 	@rm -rf build/corners/passives build/corners/noise build/corners/headroom

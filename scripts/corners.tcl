@@ -186,8 +186,8 @@ proc ::corners::count_below {values limit} {
     return $count
 }
 
-# Sample figures of one row at one corner, in sample order, as {numbers values}.
-# Every sample from 1 to count must be there exactly once.
+# Sample figures of one row at one corner, as {numbers values missing} in sample order.
+# A sample from 1 to count with no figure (a run that signoff voided) is listed as missing.
 proc ::corners::samples {entries corner count} {
     set found [dict create]
     foreach entry $entries {
@@ -197,24 +197,23 @@ proc ::corners::samples {entries corner count} {
         if {[dict exists $found $number]} {
             error "corners: sample $number of $corner appears twice"
         }
+        if {$number < 1 || $number > $count} {
+            error "corners: sample $number of $corner is outside 1 to $count"
+        }
         dict set found $number [dict get $entry value]
     }
-    set missing {}
+    set numbers {}
     set values {}
+    set missing {}
     for {set number 1} {$number <= $count} {incr number} {
-        if {![dict exists $found $number]} {
+        if {[dict exists $found $number]} {
+            lappend numbers $number
+            lappend values [dict get $found $number]
+        } else {
             lappend missing $number
-            continue
         }
-        lappend values [dict get $found $number]
     }
-    if {[llength $missing]} {
-        error "corners: $corner has no figure for samples [join $missing {, }]"
-    }
-    if {[dict size $found] != $count} {
-        error "corners: $corner has [dict size $found] samples, expected $count"
-    }
-    return $values
+    return [list $numbers $values $missing]
 }
 
 # Groups of hr_*_mv figures, each as {least device}; a figure in no group fails.
@@ -348,17 +347,25 @@ proc ::corners::samples_table {target root row count thresholds args} {
         }
         set verdict [dict get $verdicts $row]
         set entries [dict get $verdict entries]
-        set values [samples $entries $corner $count]
+        lassign [samples $entries $corner $count] numbers values missing
         set statistics [statistics $values]
-        set worst_sample [expr {[dict get $statistics worst_index] + 1}]
-        set seed [seed_of [file join $folder] $corner $worst_sample]
-        set line [list $corner $count [format %.2f [dict get $statistics mean]] \
-                      [format %.3f [dict get $statistics sigma]] \
-                      "[format %.2f [dict get $statistics worst]] ($worst_sample, $seed)"]
-        foreach threshold $thresholds {
-            lappend line [count_below $values $threshold]
+        set worst_sample [lindex $numbers [dict get $statistics worst_index]]
+        set seed [seed_of $folder $corner $worst_sample]
+        set worst "[format %.2f [dict get $statistics worst]] ($worst_sample, $seed)"
+        set status [dict get $verdict status]
+
+        # a run without a figure counts under every threshold
+        if {[llength $missing]} {
+            variable unmeasured 1
+            set worst "no figure (samples [join $missing {, }])"
+            append status ", [llength $missing] runs without a figure"
         }
-        lappend line [dict get $verdict status]
+        set line [list $corner $count [format %.2f [dict get $statistics mean]] \
+                      [format %.3f [dict get $statistics sigma]] $worst]
+        foreach threshold $thresholds {
+            lappend line [expr {[count_below $values $threshold] + [llength $missing]}]
+        }
+        lappend line $status
         lappend rows $line
         lappend kinds {*}[lmap entry $entries {dict get $entry netlist}]
     }
@@ -398,7 +405,7 @@ proc ::corners::noise_table {root args} {
         }
     }
     set rows {}
-    foreach block [concat [lsort $blocks] {{}}] {
+    foreach block [concat $blocks {{}}] {
         set line [list [expr {$block eq {} ? "total" : $block}]]
         foreach corner $args {
             set figures [dict get $columns $corner]

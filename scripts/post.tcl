@@ -128,7 +128,11 @@ proc ::post::noise_shares {directory} {
     if {abs(sqrt($sum) / $total - 1.0) > 0.01} {
         error "noise generators add up to [format %.4g [expr {sqrt($sum)}]] V/rtHz against a total of [format %.4g $total]"
     }
-    foreach block [lsort [dict keys $powers]] {
+    variable noise_blocks
+    foreach {block pattern} $noise_blocks {
+        if {![dict exists $powers $block]} {
+            continue
+        }
         set power [dict get $powers $block]
         emit vn_${block}_nv [expr {1e9 * sqrt($power) / $quadrature}]
         emit share_${block}_pct [expr {100.0 * $power / $sum}]

@@ -163,9 +163,13 @@ test count_below-edges {a value on the limit is not under it} -body {
     list [corners::count_below {24.9 25.0 27.99 28.0 30.0} 25] [corners::count_below {24.9 25.0 27.99 28.0 30.0} 28]
 } -result {1 3}
 
-test samples-missing {a sample with no figure fails} -body {
+test samples-missing {a sample with no figure is listed as missing} -body {
     corners::samples [list [dict create where "tt sample 1" value 28.0] [dict create where "tt sample 3" value 27.0]] tt 3
-} -returnCodes error -match glob -result {*no figure for samples 2*}
+} -result {{1 3} {28.0 27.0} 2}
+
+test samples-outside {a sample beyond the count asked fails} -body {
+    corners::samples [list [dict create where "tt sample 1" value 28.0] [dict create where "tt sample 3" value 27.0]] tt 2
+} -returnCodes error -match glob -result {*outside 1 to 2*}
 
 test samples-twice {a sample given twice fails} -body {
     corners::samples [list [dict create where "tt sample 1" value 28.0] [dict create where "tt sample 1" value 27.0]] tt 1
@@ -174,7 +178,7 @@ test samples-twice {a sample given twice fails} -body {
 test samples-order {samples come back in their own order, other corners left out} -body {
     corners::samples [list [dict create where "tt sample 2" value 27.0] [dict create where "ff_hot sample 1" value 20.0] \
                           [dict create where "tt sample 1" value 28.0] [dict create where "tt" value 29.0]] tt 2
-} -result {28.0 27.0}
+} -result {{1 2} {28.0 27.0} {}}
 
 test samples_table-known {a mismatch record with its worst sample, seed and counts} -setup {
     set directory [fresh_directory montecarlo]
@@ -201,14 +205,17 @@ test samples_table-known {a mismatch record with its worst sample, seed and coun
      - 0
      - met on the schematic}
 
-test samples_table-short {a run with fewer samples than asked fails} -setup {
+test samples_table-short {a run with fewer samples than asked is recorded, the missing one under every threshold} -setup {
     set directory [fresh_directory montecarlo]
+    set corners::unmeasured 0
 } -body {
-    sample_run [file join $directory tt] tt {28.6 24.8 27.9}
-    corners::samples_table montecarlo $directory irr 4 {25 28} tt
+    sample_run [file join $directory tt] tt {28.6 27.9 28.3}
+    set text [corners::samples_table montecarlo $directory irr 4 {25 28} tt]
+    list $corners::unmeasured [lrange [split $text \n] end-7 end]
 } -cleanup {
     file delete -force $directory
-} -returnCodes error -match glob -result {*no figure for samples 4*}
+    set corners::unmeasured 0
+} -result {1 {{   * - tt} {     - 4} {     - 28.27} {     - 0.351} {     - no figure (samples 4)} {     - 1} {     - 2} {     - met on the schematic, 1 runs without a figure}}}
 
 # HEADROOM
 
