@@ -94,7 +94,9 @@ Noise shares
 The noise_shares bench is the noise bench with a .noise summary at every point, so ngspice keeps
 the output density of every noise generator. The post script groups the generators by block
 instance, refers each group to the input by the quadrature gain (as vn_nv is), and fails unless
-the groups add up to the total within 1%. The mixer's 4 kOhm resistors are the source group.
+the groups add up to the total within 1%. The mixer's 4 kOhm resistors are the source group. Generators
+inside the core that carry no block name of the schematic (as in an extracted netlist) fall in
+one core group.
 
 .. include:: corners/noise_shares.rst
 
@@ -138,5 +140,5 @@ is not written unless every sample from 1 to 200 is there.
 The first pass ran before the core was drawn, so it used the section's configuration on the
 schematic. No sample of the 600 falls under 28 dB. The worst is 28.45 dB at ff_hot, and the
 standard deviation is near 0.05 dB at every corner, well inside the 0.2 dB that the budget gives
-to mismatch. The same sample (seed 111) is the worst at all three corners, because the kit draws
-the same mismatch for a seed whatever the corner.
+to mismatch. The same sample (seed 111) is the worst at all three corners, since signoff gives
+sample N the seed N at every corner and so draws the same mismatch at each.

@@ -420,7 +420,12 @@ proc ::corners::noise_table {root args} {
         }
         lappend rows $line
     }
-    set text [list [generated findings] "" "Run: ``[command_of $root.command]``" "" \
+    set verdicts [verdicts [file join $root spec]]
+    if {![dict exists $verdicts noise_shares_total]} {
+        error "corners: the noise run has no noise_shares_total row"
+    }
+    set kinds [netlists [dict get $verdicts noise_shares_total entries]]
+    set text [list [generated findings] "" "Run, on the $kinds: ``[command_of $root.command]``" "" \
                   "Input-referred nV/rtHz at 4 MHz and share of the noise power." ""]
     lappend text [list_table [concat Block $args] $rows]
     return [join $text \n]
@@ -465,8 +470,13 @@ proc ::corners::headroom_table {root args} {
         }
         lappend rows $line
     }
-    set text [list [generated findings] "" "Runs:" "" "- ``[command_of [file join $root margins.command]]``" \
-                  "- ``[command_of [file join $root rows.command]]``" "" \
+    set margins_command [command_of [file join $root margins.command]]
+    if {[lsearch -exact $margins_command --schematic] < 0} {
+        error "corners: the headroom run must name its devices as the schematic does (--schematic)"
+    }
+    set kinds [netlists [concat [dict get $verdicts gain entries] [dict get $verdicts im3 entries]]]
+    set text [list [generated findings] "" "Runs, headroom on the schematic and gain and IM3 on the $kinds:" "" \
+                  "- ``$margins_command``" "- ``[command_of [file join $root rows.command]]``" "" \
                   "Least VDS - VDSAT in mV over the IM3 waveform, with the device that sets it." ""]
     lappend text [list_table [concat Group $args] $rows]
     return [join $text \n]

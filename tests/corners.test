@@ -312,4 +312,64 @@ test post-noise-shares-missed {generators that do not add up to the total fail} 
     file delete -force $directory
 } -result {1 1}
 
+# TABLES
+
+proc headroom_run {directory command} {
+    write_file [file join $directory rows spec values.csv] \
+        "row,where,value,unit,netlist\ngain,tt,17.5,dB,schematic\nim3,tt,-51.2,dBc,schematic\n"
+    write_file [file join $directory rows spec table.md] [table_md {{gain "at least 6" 17.5 tt "met on the schematic"}
+        {im3 "at most -36" -51.2 tt "met on the schematic"}}]
+    set log "im3_dbc = -51.2\n"
+    foreach {name value} {core_summer_tail_i 159 core_summer_tail_q 150 core_summer_pair_i_p_a 990
+            biquad_loop_gm_in_tail_p 542 biquad_loop_gm_in_load_p 143 biquad_loop_gm_2_load_n 102
+            biquad_loop_gm_in_pair_n 439 biquad_loop_cmfb_1_tail_n 530 biquad_loop_cmfb_1_ref_n 506
+            biquad_loop_cmfb_2_replica 289 bias_core_k1 111 bias_core_cascode 79 bias_core_rep_sink 156
+            bias_core_sense -85} {
+        append log "hr_${name}_mv = $value\n"
+    }
+    write_file [file join $directory margins spec headroom tt post.log] $log
+    write_file [file join $directory margins.command] $command
+    write_file [file join $directory rows.command] "signoff sim x.toml gain im3 --corner tt\n"
+}
+
+test headroom_table-known {least margin of each group with its device, then gain and IM3} -setup {
+    set directory [fresh_directory headroom]
+} -body {
+    headroom_run $directory "signoff sim x.toml headroom --corner tt --schematic"
+    set lines [split [corners::headroom_table $directory tt] \n]
+    lmap index [lsearch -all $lines {   \* - *}] {
+        list [string range [lindex $lines $index] 7 end] [string range [lindex $lines [expr {$index + 1}]] 7 end]
+    }
+} -cleanup {
+    file delete -force $directory
+} -result {{Group tt} {{summer tails} {150 (core_summer_tail_q)}} {{summer pairs} {990 (core_summer_pair_i_p_a)}} {{gm_cell tails} {542 (biquad_loop_gm_in_tail_p)}} {{gm_cell pfet loads} {102 (biquad_loop_gm_2_load_n)}} {{gm_cell pairs} {439 (biquad_loop_gm_in_pair_n)}} {{cmfb tails} {530 (biquad_loop_cmfb_1_tail_n)}} {{cmfb sense and reference pairs} {506 (biquad_loop_cmfb_1_ref_n)}} {{cmfb replica, shift and sink} {289 (biquad_loop_cmfb_2_replica)}} {{bias reference and mirrors} {79 (bias_core_cascode)}} {{bias replica} {156 (bias_core_rep_sink)}} {{start-up (sense in triode, start off)} {-85 (bias_core_sense)}} {{gain (dB, at least 6)} 17.50} {{im3 (dBc, at most -36)} -51.20}}
+
+test headroom_table-extracted {a headroom run without --schematic fails} -setup {
+    set directory [fresh_directory headroom]
+} -body {
+    headroom_run $directory "signoff sim x.toml headroom --corner tt"
+    corners::headroom_table $directory tt
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*--schematic*}
+
+test crossings-unmeasured {every judged row is listed, and a bench that left no row is marked} -setup {
+    set directory [fresh_directory crossings]
+    set corners::unmeasured 0
+} -body {
+    write_file [file join $directory own.toml] "\[\[spec\]\]\nname = \"gain\"\nfigure = \"gain.gain_db\"\n\[\[spec\]\]\nname = \"function_tt\"\nfigure = \"function.rejection_db\"\n"
+    write_file [file join $directory runs hot spec values.csv] \
+        "row,where,value,unit,netlist\ngain,hot,17.26,dB,schematic\nfunction_tt,hot,39.3,dB,schematic\n"
+    write_file [file join $directory runs hot spec table.md] [table_md {{gain "at least 6" 17.26 hot "met on the schematic"}
+        {function "at least 25" 39.3 hot "met on the schematic"}}]
+    file mkdir [file join $directory runs hot spec gain hot] [file join $directory runs hot spec function hot] \
+        [file join $directory runs hot spec wake hot]
+    write_file [file join $directory runs hot.command] "signoff sim own.toml gain function wake --corner hot\n"
+    set text [corners::crossings [file join $directory own.toml] [file join $directory runs] function_tt hot]
+    list $corners::unmeasured [lrange [split $text \n] end-11 end]
+} -cleanup {
+    file delete -force $directory
+    set corners::unmeasured 0
+} -result {1 {{   * - hot} {     - gain} {     - gain} {     - 17.26 dB} {     - at least 6} {     - met on the schematic} {   * - hot} {     - wake} {     - -} {     - no figure} {     - -} {     - not measured, see its run.log}}}
+
 cleanupTests
