@@ -31,11 +31,11 @@ signoff:
 # the section's configuration and stays out of signoff/ so that CI never runs it.
 JOBS := 4
 CROSSING_CONFIG := corners/crossings.toml
-CROSSINGS := ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low
+CROSSINGS := ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low ss_rc_low_1v98
 SECTION_BENCHES := $(shell awk '/^\[/ {bench = ($$0 == "[[bench]]")} bench && /^name *=/ {gsub(/[" ]/, ""); sub(/^name=/, ""); print}' $(CONFIG))
 PASSIVES := ff_rc_high ss_rc_low
 NOISE_CORNERS := tt ss_cold ff_hot ff_rc_high
-HEADROOM_CORNERS := tt ss_cold ff_hot ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low
+HEADROOM_CORNERS := tt ss_cold ff_hot ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low ss_rc_low_1v98
 MC_CONFIG ?= $(if $(wildcard signoff/core.toml),signoff/core.toml,signoff/cutwater_image.toml)
 MC_CORNERS := tt ss_cold ff_hot
 MC_SAMPLES := 200

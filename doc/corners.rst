@@ -51,11 +51,17 @@ CI runs every configuration there.
      - -40 C
      - low
      - fast passives against slow transistors, RC at 0.726 times nominal
+   * - ss_rc_low_1v98
+     - ss
+     - 1.98 V
+     - -40 C
+     - low
+     - as ss_rc_low, at the high supply
 
-We run ss_rc_low at 1.62 V. The RC product does not depend on the supply, while every headroom
-case of the section (the summer drop against the biquad window, the tails, the bias cascode) is
-tightest with slow cold transistors at the low supply. The one figure that grows with supply,
-power-down leakage, is negligible at -40 C.
+The cold passives crossing runs at both ends of the supply. The RC product does not depend on the
+supply, but the headroom does, and not one way. At 1.62 V, the supply of ss_cold, the bias cascode has
+its least margin. At 1.98 V the pfet loads of the gm_cells keep about 5 mV less and IM3 is 0.5 dB
+worse (schematic pass of the headroom table below). Power-down leakage, which grows with supply, is negligible at -40 C.
 
 The locked irr, stability and startup rows run only with mismatch samples, so the crossings
 configuration repeats them for nominal devices with the same limits (``irr_nominal``,
@@ -70,8 +76,8 @@ samples, and judges each row with signoff.
 .. include:: corners/crossings.rst
 
 In the schematic pass every row is met at every crossing, and no block stopped working there. The
-closest figures are IM3 at ss_rc_low (-45.7 dBc against -36 dBc) and the function rejection at
-ff_85c_1v62 (28.6 dB against 25 dB). No case needed a mended block or a row of its own beyond the
+closest figures are IM3 at ss_rc_low_1v98 (-45.2 dBc against -36 dBc) and the function rejection
+at ff_85c_1v62 (28.6 dB against 25 dB). No case needed a mended block or a row of its own beyond the
 nominal rows above.
 
 Review cases
@@ -120,11 +126,11 @@ and im3 rows at the same corners.
 .. include:: corners/headroom.rst
 
 With signal, no tail or load enters triode at any corner or crossing of the schematic pass. The
-least margins are the bias cascode (79 mV) and the pfet load of gm_2 (81 mV), both at ss_rc_low,
-and the K devices of the bias (87 mV) at ff_rc_high. The summer tails keep at least 123 mV, the
+least margins are the pfet load of gm_2 (76 mV at ss_rc_low_1v98, 81 mV at ss_rc_low), the bias
+cascode (79 mV at ss_rc_low) and the K devices of the bias (87 mV at ff_rc_high). The summer tails keep at least 123 mV, the
 gm_cell tails 304 mV and the cmfb tails 289 mV. The start-up sense device is in triode by design,
 because it holds the start-up gate low once the loop runs. Gain is at least 16.3 dB and IM3 at
-most -45.7 dBc at these corners.
+most -45.2 dBc at these corners.
 
 Long mismatch run
 -----------------
