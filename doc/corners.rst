@@ -15,8 +15,8 @@ whole-section bench, and ``make montecarlo`` moves to the core's own configurati
 Crossings
 ---------
 ``corners/crossings.toml`` includes the section's configuration (``signoff/cutwater_image.toml``)
-and adds four corners and two benches for the review cases. It stays out of ``signoff/`` because
-CI runs every configuration there.
+and adds five corners and two benches for the review cases. It stays out of ``signoff/`` because CI
+runs every configuration there.
 
 .. list-table::
    :header-rows: 1
@@ -59,36 +59,36 @@ CI runs every configuration there.
      - as ss_rc_low, at the high supply
 
 The cold passives crossing runs at both ends of the supply. The RC product does not depend on the
-supply, but the headroom does, and not one way. At 1.62 V, the supply of ss_cold, the bias cascode has
-its least margin. At 1.98 V the pfet loads of the gm_cells keep about 5 mV less and IM3 is 0.5 dB
-worse (schematic pass of the headroom table below). Power-down leakage, which grows with supply, is negligible at -40 C.
+supply, but the headroom does, and not one way. At 1.62 V, the supply of ss_cold, the bias cascode
+has its least margin. At 1.98 V the pfet loads of the gm_cells keep about 5 mV less and IM3 is 0.5
+dB worse (schematic pass of the headroom table below). Power-down leakage, which grows with supply,
+is negligible at -40 C.
 
 The locked irr, stability and startup rows run only with mismatch samples, so the crossings
 configuration repeats them for nominal devices with the same limits (``irr_nominal``,
 ``cm_stability_1_nominal``, ``cm_stability_2_nominal``, ``startup_nominal``). The function_tt row
-repeats the function row and is left out of the table. The specification states the supply
-current at 1.8 V and 27 C only, so its figure at a crossing is a record rather than a row that
-must hold.
+repeats the function row and is left out of the table. The specification states the supply current
+at 1.8 V and 27 C only, so its figure at a crossing is a record rather than a row that must hold.
 
-``make crossings`` runs every bench of the section once at each crossing, with no mismatch
-samples, and judges each row with signoff.
+``make crossings`` runs every bench of the section once at each crossing, with no mismatch samples,
+and judges each row with signoff.
 
 .. include:: corners/crossings.rst
 
 In the schematic pass every row is met at every crossing, and no block stopped working there. The
-closest figures are IM3 at ss_rc_low_1v98 (-45.2 dBc against -36 dBc) and the function rejection
-at ff_85c_1v62 (28.6 dB against 25 dB). No case needed a mended block or a row of its own beyond the
+closest figures are IM3 at ss_rc_low_1v98 (-45.2 dBc against -36 dBc) and the function rejection at
+ff_85c_1v62 (28.6 dB against 25 dB). No case needed a mended block or a row of its own beyond the
 nominal rows above.
 
 Review cases
 ------------
-``make findings`` covers the cases of the design review that need corners (the Design review,
-cases 2, 5 and 6).
+``make findings`` covers the cases of the design review that need corners (cases 2, 5 and 6 of the
+Design review).
 
 Image rejection at the passives crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The poles are placed for the kit's whole RC spread, so the ideal worst case from 3 to 5 MHz is
-28.6 dB at both passives crossings. The irr bench runs there with 20 mismatch samples.
+The poles are placed for the kit's whole RC spread, so the ideal worst case from 3 to 5 MHz is 28.6
+dB at both passives crossings. The irr bench runs there with 20 mismatch samples.
 
 .. include:: corners/passives_irr.rst
 
@@ -99,52 +99,53 @@ Noise shares
 ~~~~~~~~~~~~
 The noise_shares bench is the noise bench with a .noise summary at every point, so ngspice keeps
 the output density of every noise generator. The post script groups the generators by block
-instance, refers each group to the input by the quadrature gain (as vn_nv is), and fails unless
-the groups add up to the total within 1%. The mixer's 4 kOhm resistors are the source group. Generators
-inside the core that carry no block name of the schematic (as in an extracted netlist) fall in
-one core group.
+instance, refers each group to the input by the quadrature gain (as vn_nv is), and fails unless the
+groups add up to the total within 1%. The mixer's 4 kOhm resistors are the source group. Generators
+inside the core that carry no block name of the schematic (as in an extracted netlist) fall in one
+core group.
 
 .. include:: corners/noise_shares.rst
 
 In the schematic pass the three biquad cells and the damping resistor add up to 24.6 nV/rtHz at
 ff_rc_high, twice the 12 nV/rtHz of the plan's budget. The input cell alone gives 20 nV/rtHz, a
 quarter of the noise power. The summer gives 17.8 nV/rtHz against a budget of 13. The total still
-meets the noise row (39.1 against 45 nV/rtHz) because the sources and the polyphase give
-24.8 nV/rtHz against the 28 of the budget. The common-mode loops and the bias add nothing that
-shows, since their noise reaches the output as common mode.
+meets the noise row (39.1 against 45 nV/rtHz) because the sources and the polyphase give 24.8
+nV/rtHz against the 28 of the budget. The common-mode loops and the bias add nothing that shows,
+since their noise reaches the output as common mode.
 
 Headroom over the IM3 waveform
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The headroom bench repeats the im3 bench's stimulus and level setting, so the devices see the
-waveform of the IM3 figure, and saves VDS and VDSAT of 59 biased devices through
-``@m...[vds]`` and ``[vdsat]``. The post script prints the least VDS - VDSAT of each device over
-the 5 us window, and the table gives the least of each group. The summer loads are resistors, so
-the summer pairs, whose drains the load drop sets, stand for them. The bench runs with
-``--schematic`` because the extracted core renames its devices. Gain and IM3 come from the gain
-and im3 rows at the same corners.
+waveform of the IM3 figure, and saves VDS and VDSAT of 59 biased devices through ``@m...[vds]`` and
+``[vdsat]``. The post script prints the least VDS - VDSAT of each device over the 5 us window, and
+the table gives the least of each group. The summer loads are resistors, so the summer pairs, whose
+drains the load drop sets, stand for them. The bench runs with ``--schematic`` because the
+extracted core renames its devices. Gain and IM3 come from the gain and im3 rows at the same
+corners.
 
 .. include:: corners/headroom.rst
 
 With signal, no tail or load enters triode at any corner or crossing of the schematic pass. The
 least margins are the pfet load of gm_2 (76 mV at ss_rc_low_1v98, 81 mV at ss_rc_low), the bias
-cascode (79 mV at ss_rc_low) and the K devices of the bias (87 mV at ff_rc_high). The summer tails keep at least 123 mV, the
-gm_cell tails 304 mV and the cmfb tails 289 mV. The start-up sense device is in triode by design,
-because it holds the start-up gate low once the loop runs. Gain is at least 16.3 dB and IM3 at
-most -45.2 dBc at these corners.
+cascode (79 mV at ss_rc_low) and the K devices of the bias (87 mV at ff_rc_high). The summer tails
+keep at least 123 mV, the gm_cell tails 304 mV and the cmfb tails 289 mV. The start-up sense device
+is in triode by design, because it holds the start-up gate low once the loop runs. Gain is at least
+16.3 dB and IM3 at most -45.2 dBc at these corners.
 
 Long mismatch run
 -----------------
-``make montecarlo`` runs irr with 200 mismatch samples at tt, ss_cold and ff_hot. The
-configuration is the make variable ``MC_CONFIG``, which defaults to ``signoff/core.toml`` (the
-extracted core alone) when that file exists and to the section's configuration before. signoff
-draws sample N with seed N, so a rerun repeats the draw, and the table names the worst sample with
-its seed. The figure of every sample is read from ``spec/values.csv`` of the run, and the table
-is not written unless every sample from 1 to 200 is there.
+``make montecarlo`` runs irr with 200 mismatch samples at tt, ss_cold and ff_hot. The configuration
+is the make variable ``MC_CONFIG``, which defaults to ``signoff/core.toml`` (the extracted core
+alone) when that file exists and to the section's configuration before. signoff draws sample N with
+seed N, so a rerun repeats the draw, and the table names the worst sample with its seed. The figure
+of every sample is read from ``spec/values.csv`` of the run. A sample whose run left no figure
+there is recorded as such, counted under every threshold, and makes the target fail.
 
 .. include:: corners/montecarlo.rst
 
 The first pass ran before the core was drawn, so it used the section's configuration on the
 schematic. No sample of the 600 falls under 28 dB. The worst is 28.45 dB at ff_hot, and the
-standard deviation is near 0.05 dB at every corner, well inside the 0.2 dB that the budget gives
-to mismatch. The same sample (seed 111) is the worst at all three corners, since signoff gives
-sample N the seed N at every corner and so draws the same mismatch at each.
+standard deviation is near 0.05 dB at every corner, well inside the 0.2 dB that the budget gives to
+mismatch. The same sample (seed 111) is the worst at all three corners, since signoff gives sample
+N the seed N at every corner and so draws the same mismatch at each.
+
