@@ -148,4 +148,3 @@ schematic. No sample of the 600 falls under 28 dB. The worst is 28.45 dB at ff_h
 standard deviation is near 0.05 dB at every corner, well inside the 0.2 dB that the budget gives to
 mismatch. The same sample (seed 111) is the worst at all three corners, since signoff gives sample
 N the seed N at every corner and so draws the same mismatch at each.
-
