@@ -377,10 +377,14 @@ proc ::corners::samples_table {target root row count thresholds args} {
     return [join $text \n]
 }
 
-# Seed of one sample, from the deck that signoff wrote for it.
+# Seed of one sample, from the deck that signoff wrote for it. A command bench leaves no
+# deck, and its seed is then given as unknown rather than guessed.
 proc ::corners::seed_of {folder corner sample} {
     set decks [glob -nocomplain -directory $folder */${corner}_sample_$sample/run.sp]
-    if {[llength $decks] != 1} {
+    if {[llength $decks] == 0} {
+        return "seed unknown"
+    }
+    if {[llength $decks] > 1} {
         error "corners: [llength $decks] decks for $corner sample $sample under $folder"
     }
     foreach line [read_lines [lindex $decks 0]] {

@@ -217,6 +217,25 @@ test samples_table-short {a run with fewer samples than asked is recorded, the m
     set corners::unmeasured 0
 } -result {1 {{   * - tt} {     - 4} {     - 28.27} {     - 0.351} {     - no figure (samples 4)} {     - 1} {     - 2} {     - met on the schematic, 1 runs without a figure}}}
 
+test seed_of-deck {the seed of a sample is read from its deck} -setup {
+    set directory [fresh_directory seeds]
+} -body {
+    write_file [file join $directory irr tt_sample_7 run.sp] "* run at tt\n.option seed=7 \n"
+    write_file [file join $directory irr tt_sample_17 run.sp] "* run at tt\n.option seed=17 \n"
+    list [corners::seed_of $directory tt 7] [corners::seed_of $directory tt 17] [corners::seed_of $directory tt 8]
+} -cleanup {
+    file delete -force $directory
+} -result {7 17 {seed unknown}}
+
+test seed_of-no-seed {a deck without a seed line fails} -setup {
+    set directory [fresh_directory seeds]
+} -body {
+    write_file [file join $directory irr tt_sample_7 run.sp] "* run at tt\n"
+    corners::seed_of $directory tt 7
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*no seed*}
+
 # HEADROOM
 
 test headroom-known {least margin over time, pfet signs taken as magnitudes} -body {
