@@ -47,6 +47,8 @@ test post-garbled {a garbled curve prints the failing value} -body {
     }
     write_columns [file join $directory irr.dat] {frequency wanted image} $rows
     run_post irr $directory
+} -cleanup {
+    file delete -force $directory
 } -match glob -result {1 {irr: cannot measure: *bad number*irr_min_db = 0}}
 
 test post-irr-missing-5MHz {a curve missing its 5 MHz point prints the failing value} -body {
@@ -57,6 +59,8 @@ test post-irr-missing-5MHz {a curve missing its 5 MHz point prints the failing v
     }
     write_columns [file join $directory irr.dat] {frequency wanted image} $rows
     run_post irr $directory
+} -cleanup {
+    file delete -force $directory
 } -match glob -result {1 {*200 points*irr_min_db = 0}}
 
 test post-irr-edge {rejection worst at 5 MHz is read at the edge} -body {
@@ -68,6 +72,8 @@ test post-irr-edge {rejection worst at 5 MHz is read at the edge} -body {
     }
     write_columns [file join $directory irr.dat] {frequency wanted image} $rows
     run_post irr $directory
+} -cleanup {
+    file delete -force $directory
 } -result {0 {irr_min_db = 25.3
 irr_min_mhz = 5}}
 
@@ -105,6 +111,8 @@ test post-startup-good {settling to 5 percent of a first-order rise} -body {
     lassign [run_post startup $directory] code output
     regexp {t_start_us = (\S+)} $output -> value
     list $code [format %.2f $value]
+} -cleanup {
+    file delete -force $directory
 } -result {0 0.30}
 
 test post-startup-left-on {a start-up device carrying 2 percent prints 1000} -body {
@@ -113,6 +121,8 @@ test post-startup-left-on {a start-up device carrying 2 percent prints 1000} -bo
     lassign [run_post startup $directory] code output
     regexp {t_start_us = (\S+)} $output -> value
     list $code $value
+} -cleanup {
+    file delete -force $directory
 } -result {0 1000}
 
 test post-startup-high {a final current 10 percent above the reference prints 1000} -body {
@@ -121,6 +131,8 @@ test post-startup-high {a final current 10 percent above the reference prints 10
     lassign [run_post startup $directory] code output
     regexp {t_start_us = (\S+)} $output -> value
     list $code $value
+} -cleanup {
+    file delete -force $directory
 } -result {0 1000}
 
 # WAKE
@@ -143,6 +155,8 @@ test post-wake-good {first-order envelope, 0.37 us through a one-period window} 
     lassign [run_post wake $directory] code output
     regexp {wake_us = (\S+)} $output -> value
     list $code [expr {$value > 0.33 && $value < 0.38}]
+} -cleanup {
+    file delete -force $directory
 } -result {0 1}
 
 test post-wake-dead {a settled amplitude far from the .ac value prints 1000} -body {
@@ -151,6 +165,8 @@ test post-wake-dead {a settled amplitude far from the .ac value prints 1000} -bo
     lassign [run_post wake $directory] code output
     regexp {wake_us = (\S+)} $output -> value
     list $code $value
+} -cleanup {
+    file delete -force $directory
 } -result {0 1000}
 
 # NOISE NORMALISATION ON THE PASSIVE NETWORK
@@ -171,6 +187,8 @@ test post-noise-passive {quadrature-referred noise is half the I-only-referred f
     regexp {onoise_nv = (\S+)} $output -> onoise
     set single [expr {$onoise / pow(10, $gain_single / 20.0)}]
     list $code [format %.2f [expr {$single / $quadrature}]] [expr {$quadrature > 15 && $quadrature < 30}]
+} -cleanup {
+    file delete -force $directory
 } -result {0 2.00 1}
 
 cleanupTests
