@@ -2,7 +2,7 @@ CONFIG := signoff/cutwater_image.toml
 BENCHES := function irr gain noise im3 wake powerdown idd stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all section test unit signoff clean $(BENCHES)
+.PHONY: all section test unit layout signoff clean $(BENCHES)
 
 all: section
 
@@ -13,7 +13,7 @@ $(BENCHES):
 	@echo "== $@ (tt, schematic)"
 	@signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -23,6 +23,15 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# Drawn core, rebuilt from its script every time
+layout:
+	@mkdir -p build
+	@rm -f build/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/core_layout.log 2>&1 \
+	    || { tail -20 build/core_layout.log; exit 1; }
+	@if grep -q "Error parsing" build/core_layout.log; then grep -A3 "Error parsing" build/core_layout.log; exit 1; fi
+	@test -s build/core.gds || { echo "layout: build/core.gds was not written"; exit 1; }
 
 clean:
 	rm -rf build
