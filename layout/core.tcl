@@ -87,8 +87,14 @@ proc top_track {slot} {
     return [expr {43.0 + 1.2 * $slot}]
 }
 proc bottom_track {slot} {
-    return [expr {9.0 - 1.2 * $slot}]
+    return [expr {10.2 - 1.2 * $slot}]
 }
+
+# Track groups of four, each between two vss guard tracks so that the outer
+# phases see the same neighbours as the inner ones
+array set group_slot {in 1 n2 1 mid 6 out 11 r1 1 n1 1 n3 6}
+set top_guards {0 5 10 15}
+set bottom_guards {0 5 10}
 
 set c1_half 13.54
 set c2_half 13.0
@@ -101,7 +107,7 @@ for {set column 0} {$column < 4} {incr column} {
 }
 set left_dummy_x [expr {[lindex $column_x 0] - $c1_half - $row_gap - $dummy_half}]
 set right_dummy_x [expr {[lindex $column_x 3] + $c1_half + $column_gap + $dummy_half}]
-set dummy_row_y 62.0
+set dummy_row_y 65.0
 set c2_row_y [expr {$dummy_row_y + 2.2 + $row_gap + 12.27}]
 set c1_row_y {}
 for {set row 0} {$row < 4} {incr row} {
@@ -110,15 +116,23 @@ for {set row 0} {$row < 4} {incr row} {
 set top_dummy_y [expr {[lindex $c1_row_y 3] + 12.81 + $row_gap + 2.2}]
 set line_offsets {-7.2 -2.4 2.4 7.2}
 
+# The order of the four lines turns by one place from row to row, so that
+# over the array every phase lies beside each of the others equally often.
+proc line_y {row_y phase turn} {
+    global line_offsets
+    return [expr {$row_y + [lindex $line_offsets [expr {($phase + $turn) % 4}]]}]
+}
+
 proc input_spine_x {phase} {
     return [expr {2.0 + 3.0 * $phase}]
 }
 proc mid_spine_x {phase} {
-    return [expr {149.0 + 2.0 * $phase}]
+    return [expr {149.5 + 2.0 * $phase}]
 }
 proc out_spine_x {phase} {
-    return [expr {158.0 + 2.0 * $phase}]
+    return [expr {159.5 + 2.0 * $phase}]
 }
+set guard_spine_x {147.5 157.5 167.5}
 
 # RESISTOR ROWS
 # Units are interleaved ABCD DCBA so that every phase has its centroid at
@@ -160,17 +174,19 @@ proc tie_dummies {positions length} {
     }
 }
 
-proc stub {x end length slot} {
-    global resistor_y
+# Every stub runs across its whole group, so each one crosses the same tracks
+proc stub {x end length group phase} {
+    global group_slot
     set from [pad_y $end $length]
+    set slot [expr {$group_slot($group) + $phase}]
+    set last [expr {$group_slot($group) + 3}]
     if {$end eq "top"} {
-        set to [top_track $slot]
-        vwire m1 $x $from [expr {$to + 0.19}] 0.5
+        vwire m1 $x $from [expr {[top_track $last] + 0.19}] 0.5
+        via $x [top_track $slot] m1 m2
     } else {
-        set to [bottom_track $slot]
-        vwire m1 $x [expr {$to - 0.19}] $from 0.5
+        vwire m1 $x [expr {[bottom_track $last] - 0.19}] $from 0.5
+        via $x [bottom_track $slot] m1 m2
     }
-    via $x $to m1 m2
 }
 
 set interleave {0 1 2 3 3 2 1 0}
@@ -186,11 +202,11 @@ for {set k 0} {$k < 8} {incr k} {
     set x [lindex $r1_x [expr {$k + 1}]]
     if {![info exists seen(r1,$phase)]} {
         set seen(r1,$phase) 1
-        stub $x top 24.85 $phase
-        stub $x bottom 24.85 $phase
+        stub $x top 24.85 in $phase
+        stub $x bottom 24.85 r1 $phase
     } else {
-        stub $x bottom 24.85 $phase
-        stub $x top 24.85 [expr {4 + $phase}]
+        stub $x bottom 24.85 r1 $phase
+        stub $x top 24.85 mid $phase
     }
 }
 
@@ -204,20 +220,20 @@ for {set k 0} {$k < 16} {incr k} {
     }
     switch $seen(r2,$phase) {
         0 {
-            stub $x top 24.85 [expr {4 + $phase}]
-            stub $x bottom 24.85 $phase
+            stub $x top 24.85 mid $phase
+            stub $x bottom 24.85 n1 $phase
         }
         1 {
-            stub $x bottom 24.85 $phase
-            stub $x top 24.85 $phase
+            stub $x bottom 24.85 n1 $phase
+            stub $x top 24.85 n2 $phase
         }
         2 {
-            stub $x top 24.85 $phase
-            stub $x bottom 24.85 [expr {4 + $phase}]
+            stub $x top 24.85 n2 $phase
+            stub $x bottom 24.85 n3 $phase
         }
         3 {
-            stub $x bottom 24.85 [expr {4 + $phase}]
-            stub $x top 24.85 [expr {8 + $phase}]
+            stub $x bottom 24.85 n3 $phase
+            stub $x top 24.85 out $phase
         }
     }
     incr seen(r2,$phase)
@@ -227,13 +243,19 @@ for {set k 0} {$k < 16} {incr k} {
 # Each group of four runs the full width of its row, so every phase has the
 # same length and crosses the same stubs.
 for {set phase 0} {$phase < 4} {incr phase} {
-    hwire m2 [top_track $phase] 1.0 32.0 0.4
-    hwire m2 [top_track $phase] 37.0 70.0 0.4
-    hwire m2 [top_track [expr {4 + $phase}]] 14.5 156.5 0.4
-    hwire m2 [top_track [expr {8 + $phase}]] 36.0 165.5 0.4
-    hwire m2 [bottom_track $phase] 15.0 34.0 0.4
-    hwire m2 [bottom_track $phase] 37.0 70.0 0.4
-    hwire m2 [bottom_track [expr {4 + $phase}]] 37.0 70.0 0.4
+    hwire m2 [top_track [expr {$group_slot(in) + $phase}]] 1.0 32.0 0.4
+    hwire m2 [top_track [expr {$group_slot(n2) + $phase}]] 37.0 70.0 0.4
+    hwire m2 [top_track [expr {$group_slot(mid) + $phase}]] 14.5 157.0 0.4
+    hwire m2 [top_track [expr {$group_slot(out) + $phase}]] 36.0 167.0 0.4
+    hwire m2 [bottom_track [expr {$group_slot(r1) + $phase}]] 15.0 34.0 0.4
+    hwire m2 [bottom_track [expr {$group_slot(n1) + $phase}]] 37.0 70.0 0.4
+    hwire m2 [bottom_track [expr {$group_slot(n3) + $phase}]] 37.0 70.0 0.4
+}
+foreach slot $top_guards x1 {-1.8 -1.8 14.5 36.0} x2 {77.0 157.8 167.8 167.8} {
+    hwire m2 [top_track $slot] $x1 $x2 0.4
+}
+foreach slot $bottom_guards x1 {15.0 15.0 37.0} {
+    hwire m2 [bottom_track $slot] $x1 77.3 0.4
 }
 
 # CAPACITOR ARRAY
@@ -250,10 +272,9 @@ set c2_pattern {1 0 2 3}
 
 # The bottom plate is reached by an m3 tongue on its right edge, because
 # no via2 may sit under the capm.
-proc capacitor_lines {row_y half phase_top phase_bottom column} {
-    global line_offsets
-    via [expr {$column - 0.73}] [expr {$row_y + [lindex $line_offsets $phase_top]}] m4 m5
-    set y [expr {$row_y + [lindex $line_offsets $phase_bottom]}]
+proc capacitor_lines {row_y turn half phase_top phase_bottom column} {
+    via [expr {$column - 0.73}] [line_y $row_y $phase_top $turn] m4 m5
+    set y [line_y $row_y $phase_bottom $turn]
     set x [expr {$column + $half + 0.45}]
     rect m3 [expr {$column + $half - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     via $x $y m2 m3
@@ -265,11 +286,11 @@ for {set row 0} {$row < 4} {incr row} {
         set phase [lindex $c1_pattern $row $column]
         set x [lindex $column_x $column]
         device xc1_[lindex $phases $phase]_$row $x $y sky130_fd_pr__cap_mim_m3_1 w 25.22 l 25.22
-        capacitor_lines $y $c1_half [lag $phase] $phase $x
+        capacitor_lines $y $row $c1_half [lag $phase] $phase $x
     }
     foreach offset $line_offsets {
         hwire m5 [expr {$y + $offset}] 0.5 138.3 1.6
-        hwire m2 [expr {$y + $offset}] 22.0 156.5 0.4
+        hwire m2 [expr {$y + $offset}] 22.0 157.0 0.4
     }
 }
 
@@ -277,11 +298,31 @@ for {set column 0} {$column < 4} {incr column} {
     set phase [lindex $c2_pattern $column]
     set x [lindex $column_x $column]
     device xc2_[lindex $phases $phase] $x $c2_row_y sky130_fd_pr__cap_mim_m3_1 w 24.14 l 24.14
-    capacitor_lines $c2_row_y $c2_half [lag $phase] $phase $x
+    capacitor_lines $c2_row_y 0 $c2_half [lag $phase] $phase $x
 }
 foreach offset $line_offsets {
-    hwire m5 [expr {$c2_row_y + $offset}] 22.0 156.5 1.6
-    hwire m2 [expr {$c2_row_y + $offset}] 22.0 165.5 0.4
+    hwire m5 [expr {$c2_row_y + $offset}] 22.0 157.0 1.6
+    hwire m2 [expr {$c2_row_y + $offset}] 22.0 167.0 0.4
+}
+
+# Guard lines on vss above and below every row of lines, m5 ones shared
+# between rows because of the m5 spacing
+set rows [concat [list $c2_row_y] $c1_row_y]
+set strips [list [list [expr {$c2_row_y - 12.8}] [expr {$c2_row_y - 11.2}]]]
+foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+    lappend strips [list [expr {$lower + 11.2}] [expr {$upper - 11.2}]]
+}
+lappend strips [list [expr {[lindex $rows end] + 11.2}] [expr {[lindex $rows end] + 12.8}]]
+foreach strip $strips {
+    rect m5 -1.8 [lindex $strip 0] 157.0 [lindex $strip 1]
+}
+foreach y $rows {
+    set right [expr {$y == $c2_row_y ? 167.0 : 157.0}]
+    foreach sign {-1 1} {
+        hwire m2 [expr {$y + $sign * 12.0}] 22.0 $right 0.4
+        via [lindex $guard_spine_x 0] [expr {$y + $sign * 12.0}] m2 m3
+        via [expr {$left_dummy_x - 0.7}] [expr {$y + $sign * 10.5}] m4 m5
+    }
 }
 
 # DUMMY CAPACITORS
@@ -330,32 +371,51 @@ foreach corner_y [list $dummy_row_y $top_dummy_y] side_y [list [expr {$c2_bottom
     rect m3 $left_edge $corner_y [expr {$left_dummy_x + 1.5}] $side_y
     rect m3 [expr {[lindex $column_x 3] + $c1_half - 0.2}] [expr {$corner_y - 2.2}] $right_edge [expr {$corner_y + 2.2}]
     rect m3 [expr {$right_dummy_x - 1.5}] $corner_y $right_edge $side_y
+    rect m3 $right_edge [expr {$corner_y - 1.0}] [lindex $guard_spine_x 0] [expr {$corner_y + 1.0}]
 }
 
 # SPINES
 # Inputs come down the left side in m4, middle and output nodes down the
 # right side in m3.
+# Each spine starts at the first track of its group, so all four have the
+# same length.
 set c1_top [expr {[lindex $c1_row_y 3] + 8.0}]
 for {set phase 0} {$phase < 4} {incr phase} {
     set x [input_spine_x $phase]
-    vwire m4 $x [expr {[top_track $phase] - 0.7}] $c1_top 1.4
-    via $x [top_track $phase] m2 m4
-    foreach y $c1_row_y {
-        via $x [expr {$y + [lindex $line_offsets $phase]}] m4 m5
+    vwire m4 $x [expr {[top_track $group_slot(in)] - 0.7}] $c1_top 1.4
+    via $x [top_track [expr {$group_slot(in) + $phase}]] m2 m4
+    foreach y $c1_row_y row {0 1 2 3} {
+        via $x [line_y $y $phase $row] m4 m5
     }
 
     set x [mid_spine_x $phase]
-    vwire m3 $x [expr {[top_track [expr {4 + $phase}]] - 0.4}] $c1_top 0.8
-    via $x [top_track [expr {4 + $phase}]] m2 m3
-    via $x [expr {$c2_row_y + [lindex $line_offsets $phase]}] m3 m5
-    foreach y $c1_row_y {
-        via $x [expr {$y + [lindex $line_offsets $phase]}] m2 m3
+    vwire m3 $x [expr {[top_track $group_slot(mid)] - 0.4}] $c1_top 0.8
+    via $x [top_track [expr {$group_slot(mid) + $phase}]] m2 m3
+    via $x [line_y $c2_row_y $phase 0] m3 m5
+    foreach y $c1_row_y row {0 1 2 3} {
+        via $x [line_y $y $phase $row] m2 m3
     }
 
     set x [out_spine_x $phase]
-    vwire m3 $x [expr {[top_track [expr {8 + $phase}]] - 0.4}] [expr {$c2_row_y + 8.0}] 0.8
-    via $x [top_track [expr {8 + $phase}]] m2 m3
-    via $x [expr {$c2_row_y + [lindex $line_offsets $phase]}] m2 m3
+    vwire m3 $x [expr {[top_track $group_slot(out)] - 0.4}] [expr {$c2_row_y + 8.0}] 0.8
+    via $x [top_track [expr {$group_slot(out) + $phase}]] m2 m3
+    via $x [line_y $c2_row_y $phase 0] m2 m3
+}
+
+# Guard spines on vss beside each group, tied to the guard tracks
+set top_guard_strip [expr {[lindex $c1_row_y 3] + 12.0}]
+foreach x {-1.0 14.0} {
+    vwire m4 $x [expr {[top_track 0] - 0.7}] [expr {$top_guard_strip + 0.7}] 1.4
+    via $x [top_track 0] m2 m4
+    via $x $top_guard_strip m4 m5
+}
+foreach x $guard_spine_x top [list $top_dummy_y $c1_top [expr {$c2_row_y + 9.0}]] first {5 5 10} {
+    vwire m3 $x [expr {[top_track $first] - 0.4}] $top 0.8
+    foreach slot $top_guards {
+        if {$slot >= $first} {
+            via $x [top_track $slot] m2 m3
+        }
+    }
 }
 
 # SUMMER
@@ -388,8 +448,8 @@ foreach x $half_x gate $half_gate name $half_name {
     vwire m2 $drain_x [expr {$out_y - 0.2}] $drain_y 0.3
     via $drain_x $out_y m2 m3
     set gate_y [expr {$summer_y + 1.62}]
-    vwire m1 $x $gate_y [expr {[top_track [expr {8 + $gate}]] + 0.19}] 0.3
-    via $x [top_track [expr {8 + $gate}]] m1 m2
+    vwire m1 $x $gate_y [expr {[top_track [expr {$group_slot(out) + 3}]] + 0.19}] 0.3
+    via $x [top_track [expr {$group_slot(out) + $gate}]] m1 m2
 }
 
 foreach x $tail_x name {i q} {
@@ -442,10 +502,21 @@ hwire m3 $out_n_y [expr {[lindex $half_x 0] - 0.5}] [expr {[lindex $load_units 2
 set drop_x [expr {[lindex $tail_x 0] - 5.5}]
 via $drop_x [expr {$summer_y + 3.13}] m1 m3
 vwire m3 $drop_x [expr {$summer_y + 2.9}] [expr {$dummy_row_y + 1.0}] 0.5
+foreach slot $top_guards {
+    via $drop_x [top_track $slot] m2 m3
+}
+
+# A second drop takes the bottom guard tracks to the same ring
+set bottom_drop_x [expr {[lindex $tail_x 0] - 5.0}]
+via $bottom_drop_x [expr {$summer_y - 3.13}] m1 m3
+vwire m3 $bottom_drop_x [expr {[bottom_track 10] - 0.3}] [expr {$summer_y - 2.9}] 0.5
+foreach slot $bottom_guards {
+    via $bottom_drop_x [bottom_track $slot] m2 m3
+}
 
 # PORTS
 foreach phase {0 1 2 3} name {inp_i inp_q inn_i inn_q} {
-    label_at $name m4 [input_spine_x $phase] [expr {[top_track $phase] + 3.0}]
+    label_at $name m4 [input_spine_x $phase] [expr {[top_track 15] + 1.0}]
 }
 label_at outp m3 [expr {[lindex $half_x 0] + 2.0}] $out_p_y
 label_at outn m3 [expr {[lindex $half_x 0] + 2.0}] $out_n_y
