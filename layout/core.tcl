@@ -138,7 +138,8 @@ set guard_spine_x {147.5 157.5 167.5}
 # Units are interleaved ABCD DCBA so that every phase has its centroid at
 # the middle of the row; the end units are dummies shorted to the guard ring.
 proc resistor_row {name center_x generator_length units order} {
-    global resistor_y resistor_pitch
+    global resistor_y resistor_pitch row_length
+    set row_length($name) $generator_length
     set count [expr {[llength $order] + 2}]
     device $name $center_x $resistor_y sky130_fd_pr__res_high_po_1p41 \
         l $generator_length nx $count viagl 100 viagr 100
@@ -175,25 +176,27 @@ proc tie_dummies {positions length} {
 }
 
 # Every stub runs across its whole group, so each one crosses the same tracks
-proc stub {x end length group phase} {
-    global group_slot
-    set from [pad_y $end $length]
-    set slot [expr {$group_slot($group) + $phase}]
-    set last [expr {$group_slot($group) + 3}]
+proc stub {x end row group phase} {
+    global group_slot row_length
+    set from [pad_y $end $row_length($row)]
+    set first $group_slot($group)
+    set last [expr {$first + 3}]
     if {$end eq "top"} {
-        vwire m1 $x $from [expr {[top_track $last] + 0.19}] 0.5
-        via $x [top_track $slot] m1 m2
+        set ends [list $from [expr {[top_track $first] - 0.19}] [expr {[top_track $last] + 0.19}]]
+        set to [top_track [expr {$first + $phase}]]
     } else {
-        vwire m1 $x [expr {[bottom_track $last] - 0.19}] $from 0.5
-        via $x [bottom_track $slot] m1 m2
+        set ends [list $from [expr {[bottom_track $first] + 0.19}] [expr {[bottom_track $last] - 0.19}]]
+        set to [bottom_track [expr {$first + $phase}]]
     }
+    vwire m1 $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.5
+    via $x $to m1 m2
 }
 
 set interleave {0 1 2 3 3 2 1 0}
 set r1_x [resistor_row xr1 24.5 24.85 8 $interleave]
 set r2_x [resistor_row xr2 53.3 24.85 16 [concat $interleave $interleave]]
-tie_dummies $r1_x 24.85
-tie_dummies $r2_x 24.85
+tie_dummies $r1_x $row_length(xr1)
+tie_dummies $r2_x $row_length(xr2)
 
 # Stage 1: a from the input down to r1, b from r1 up to the middle node
 array set seen {}
@@ -202,11 +205,11 @@ for {set k 0} {$k < 8} {incr k} {
     set x [lindex $r1_x [expr {$k + 1}]]
     if {![info exists seen(r1,$phase)]} {
         set seen(r1,$phase) 1
-        stub $x top 24.85 in $phase
-        stub $x bottom 24.85 r1 $phase
+        stub $x top xr1 in $phase
+        stub $x bottom xr1 r1 $phase
     } else {
-        stub $x bottom 24.85 r1 $phase
-        stub $x top 24.85 mid $phase
+        stub $x bottom xr1 r1 $phase
+        stub $x top xr1 mid $phase
     }
 }
 
@@ -220,20 +223,20 @@ for {set k 0} {$k < 16} {incr k} {
     }
     switch $seen(r2,$phase) {
         0 {
-            stub $x top 24.85 mid $phase
-            stub $x bottom 24.85 n1 $phase
+            stub $x top xr2 mid $phase
+            stub $x bottom xr2 n1 $phase
         }
         1 {
-            stub $x bottom 24.85 n1 $phase
-            stub $x top 24.85 n2 $phase
+            stub $x bottom xr2 n1 $phase
+            stub $x top xr2 n2 $phase
         }
         2 {
-            stub $x top 24.85 n2 $phase
-            stub $x bottom 24.85 n3 $phase
+            stub $x top xr2 n2 $phase
+            stub $x bottom xr2 n3 $phase
         }
         3 {
-            stub $x bottom 24.85 n3 $phase
-            stub $x top 24.85 out $phase
+            stub $x bottom xr2 n3 $phase
+            stub $x top xr2 out $phase
         }
     }
     incr seen(r2,$phase)
@@ -477,17 +480,17 @@ hwire m1 [expr {$summer_y - 3.13}] [lindex $tail_x 0] [lindex $tail_x 1] 0.23
 # Two units side by side between dummies, vdd at the top
 set load_x 173.0
 set load_y 25.0
-set load_units [resistor_row xload $load_x 42.21 2 {0 1}]
 set saved_y $resistor_y
 set resistor_y $load_y
-tie_dummies $load_units 42.21
-set vdd_y [expr {$load_y + 42.21 / 2.0 + 1.945 + 1.2}]
+set load_units [resistor_row xload $load_x 42.21 2 {0 1}]
+tie_dummies $load_units $row_length(xload)
+set vdd_y [expr {$load_y + 42.21 / 2.0 + 3.25}]
 foreach k {1 2} out_y [list $out_p_y $out_n_y] {
     set x [lindex $load_units $k]
-    set top [pad_y top 42.21]
+    set top [pad_y top $row_length(xload)]
     vwire m1 $x $top [expr {$vdd_y + 0.19}] 0.5
     via $x $vdd_y m1 m2
-    set bottom [pad_y bottom 42.21]
+    set bottom [pad_y bottom $row_length(xload)]
     via $x $bottom m1 m2
     vwire m2 $x $bottom [expr {$out_y + 0.2}] 0.4
     via $x $out_y m2 m3
