@@ -2,7 +2,7 @@ CONFIG := signoff/cutwater_image.toml
 BENCHES := function irr gain noise im3 wake powerdown idd stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all section test unit layout signoff clean $(BENCHES)
+.PHONY: all section test unit layout picture signoff clean $(BENCHES)
 
 all: section
 
@@ -32,6 +32,10 @@ layout:
 	    || { tail -20 build/core_layout.log; exit 1; }
 	@if grep -q "Error parsing" build/core_layout.log; then grep -A3 "Error parsing" build/core_layout.log; exit 1; fi
 	@test -s build/core.gds || { echo "layout: build/core.gds was not written"; exit 1; }
+
+# Picture of the drawn core for the documentation, not part of make test
+picture: layout
+	$(PYTHON_EXE) layout/core_picture.py build/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build
