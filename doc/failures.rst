@@ -84,3 +84,61 @@ biquad's noise power (84 nV/rtHz at the biquad input at tt). Tails of four units
 74 nV/rtHz but left the feedback cell's tail at 2.6 times its peak signal current at ff_hot,
 under the 3 times that linearity needs. The cells keep five units. The section still meets the
 noise row because the 12 dB ahead of the biquad divides its share.
+
+Core capacitors too close for the MIM rules
+-------------------------------------------
+The first array had 1.0 um between the bottom plates. The kit's KLayout deck wants 1.2 um
+between bottom plates (capm.2b) and Magic wants 1.34 um from a capm to any m3 of another net
+(capm.11). Rows are now 1.3 um apart and columns 2.5 um, which also leaves room for the
+bottom-plate contacts below (``signoff run signoff/core.toml --only drc,lvs``).
+
+No via2 under a capm
+--------------------
+The bottom plates were first reached by a via2 from the m2 line under the middle of each unit,
+which Magic refuses under a capm (capm.8). Each bottom plate now has a short m3 tongue on its
+right edge, outside the capm, and the via2 sits there.
+
+Small fixes for DRC in the core
+-------------------------------
+The m3 pad in the middle of an m2 to m4 stack was under the 0.24 um2 minimum area (m3.6) and is
+now 0.5 um square. A full via1 pad on the tail gate strip came within 0.135 um of the finger
+strips (met1.2), so that via has only its cut. A via4 pad 0.23 um from the edge of a dummy
+C2's top plate left a sliver of MIM contact under the minimum width, and the dummy vias now sit
+1.4 um inside the plate. Short m3 bridges between the dummy capacitors made narrow notches
+(met3.3c) and now run the full height of the dummies.
+
+Tail sources reached vss only through the substrate
+---------------------------------------------------
+The second tail had its sources tied to its own guard ring only, and signoff's LVS refuses a
+device whose net is joined only through the substrate. An m1 strap now joins the two tail
+rings, and the vss port sits on it. The ideal wire capacitors of the core schematic were also
+refused by LVS and are gone, since extraction now supplies those loads.
+
+Outer phase of each bus saw more ground
+---------------------------------------
+In the first clean layout every group of four phase wires (spines, tracks and the lines under
+and over the capacitor rows) had its two outer wires next to open field, so phases I+ and Q-
+carried 10 to 20 fF more capacitance to vss than Q+ and I- (for example 106 against 86 fF on the
+middle nodes, ``signoff extract signoff/core.toml core``). Every group now lies between vss guard
+wires at the same pitch, spines and stubs have equal lengths, and the order of the lines under
+the array turns by one place per row. The totals per phase now agree within 0.8% (600.4 to
+600.7 fF on the middle nodes). The tracks and spines still join A to B, B to C and C to D but not
+D to A, which is left as it is because the extracted rejection stays within 0.02 dB of the
+schematic at every corner.
+
+Extraction costs 0.7 dB of gain
+-------------------------------
+With the extracted core in the section, gain at 4 MHz falls from 17.53 dB on the schematic to
+16.84 dB at tt (``signoff sim signoff/cutwater_image.toml gain --corner tt --samples 0``, with
+and without ``--schematic``). No single parasitic dominates: coupling between the middle nodes,
+the bottom plates to substrate, the output nodes' coupling and load and the input couplings
+each take 0.05 to 0.16 dB. About 0.08 dB comes from Magic counting m4 over m3 inside every MIM
+(84 aF/um2, about 4.5% of each unit), which the capm shields in silicon. The gain row keeps
+more than 10 dB of margin, so the layout was not changed for it.
+
+LVS compares resistor lengths
+-----------------------------
+The layout fault was meant to be a resistor length that only the extracted simulation sees.
+signoff's LVS merges each series string and compares its length, so a stage-2 row drawn at
+the load length fails LVS as well as the irr row (17.55 dB at ss_cold,
+``signoff run signoff/core.toml``). The fault is listed twice, once for each check.
