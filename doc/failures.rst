@@ -103,8 +103,8 @@ Small fixes for DRC in the core
 The m3 pad in the middle of an m2 to m4 stack was under the 0.24 um2 minimum area (m3.6) and is
 now 0.5 um square. A full via1 pad on the tail gate strip came within 0.135 um of the finger
 strips (met1.2), so that via has only its cut. A via4 pad 0.23 um from the edge of a dummy
-C2's top plate left a sliver of MIM contact under the minimum width, and the dummy vias now sit
-1.4 um inside the plate. Short m3 bridges between the dummy capacitors made narrow notches
+C2's top plate left a sliver of MIM contact under the minimum width, and the dummy via pads now
+end 0.7 um inside the plate. Short m3 bridges between the dummy capacitors made narrow notches
 (met3.3c) and now run the full height of the dummies.
 
 Tail sources reached vss only through the substrate
