@@ -34,19 +34,11 @@ proc via {x y from to} {
     set levels {m1 m2 m3 m4 m5}
     set cuts {via1 via2 via3 via4}
     set cut_size {0.26 0.28 0.32 1.18}
-    set pad_size {0.38 0.40 0.50 1.60}
+    set lower_pad {0.38 0.40 0.50 1.30}
+    set upper_pad {0.38 0.50 0.50 1.60}    ;# m3 pads meet the 0.24 um2 minimum area
     for {set level [lsearch $levels $from]} {$level < [lsearch $levels $to]} {incr level} {
-        set pad [lindex $pad_size $level]
-        if {$level == 3} {
-            square m4 $x $y 1.30
-        } else {
-            square [lindex $levels $level] $x $y $pad
-        }
-        if {$level == 1} {
-            square m3 $x $y 0.5
-        } else {
-            square [lindex $levels [expr {$level + 1}]] $x $y $pad
-        }
+        square [lindex $levels $level] $x $y [lindex $lower_pad $level]
+        square [lindex $levels [expr {$level + 1}]] $x $y [lindex $upper_pad $level]
         square [lindex $cuts $level] $x $y [lindex $cut_size $level]
     }
 }
@@ -71,16 +63,15 @@ proc device {name x y generator args} {
 }
 
 # PHASES
-# A = I+, B = Q+, C = I-, D = Q-; each phase lags the one before it by
-# 90 degrees for the wanted signal, and every stage takes its capacitor from
-# the next phase in this list.
+# Phases 0 to 3 (A to D) are I+, Q+, I- and Q-. Each lags the one before it
+# by 90 degrees for the wanted signal, and both stages take each phase's
+# capacitor from the next phase in this list.
 set phases {ip qp in qn}
 proc lag {phase} {
     return [expr {($phase + 1) % 4}]
 }
 
 # FLOOR PLAN (um)
-set track_pitch 1.2
 set resistor_y 26.0
 set resistor_pitch 1.89
 proc top_track {slot} {
@@ -137,7 +128,7 @@ set guard_spine_x {147.5 157.5 167.5}
 # RESISTOR ROWS
 # Units are interleaved ABCD DCBA so that every phase has its centroid at
 # the middle of the row; the end units are dummies shorted to the guard ring.
-proc resistor_row {name center_x generator_length units order} {
+proc resistor_row {name center_x generator_length order} {
     global resistor_y resistor_pitch row_length
     set row_length($name) $generator_length
     set count [expr {[llength $order] + 2}]
@@ -193,8 +184,8 @@ proc stub {x end row group phase} {
 }
 
 set interleave {0 1 2 3 3 2 1 0}
-set r1_x [resistor_row xr1 24.5 24.85 8 $interleave]
-set r2_x [resistor_row xr2 53.3 24.85 16 [concat $interleave $interleave]]
+set r1_x [resistor_row xr1 24.5 24.85 $interleave]
+set r2_x [resistor_row xr2 53.3 24.85 [concat $interleave $interleave]]
 tie_dummies $r1_x $row_length(xr1)
 tie_dummies $r2_x $row_length(xr2)
 
@@ -482,7 +473,7 @@ set load_x 173.0
 set load_y 25.0
 set saved_y $resistor_y
 set resistor_y $load_y
-set load_units [resistor_row xload $load_x 42.21 2 {0 1}]
+set load_units [resistor_row xload $load_x 42.21 {0 1}]
 tie_dummies $load_units $row_length(xload)
 set vdd_y [expr {$load_y + 42.21 / 2.0 + 3.25}]
 foreach k {1 2} out_y [list $out_p_y $out_n_y] {
