@@ -339,7 +339,7 @@ foreach side {left right} x [list $left_dummy_x $right_dummy_x] {
     }
 }
 
-# Bottom plates of the dummies joined in m3, corners in m2
+# Bottom plates of the dummies joined in m3
 for {set column 0} {$column < 3} {incr column} {
     set x1 [expr {[lindex $column_x $column] + $c1_half - 0.1}]
     set x2 [expr {[lindex $column_x [expr {$column + 1}]] - $c1_half + 0.1}]
@@ -347,11 +347,8 @@ for {set column 0} {$column < 3} {incr column} {
         rect m3 $x1 [expr {$y - 2.2}] $x2 [expr {$y + 2.2}]
     }
 }
-set stack [concat [list $c2_row_y] $c1_row_y]
 foreach x [list $left_dummy_x $right_dummy_x] {
-    for {set index 0} {$index < 4} {incr index} {
-        set lower [lindex $stack $index]
-        set upper [lindex $stack [expr {$index + 1}]]
+    foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
         rect m3 [expr {$x - $dummy_half}] [expr {$lower + 10.0}] [expr {$x + $dummy_half}] [expr {$upper - 10.0}]
     }
 }
@@ -370,9 +367,8 @@ foreach corner_y [list $dummy_row_y $top_dummy_y] side_y [list [expr {$c2_bottom
 
 # SPINES
 # Inputs come down the left side in m4, middle and output nodes down the
-# right side in m3.
-# Each spine starts at the first track of its group, so all four have the
-# same length.
+# right side in m3. Each spine starts at the first track of its group, so
+# all four of a group have the same length.
 set c1_top [expr {[lindex $c1_row_y 3] + 8.0}]
 for {set phase 0} {$phase < 4} {incr phase} {
     set x [input_spine_x $phase]
