@@ -142,3 +142,13 @@ The layout fault was meant to be a resistor length that only the extracted simul
 signoff's LVS merges each series string and compares its length, so a stage-2 row drawn at
 the load length fails LVS as well as the irr row (17.55 dB at ss_cold,
 ``signoff run signoff/core.toml``). The fault is listed twice, once for each check.
+
+Drawn tail fingers and the nf=8 schematic differ at the corners
+---------------------------------------------------------------
+The drawn tails are eight separate 5 um fingers, which LVS merges and matches with the
+schematic's ``w=40 nf=8``. Both carry 78.63 uA (core supply current) at tt, but at ss_cold the
+drawn tails carry 1.7% less (55.96 against 56.92 uA) and at ff_hot 1.2% more (107.74 against
+106.50 uA), from ``signoff sim signoff/core.toml core_current --corner C`` with and without
+``--schematic``. A schematic with eight separate fingers gives the extracted figures exactly, so
+the kit's corner models treat one nf=8 device and eight single fingers differently. The summer
+schematic was left as it is.
