@@ -3,7 +3,7 @@ BENCHES := function irr gain noise im3 wake powerdown idd stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all section test unit signoff clean crossings findings montecarlo $(BENCHES)
+.PHONY: all section test unit layout picture signoff clean crossings findings montecarlo $(BENCHES)
 
 all: section
 
@@ -14,7 +14,7 @@ $(BENCHES):
 	@echo "== $@ (tt, schematic)"
 	@signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -24,6 +24,19 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# Drawn core, rebuilt from its script every time
+layout:
+	@mkdir -p build
+	@rm -f build/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/core_layout.log 2>&1 \
+	    || { tail -20 build/core_layout.log; exit 1; }
+	@if grep -q "Error parsing" build/core_layout.log; then grep -A3 "Error parsing" build/core_layout.log; exit 1; fi
+	@test -s build/core.gds || { echo "layout: build/core.gds was not written"; exit 1; }
+
+# Picture of the drawn core for the documentation, not part of make test
+picture: layout
+	$(PYTHON_EXE) layout/core_picture.py build/core.gds doc/core_layout.png
 
 # CORNERS CLOSED
 # Long runs outside CI. Each target reruns its simulations and rewrites its tables in
@@ -52,12 +65,12 @@ define table
 	exit $$status
 endef
 
-crossings:
+crossings: layout
 	@rm -rf build/corners/crossings && mkdir -p build/corners/crossings doc/corners
 	@$(foreach case,$(CROSSINGS),$(call run,build/corners/crossings/$(case),signoff sim $(CROSSING_CONFIG) $(SECTION_BENCHES) --corner $(case) --samples 0 -j $(JOBS) --out build/corners/crossings/$(case));)
 	@$(call table,doc/corners/crossings.rst,crossings $(CROSSING_CONFIG) build/corners/crossings "function_tt" $(CROSSINGS))
 
-findings:
+findings: layout
 	@rm -rf build/corners/passives build/corners/noise build/corners/headroom
 	@mkdir -p build/corners/passives build/corners/noise build/corners/headroom doc/corners
 	@$(foreach corner,$(PASSIVES),$(call run,build/corners/passives/$(corner),signoff sim $(CROSSING_CONFIG) irr --corner $(corner) --samples 20 -j $(JOBS) --out build/corners/passives/$(corner));)
@@ -70,7 +83,7 @@ findings:
 	($(call table,doc/corners/headroom.rst,headroom build/corners/headroom $(HEADROOM_CORNERS))) || status=1; \
 	exit $$status
 
-montecarlo:
+montecarlo: layout
 	@rm -rf build/corners/montecarlo && mkdir -p build/corners/montecarlo doc/corners
 	@$(foreach corner,$(MC_CORNERS),$(call run,build/corners/montecarlo/$(corner),signoff sim $(MC_CONFIG) irr --corner $(corner) --samples $(MC_SAMPLES) -j $(JOBS) --out build/corners/montecarlo/$(corner));)
 	@$(call table,doc/corners/montecarlo.rst,samples montecarlo build/corners/montecarlo irr $(MC_SAMPLES) "25 28" $(MC_CORNERS))
