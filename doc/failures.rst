@@ -165,4 +165,6 @@ drawn tails carry 1.7% less (55.96 against 56.92 uA) and at ff_hot 1.2% more (10
 106.50 uA), from ``signoff sim signoff/core.toml core_current --corner C`` with and without
 ``--schematic``. A schematic with eight separate fingers gives the extracted figures exactly, so
 the kit's corner models treat one nf=8 device and eight single fingers differently. The summer
-schematic was left as it is.
+schematic now draws each tail as eight instances of the 5 um unit, and the replica sink as two,
+and the core supply current of schematic and extraction agree to five figures at the three
+corners.
