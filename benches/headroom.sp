@@ -21,8 +21,22 @@ xbench diff_i diff_q enable outp outn vdd 0 section
 .save v(outp) v(outn) v(xbench.xdut.sum_p) v(xbench.xdut.sum_n)
 
 * SUMMER
-.save @m.xbench.xdut.xcore.xsummer.xtail_i.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xbench.xdut.xcore.xsummer.xtail_q.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_i_1.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i_1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_i_2.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i_2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_i_3.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i_3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_i_4.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i_4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_i_5.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i_5.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_i_6.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i_6.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_i_7.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i_7.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_i_8.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_i_8.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_q_1.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q_1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_q_2.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q_2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_q_3.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q_3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_q_4.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q_4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_q_5.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q_5.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_q_6.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q_6.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_q_7.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q_7.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xcore.xsummer.xtail_q_8.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xcore.xsummer.xtail_q_8.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xbench.xdut.xcore.xsummer.xpair_i_p_a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xbench.xdut.xcore.xsummer.xpair_i_p_a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xbench.xdut.xcore.xsummer.xpair_i_p_b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xbench.xdut.xcore.xsummer.xpair_i_p_b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xbench.xdut.xcore.xsummer.xpair_i_n_a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xbench.xdut.xcore.xsummer.xpair_i_n_a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -93,7 +107,8 @@ xbench diff_i diff_q enable outp outn vdd 0 section
 .save @m.xbench.xdut.xbias.xcore.xstart.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xstart.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xbench.xdut.xbias.xcore.xpullup.msky130_fd_pr__pfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xpullup.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xbench.xdut.xbias.xcore.xrep_pair.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xbench.xdut.xbias.xcore.xrep_pair.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xbench.xdut.xbias.xcore.xrep_sink.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xrep_sink.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xbias.xcore.xrep_sink_1.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xrep_sink_1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbench.xdut.xbias.xcore.xrep_sink_2.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xrep_sink_2.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 set wr_singlescale
