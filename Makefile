@@ -71,15 +71,17 @@ crossings: layout
 	@$(call table,doc/corners/crossings.rst,crossings $(CROSSING_CONFIG) build/corners/crossings "function_tt" $(CROSSINGS))
 
 findings: layout
-	@rm -rf build/corners/passives build/corners/noise build/corners/headroom
-	@mkdir -p build/corners/passives build/corners/noise build/corners/headroom doc/corners
+	@rm -rf build/corners/passives build/corners/noise build/corners/noise_split build/corners/headroom
+	@mkdir -p build/corners/passives build/corners/headroom doc/corners
 	@$(foreach corner,$(PASSIVES),$(call run,build/corners/passives/$(corner),signoff sim $(CROSSING_CONFIG) irr --corner $(corner) --samples 20 -j $(JOBS) --out build/corners/passives/$(corner));)
 	@$(call run,build/corners/noise,signoff sim $(CROSSING_CONFIG) noise_shares --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/noise)
+	@$(call run,build/corners/noise_split,signoff sim $(CROSSING_CONFIG) noise_shares --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --schematic --samples 0 -j $(JOBS) --out build/corners/noise_split)
 	@$(call run,build/corners/headroom/margins,signoff sim $(CROSSING_CONFIG) headroom --corner $(subst $() ,$(comma),$(HEADROOM_CORNERS)) --schematic --samples 0 -j $(JOBS) --out build/corners/headroom/margins)
 	@$(call run,build/corners/headroom/rows,signoff sim $(CROSSING_CONFIG) gain im3 --corner $(subst $() ,$(comma),$(HEADROOM_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/headroom/rows)
 	@status=0; \
 	($(call table,doc/corners/passives_irr.rst,samples findings build/corners/passives irr 20 "25 28" $(PASSIVES))) || status=1; \
 	($(call table,doc/corners/noise_shares.rst,noise build/corners/noise $(NOISE_CORNERS))) || status=1; \
+	($(call table,doc/corners/noise_shares_split.rst,noise build/corners/noise_split $(NOISE_CORNERS))) || status=1; \
 	($(call table,doc/corners/headroom.rst,headroom build/corners/headroom $(HEADROOM_CORNERS))) || status=1; \
 	exit $$status
 

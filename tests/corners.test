@@ -46,6 +46,7 @@ proc sample_run {directory corner values} {
     write_file [file join $directory spec table.md] \
         [table_md [list [list "image rejection" "at least 25" $worst "$corner sample $index" "met on the schematic"]]]
     write_file $directory.command "signoff sim signoff/x.toml irr --corner $corner --samples [llength $values]\n"
+    write_file $directory.log "Not a sign-off. Schematic of bias, core; runs in $directory/spec\n"
 }
 
 # READING
@@ -114,7 +115,31 @@ test verdicts-paired {rows of both files are paired in order} -setup {
     list [dict get $verdicts gain limit] [dict get $verdicts irr_nominal status]
 } -cleanup {
     file delete -force $directory
-} -result {{at least 6} {missed on the schematic}}
+} -result {{at least 6} missed}
+
+test netlist_of-section {a section run with the core extracted is named so} -body {
+    corners::netlist_of [makeFile "row gain, met on the schematic: 17 dB\nNot a sign-off. Schematic of bias, gm_cell, cmfb; runs in x/spec\n" run.log]
+} -cleanup {
+    removeFile run.log
+} -result {extracted core with the schematic bias, gm_cell, cmfb}
+
+test netlist_of-schematic {a run that lists the core as schematic is a schematic run} -body {
+    corners::netlist_of [makeFile "Not a sign-off. Schematic of bias, core, gm_cell, cmfb; runs in x/spec\n" run.log]
+} -cleanup {
+    removeFile run.log
+} -result schematic
+
+test netlist_of-extracted {a run of extracted netlists alone} -body {
+    corners::netlist_of [makeFile "Not a sign-off. Extracted netlists; runs in x/spec\n" run.log]
+} -cleanup {
+    removeFile run.log
+} -result {extracted layout}
+
+test netlist_of-silent {a log that does not say which netlist ran fails} -body {
+    corners::netlist_of [makeFile "row irr, met: 28.5 dB\n" run.log]
+} -cleanup {
+    removeFile run.log
+} -returnCodes error -match glob -result {*does not say which netlist ran*}
 
 test verdicts-mismatch {a table.md worst that is not in values.csv fails} -setup {
     set directory [fresh_directory verdicts]
@@ -195,7 +220,7 @@ test samples_table-known {a mismatch record with its worst sample, seed and coun
      - 24.80 (2, 102)
      - 1
      - 2
-     - met on the schematic
+     - met
    \* - ff_hot
      - 4
      - 28.30
@@ -203,7 +228,7 @@ test samples_table-known {a mismatch record with its worst sample, seed and coun
      - 28.10 (1, 101)
      - 0
      - 0
-     - met on the schematic}
+     - met}
 
 test samples_table-short {a run with fewer samples than asked is recorded, the missing one under every threshold} -setup {
     set directory [fresh_directory montecarlo]
@@ -215,7 +240,7 @@ test samples_table-short {a run with fewer samples than asked is recorded, the m
 } -cleanup {
     file delete -force $directory
     set corners::unmeasured 0
-} -result {1 {{   * - tt} {     - 4} {     - 28.27} {     - 0.351} {     - no figure (samples 4)} {     - 1} {     - 2} {     - met on the schematic, 1 runs without a figure}}}
+} -result {1 {{   * - tt} {     - 4} {     - 28.27} {     - 0.351} {     - no figure (samples 4)} {     - 1} {     - 2} {     - met, 1 runs without a figure}}}
 
 test seed_of-deck {the seed of a sample is read from its deck} -setup {
     set directory [fresh_directory seeds]
@@ -349,6 +374,7 @@ proc headroom_run {directory command} {
     write_file [file join $directory margins spec headroom tt post.log] $log
     write_file [file join $directory margins.command] $command
     write_file [file join $directory rows.command] "signoff sim x.toml gain im3 --corner tt\n"
+    write_file [file join $directory rows.log] "Not a sign-off. Schematic of bias; runs in rows/spec\n"
 }
 
 test headroom_table-known {least margin of each group with its device, then gain and IM3} -setup {
@@ -384,11 +410,12 @@ test crossings-unmeasured {every judged row is listed, and a bench that left no 
     file mkdir [file join $directory runs hot spec gain hot] [file join $directory runs hot spec function hot] \
         [file join $directory runs hot spec wake hot]
     write_file [file join $directory runs hot.command] "signoff sim own.toml gain function wake --corner hot\n"
+    write_file [file join $directory runs hot.log] "Not a sign-off. Schematic of bias, gm_cell; runs in runs/hot/spec\n"
     set text [corners::crossings [file join $directory own.toml] [file join $directory runs] function_tt hot]
     list $corners::unmeasured [lrange [split $text \n] end-11 end]
 } -cleanup {
     file delete -force $directory
     set corners::unmeasured 0
-} -result {1 {{   * - hot} {     - gain} {     - gain} {     - 17.26 dB} {     - at least 6} {     - met on the schematic} {   * - hot} {     - wake} {     - -} {     - no figure} {     - -} {     - not measured, see its run.log}}}
+} -result {1 {{   * - hot} {     - gain} {     - gain} {     - 17.26 dB} {     - at least 6} {     - met} {   * - hot} {     - wake} {     - -} {     - no figure} {     - -} {     - not measured, see its run.log}}}
 
 cleanupTests
