@@ -87,6 +87,17 @@ array set group_slot {in 1 n2 1 mid 6 out 11 r1 1 n1 1 n3 6}
 set top_guards {0 5 10 15}
 set bottom_guards {0 5 10}
 
+# Shields on vss at the half slots put vss at 0.6 um on both sides of every
+# phase track, so no phase track lies beside another phase
+set shield_width 0.3
+proc shield_slots {first} {
+    set slots {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend slots [expr {$first - 0.5 + $k}]
+    }
+    return $slots
+}
+
 set c1_half 13.54
 set c2_half 13.0
 set dummy_half 2.93
@@ -112,6 +123,14 @@ set line_offsets {-7.2 -2.4 2.4 7.2}
 proc line_y {row_y phase turn} {
     global line_offsets
     return [expr {$row_y + [lindex $line_offsets [expr {($phase + $turn) % 4}]]}]
+}
+
+# A single row cannot turn, so the C2 lines lie between m5 shields on vss
+# instead, at the m5 pitch of 3.2 um
+set c2_offsets {-9.6 -3.2 3.2 9.6}
+proc c2_line_y {phase} {
+    global c2_row_y c2_offsets
+    return [expr {$c2_row_y + [lindex $c2_offsets $phase]}]
 }
 
 proc input_spine_x {phase} {
@@ -252,26 +271,51 @@ foreach slot $bottom_guards x1 {15.0 15.0 37.0} {
     hwire m2 [bottom_track $slot] $x1 77.3 0.4
 }
 
+# Track shields, tied to the vss drops and guard spines that they cross
+foreach first {1 6 11} x1 {-1.8 14.5 36.0} x2 {77.0 157.8 167.8} ties {{76.5} {76.5 147.5 157.5} {76.5 147.5 157.5 167.5}} {
+    foreach slot [shield_slots $first] {
+        hwire m2 [top_track $slot] $x1 $x2 $shield_width
+        foreach x $ties {
+            via $x [top_track $slot] m2 m3
+        }
+    }
+}
+foreach first {1 6} x1 {15.0 37.0} {
+    foreach slot [shield_slots $first] {
+        hwire m2 [bottom_track $slot] $x1 77.3 $shield_width
+        via 77.0 [bottom_track $slot] m2 m3
+    }
+}
+
 # CAPACITOR ARRAY
 # C1 is a Latin square: every phase has one unit in each row and column,
 # and its four units are symmetric about the centre of the array.
 set c1_pattern {
-    {3 2 1 0}
-    {1 0 3 2}
-    {2 3 0 1}
     {0 1 2 3}
+    {1 3 0 2}
+    {2 0 3 1}
+    {3 2 1 0}
 }
 # C2 keeps each differential pair mirrored about the centre line
 set c2_pattern {1 0 2 3}
 
 # The bottom plate is reached by an m3 tongue on its right edge, because
 # no via2 may sit under the capm.
-proc capacitor_lines {row_y turn half phase_top phase_bottom column} {
-    via [expr {$column - 0.73}] [line_y $row_y $phase_top $turn] m4 m5
-    set y [line_y $row_y $phase_bottom $turn]
+proc capacitor_lines {top_y y half column} {
+    via [expr {$column - 0.73}] $top_y m4 m5
     set x [expr {$column + $half + 0.45}]
     rect m3 [expr {$column + $half - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     via $x $y m2 m3
+}
+
+# Shields on vss between and beside the m2 lines of a row, tied to the first
+# guard spine
+proc line_shields {row_y right} {
+    global guard_spine_x
+    foreach offset {-9.6 -4.8 0.0 4.8 9.6} {
+        hwire m2 [expr {$row_y + $offset}] 22.0 $right 0.4
+        via [lindex $guard_spine_x 0] [expr {$row_y + $offset}] m2 m3
+    }
 }
 
 for {set row 0} {$row < 4} {incr row} {
@@ -280,30 +324,40 @@ for {set row 0} {$row < 4} {incr row} {
         set phase [lindex $c1_pattern $row $column]
         set x [lindex $column_x $column]
         device xc1_[lindex $phases $phase]_$row $x $y sky130_fd_pr__cap_mim_m3_1 w 25.22 l 25.22
-        capacitor_lines $y $row $c1_half [lag $phase] $phase $x
+        capacitor_lines [line_y $y [lag $phase] $row] [line_y $y $phase $row] $c1_half $x
     }
     foreach offset $line_offsets {
         hwire m5 [expr {$y + $offset}] 0.5 138.3 1.6
         hwire m2 [expr {$y + $offset}] 22.0 157.0 0.4
     }
+    line_shields $y 157.0
 }
 
 for {set column 0} {$column < 4} {incr column} {
     set phase [lindex $c2_pattern $column]
     set x [lindex $column_x $column]
     device xc2_[lindex $phases $phase] $x $c2_row_y sky130_fd_pr__cap_mim_m3_1 w 24.14 l 24.14
-    capacitor_lines $c2_row_y 0 $c2_half [lag $phase] $phase $x
+    capacitor_lines [c2_line_y [lag $phase]] [c2_line_y $phase] $c2_half $x
 }
-foreach offset $line_offsets {
+foreach offset $c2_offsets {
     hwire m5 [expr {$c2_row_y + $offset}] 22.0 157.0 1.6
     hwire m2 [expr {$c2_row_y + $offset}] 22.0 167.0 0.4
 }
+foreach offset {-12.8 -6.4 0.0 6.4 12.8} {
+    hwire m2 [expr {$c2_row_y + $offset}] 22.0 167.0 0.4
+    via [lindex $guard_spine_x 0] [expr {$c2_row_y + $offset}] m2 m3
+}
+foreach offset {-6.4 0.0 6.4} {
+    hwire m5 [expr {$c2_row_y + $offset}] 20.0 157.0 1.6
+}
+rect m5 16.4 [expr {$c2_row_y - 12.0}] 20.4 [expr {$c2_row_y + 12.0}]
 
 # Guard lines on vss above and below every row of lines, m5 ones shared
 # between rows because of the m5 spacing
 set rows [concat [list $c2_row_y] $c1_row_y]
-set strips [list [list [expr {$c2_row_y - 12.8}] [expr {$c2_row_y - 11.2}]]]
-foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+set strips [list [list [expr {$c2_row_y - 13.6}] [expr {$c2_row_y - 12.0}]]]
+lappend strips [list [expr {$c2_row_y + 12.0}] [expr {[lindex $c1_row_y 0] - 11.2}]]
+foreach lower [lrange $c1_row_y 0 end-1] upper [lrange $c1_row_y 1 end] {
     lappend strips [list [expr {$lower + 11.2}] [expr {$upper - 11.2}]]
 }
 lappend strips [list [expr {[lindex $rows end] + 11.2}] [expr {[lindex $rows end] + 12.8}]]
@@ -311,10 +365,11 @@ foreach strip $strips {
     rect m5 -1.8 [lindex $strip 0] 157.0 [lindex $strip 1]
 }
 foreach y $rows {
-    set right [expr {$y == $c2_row_y ? 167.0 : 157.0}]
     foreach sign {-1 1} {
-        hwire m2 [expr {$y + $sign * 12.0}] 22.0 $right 0.4
-        via [lindex $guard_spine_x 0] [expr {$y + $sign * 12.0}] m2 m3
+        if {$y != $c2_row_y} {
+            hwire m2 [expr {$y + $sign * 12.0}] 22.0 157.0 0.4
+            via [lindex $guard_spine_x 0] [expr {$y + $sign * 12.0}] m2 m3
+        }
         via [expr {$left_dummy_x - 0.7}] [expr {$y + $sign * 10.5}] m4 m5
     }
 }
@@ -381,15 +436,30 @@ for {set phase 0} {$phase < 4} {incr phase} {
     set x [mid_spine_x $phase]
     vwire m3 $x [expr {[top_track $group_slot(mid)] - 0.4}] $c1_top 0.8
     via $x [top_track [expr {$group_slot(mid) + $phase}]] m2 m3
-    via $x [line_y $c2_row_y $phase 0] m3 m5
+    via $x [c2_line_y $phase] m3 m5
     foreach y $c1_row_y row {0 1 2 3} {
         via $x [line_y $y $phase $row] m2 m3
     }
 
     set x [out_spine_x $phase]
-    vwire m3 $x [expr {[top_track $group_slot(out)] - 0.4}] [expr {$c2_row_y + 8.0}] 0.8
+    vwire m3 $x [expr {[top_track $group_slot(out)] - 0.4}] [expr {$c2_row_y + 10.4}] 0.8
     via $x [top_track [expr {$group_slot(out) + $phase}]] m2 m3
-    via $x [line_y $c2_row_y $phase 0] m2 m3
+    via $x [c2_line_y $phase] m2 m3
+}
+
+# Spine shields on vss between and beside the spines of every group
+foreach k {0 1 2 3 4} {
+    set x [expr {0.5 + 3.0 * $k}]
+    vwire m4 $x [expr {[top_track 0] - 0.25}] $c1_top 0.4
+    via $x [top_track 0] m2 m4
+
+    set x [expr {148.5 + 2.0 * $k}]
+    vwire m3 $x [expr {[top_track 5] - 0.25}] $c1_top $shield_width
+    via $x [top_track 5] m2 m3
+
+    set x [expr {158.5 + 2.0 * $k}]
+    vwire m3 $x [expr {[top_track 10] - 0.25}] [expr {$c2_row_y + 10.4}] $shield_width
+    via $x [top_track 10] m2 m3
 }
 
 # Guard spines on vss beside each group, tied to the guard tracks
@@ -399,7 +469,7 @@ foreach x {-1.0 14.0} {
     via $x [top_track 0] m2 m4
     via $x $top_guard_strip m4 m5
 }
-foreach x $guard_spine_x top [list $top_dummy_y $c1_top [expr {$c2_row_y + 9.0}]] first {5 5 10} {
+foreach x $guard_spine_x top [list $top_dummy_y $c1_top [expr {$c2_row_y + 11.4}]] first {5 5 10} {
     vwire m3 $x [expr {[top_track $first] - 0.4}] $top 0.8
     foreach slot $top_guards {
         if {$slot >= $first} {
