@@ -252,6 +252,22 @@ for {set k 0} {$k < 16} {incr k} {
     incr seen(r2,$phase)
 }
 
+# Stub shields on vss between every two units and outside the end ones, from
+# the pads to the guard track beyond the farthest group, where they are tied
+proc stub_shields {positions length top_guard bottom_guard} {
+    global resistor_y shield_width
+    set reach [expr {$length / 2.0 + 2.05 + 0.25}]
+    foreach left [lrange $positions 0 end-1] right [lrange $positions 1 end] {
+        set x [expr {($left + $right) / 2.0}]
+        vwire m1 $x [expr {$resistor_y + $reach}] [expr {[top_track $top_guard] + 0.19}] $shield_width
+        via $x [top_track $top_guard] m1 m2
+        vwire m1 $x [expr {[bottom_track $bottom_guard] - 0.19}] [expr {$resistor_y - $reach}] $shield_width
+        via $x [bottom_track $bottom_guard] m1 m2
+    }
+}
+stub_shields $r1_x $row_length(xr1) 10 5
+stub_shields $r2_x $row_length(xr2) 15 10
+
 # TRACKS
 # Each group of four runs the full width of its row, so every phase has the
 # same length and crosses the same stubs.
@@ -510,6 +526,13 @@ foreach x $half_x gate $half_gate name $half_name {
     set gate_y [expr {$summer_y + 1.62}]
     vwire m1 $x $gate_y [expr {[top_track [expr {$group_slot(out) + 3}]] + 0.19}] 0.3
     via $x [top_track [expr {$group_slot(out) + $gate}]] m1 m2
+}
+
+# Gate shields on vss beside every gate wire, tied to the top guard track
+foreach x [concat [expr {[lindex $half_x 0] - 3.0}] $half_x] {
+    set x [expr {$x + 1.5}]
+    vwire m1 $x [expr {$summer_y + 1.5}] [expr {[top_track 15] + 0.19}] $shield_width
+    via $x [top_track 15] m1 m2
 }
 
 foreach x $tail_x name {i q} {
