@@ -253,15 +253,16 @@ for {set k 0} {$k < 16} {incr k} {
 }
 
 # Stub shields on vss between every two units and outside the end ones, from
-# the pads to the guard track beyond the farthest group, where they are tied
+# the pads to the guard track beyond the farthest group, where they are tied.
+# They are 0.2 um wide to pass between the 0.58 um gaps of the pads.
 proc stub_shields {positions length top_guard bottom_guard} {
-    global resistor_y shield_width
-    set reach [expr {$length / 2.0 + 2.05 + 0.25}]
+    global resistor_y
+    set reach [expr {$length / 2.0 + 2.05 - 2.105}]
     foreach left [lrange $positions 0 end-1] right [lrange $positions 1 end] {
         set x [expr {($left + $right) / 2.0}]
-        vwire m1 $x [expr {$resistor_y + $reach}] [expr {[top_track $top_guard] + 0.19}] $shield_width
+        vwire m1 $x [expr {$resistor_y + $reach}] [expr {[top_track $top_guard] + 0.19}] 0.2
         via $x [top_track $top_guard] m1 m2
-        vwire m1 $x [expr {[bottom_track $bottom_guard] - 0.19}] [expr {$resistor_y - $reach}] $shield_width
+        vwire m1 $x [expr {[bottom_track $bottom_guard] - 0.19}] [expr {$resistor_y - $reach}] 0.2
         via $x [bottom_track $bottom_guard] m1 m2
     }
 }
@@ -367,6 +368,13 @@ foreach offset {-6.4 0.0 6.4} {
     hwire m5 [expr {$c2_row_y + $offset}] 20.0 157.0 1.6
 }
 rect m5 16.4 [expr {$c2_row_y - 12.0}] 20.4 [expr {$c2_row_y + 12.0}]
+
+# The mirrored C2 order puts B, A, C and D side by side, so an m3 shield on
+# vss stands between each two bottom plates. It joins the bottom dummies' m3.
+for {set column 0} {$column < 3} {incr column} {
+    set x [expr {([lindex $column_x $column] + [lindex $column_x [expr {$column + 1}]]) / 2.0}]
+    vwire m3 $x [expr {$dummy_row_y - 2.0}] [expr {$c2_row_y + 12.27}] 0.3
+}
 
 # Guard lines on vss above and below every row of lines, m5 ones shared
 # between rows because of the m5 spacing
