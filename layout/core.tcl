@@ -306,7 +306,9 @@ foreach first {1 6} x1 {15.0 37.0} {
 
 # CAPACITOR ARRAY
 # C1 is a Latin square: every phase has one unit in each row and column,
-# and its four units are symmetric about the centre of the array.
+# and its four units are symmetric about the centre of the array. Every two
+# phases also lie side by side twice along the rows and twice along the
+# columns, because the row and column gaps differ.
 set c1_pattern {
     {0 1 2 3}
     {1 3 0 2}
@@ -360,6 +362,8 @@ foreach offset $c2_offsets {
     hwire m5 [expr {$c2_row_y + $offset}] 22.0 157.0 1.6
     hwire m2 [expr {$c2_row_y + $offset}] 22.0 167.0 0.4
 }
+
+# C2 shields, the m5 ones tied to the guard strips by a strap at the left end
 foreach offset {-12.8 -6.4 0.0 6.4 12.8} {
     hwire m2 [expr {$c2_row_y + $offset}] 22.0 167.0 0.4
     via [lindex $guard_spine_x 0] [expr {$c2_row_y + $offset}] m2 m3
@@ -536,9 +540,10 @@ foreach x $half_x gate $half_gate name $half_name {
     via $x [top_track [expr {$group_slot(out) + $gate}]] m1 m2
 }
 
-# Gate shields on vss beside every gate wire, tied to the top guard track
-foreach x [concat [expr {[lindex $half_x 0] - 3.0}] $half_x] {
-    set x [expr {$x + 1.5}]
+# Gate shields on vss between and beside the gate wires
+set gate_shield_x [lmap x $half_x {expr {$x - 1.5}}]
+lappend gate_shield_x [expr {[lindex $half_x end] + 1.5}]
+foreach x $gate_shield_x {
     vwire m1 $x [expr {$summer_y + 1.5}] [expr {[top_track 15] + 0.19}] $shield_width
     via $x [top_track 15] m1 m2
 }
