@@ -168,3 +168,34 @@ the kit's corner models treat one nf=8 device and eight single fingers different
 schematic now draws each tail as eight instances of the 5 um unit, and the replica sink as two,
 and the core supply current of schematic and extraction agree to five figures at the three
 corners.
+
+C2 output line left open by the new pitch
+-----------------------------------------
+Moving the C2 lines to the 3.2 um m5 pitch put the outn_q line 9.6 um above the row centre,
+beyond the output spines, which ended 8.0 um above it. LVS found the C2 bottom plate of outn_q
+on a net of its own (``signoff run signoff/core.toml --only drc,lvs``). The output spines and
+their shields now end 10.4 um above the row centre.
+
+Gate shield drawn on a gate wire
+--------------------------------
+The first list of summer gate shields started half a pitch late, so one shield lay on the gate
+wire of the first I+ half and tied outp_i to vss. LVS reported it as an output net merged into
+vss. The shields are now placed 1.5 um before every gate wire and 1.5 um after the last one.
+
+Turned-over MIM units are seen by LVS
+-------------------------------------
+A planted fault was tried with the four Q+ units of C1 turned over, so that the bottom plate
+sits on the input in that phase only. signoff's LVS keeps the top plate first and reports that
+inn_i lacks a top plate and carries a bottom plate, and ``signoff extract signoff/core.toml
+core`` writes no netlist for a layout that does not match, so the extracted irr row cannot run
+on it. The first drawing of the copy also broke capm.2b_a (1.2 um from a MIM bottom plate to
+other m3). Magic's flat extraction of the copy moved about 80 fF to vss from the Q+ middle node
+to inn_i. The fault was dropped, because LVS already catches the slip.
+
+Shields cost 0.19 dB of extracted gain
+--------------------------------------
+The vss shields between the phase wires add about 100 fF to every middle node and 25 fF to
+every output. The extracted gain at 4 MHz falls from 16.84 to 16.65 dB at tt against 17.53 dB
+on the schematic (``signoff sim signoff/cutwater_image.toml gain --corner tt --samples 0``, with
+and without ``--schematic``), so extraction now costs 0.88 dB. The gain row keeps more than
+10 dB of margin and the rejection moved by 0.02 dB or less, so the shields stay.
