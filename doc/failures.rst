@@ -199,3 +199,17 @@ every output. The extracted gain at 4 MHz falls from 16.84 to 16.65 dB at tt aga
 on the schematic (``signoff sim signoff/cutwater_image.toml gain --corner tt --samples 0``, with
 and without ``--schematic``), so extraction now costs 0.88 dB. The gain row keeps more than
 10 dB of margin and the rejection moved by 0.02 dB or less, so the shields stay.
+
+Top-plate metal over the capacitors moved the extracted zeros
+-------------------------------------------------------------
+The kit's generator covers the whole top plate of a MIM with via3 and m4 by default, and the
+extraction counts that m4 over the m3 bottom plate again (0.084 fF/um2), so about 57 fF stood in
+parallel with every C1 unit and 13 fF with every C2 unit, 4.4% of each. Both zeros moved down
+by that much. At the CI corners the rejection did not change (28.61 dB at tt), but at the
+passives crossing with ff transistors and res and cap high (RC at 1.33 times nominal) it fell
+from 28.59 dB on the schematic to 26.52 dB extracted, from ``signoff sim corners/crossings.toml
+irr --corner ff_rc_high --samples 0`` with and without ``--schematic``. Removing only those
+eight capacitors from the extracted deck gave 28.60 dB back. Each top plate is now contacted by
+a strip a tenth of the unit wide (``ccov 10``). The parallel capacitance fell to 45 fF per C1
+phase and 10 fF per C2 (0.9%), and the same run reads 28.22 dB at ff_rc_high and 28.61 dB at tt.
+The extracted gain at tt rose from 16.65 to 16.70 dB.

@@ -318,6 +318,11 @@ set c1_pattern {
 # C2 keeps each differential pair mirrored about the centre line
 set c2_pattern {1 0 2 3}
 
+# Each top plate is contacted by a strip one tenth of the unit wide (ccov 10).
+# With the full m4 cover, extraction put 4.4% of each capacitor again in
+# parallel with it, which moved both zeros down and cost 2 dB of rejection at
+# the hot res-high crossing.
+
 # The bottom plate is reached by an m3 tongue on its right edge, because
 # no via2 may sit under the capm.
 proc capacitor_lines {top_y y half column} {
@@ -342,7 +347,7 @@ for {set row 0} {$row < 4} {incr row} {
     for {set column 0} {$column < 4} {incr column} {
         set phase [lindex $c1_pattern $row $column]
         set x [lindex $column_x $column]
-        device xc1_[lindex $phases $phase]_$row $x $y sky130_fd_pr__cap_mim_m3_1 w 25.22 l 25.22
+        device xc1_[lindex $phases $phase]_$row $x $y sky130_fd_pr__cap_mim_m3_1 w 25.22 l 25.22 ccov 10
         capacitor_lines [line_y $y [lag $phase] $row] [line_y $y $phase $row] $c1_half $x
     }
     foreach offset $line_offsets {
@@ -355,7 +360,7 @@ for {set row 0} {$row < 4} {incr row} {
 for {set column 0} {$column < 4} {incr column} {
     set phase [lindex $c2_pattern $column]
     set x [lindex $column_x $column]
-    device xc2_[lindex $phases $phase] $x $c2_row_y sky130_fd_pr__cap_mim_m3_1 w 24.14 l 24.14
+    device xc2_[lindex $phases $phase] $x $c2_row_y sky130_fd_pr__cap_mim_m3_1 w 24.14 l 24.14 ccov 10
     capacitor_lines [c2_line_y [lag $phase]] [c2_line_y $phase] $c2_half $x
 }
 foreach offset $c2_offsets {
