@@ -8,9 +8,10 @@ Each target simulates again and rewrites its own tables in ``doc/corners/``, whi
 below. Each table names the commands that made it and the netlist that they simulated, so a table
 always shows the last run of the circuit as it then stood.
 
-The first pass recorded here is on the schematic with estimated wire loads. Once the drawn core is
-part of the section's configuration, the same targets simulate the extracted core in every
-whole-section bench, and ``make montecarlo`` moves to the core's own configuration.
+The runs recorded here simulate the drawn core as extracted (capacitance only) with the schematic
+biquad and bias around it, as every whole-section bench of CI does. ``make montecarlo`` runs the
+core's own configuration, which holds the extracted core between the schematic bias and biquad.
+Each target builds the layout first.
 
 Crossings
 ---------
@@ -61,7 +62,7 @@ runs every configuration there.
 The cold passives crossing runs at both ends of the supply. The RC product does not depend on the
 supply, but the headroom does, and not one way. At 1.62 V, the supply of ss_cold, the bias cascode
 has its least margin. At 1.98 V the pfet loads of the gm_cells keep about 5 mV less and IM3 is 0.5
-dB worse (schematic pass of the headroom table below). Power-down leakage, which grows with supply,
+dB worse (headroom table below). Power-down leakage, which grows with supply,
 is negligible at -40 C.
 
 The locked irr, stability and startup rows run only with mismatch samples, so the crossings
@@ -75,10 +76,11 @@ and judges each row with signoff.
 
 .. include:: corners/crossings.rst
 
-In the schematic pass every row is met at every crossing, and no block stopped working there. The
-closest figures are IM3 at ss_rc_low_1v98 (-45.2 dBc against -36 dBc) and the function rejection at
-ff_85c_1v62 (28.6 dB against 25 dB). No case needed a mended block or a row of its own beyond the
-nominal rows above.
+Every row is met at every crossing, and no block stopped working there, so no case needed a mended
+block or a row of its own beyond the nominal rows above. The closest figures are the input noise at
+ss_85c_1v62 (42.3 against 45 nV/rtHz), IM3 at ss_rc_low_1v98 (-44.8 against -36 dBc) and the
+function rejection at ff_85c_1v62 (28.6 against 25 dB). The common-mode overshoot at wake reaches
+10.9% at ff_85c_1v62 and stays under 3% at the other crossings (limit 20%).
 
 Review cases
 ------------
@@ -92,8 +94,10 @@ dB at both passives crossings. The irr bench runs there with 20 mismatch samples
 
 .. include:: corners/passives_irr.rst
 
-In the schematic pass the worst sample at ff_rc_high is 28.43 dB, 0.17 dB under the ideal figure,
-which is inside the 0.2 dB that the budget gives to mismatch. ss_rc_low stays within 0.02 dB of it.
+The worst sample at ff_rc_high is 28.12 dB, 0.5 dB under the ideal figure, and at ss_rc_low
+28.54 dB. With the full m4 cover that the kit's generator gives each top plate, extraction put 4.4%
+of every capacitor again in parallel with it and ff_rc_high read 26.5 dB (a note in the design
+failures). The top plates are now contacted by a narrow strip, which leaves 0.9% in parallel.
 
 Noise shares
 ~~~~~~~~~~~~
@@ -106,12 +110,18 @@ core group.
 
 .. include:: corners/noise_shares.rst
 
-In the schematic pass the three biquad cells and the damping resistor add up to 24.6 nV/rtHz at
-ff_rc_high, twice the 12 nV/rtHz of the plan's budget. The input cell alone gives 20 nV/rtHz, a
-quarter of the noise power. The summer gives 17.8 nV/rtHz against a budget of 13. The total still
-meets the noise row (39.1 against 45 nV/rtHz) because the sources and the polyphase give 24.8
-nV/rtHz against the 28 of the budget. The common-mode loops and the bias add nothing that shows,
-since their noise reaches the output as common mode.
+The extracted netlist keeps no block names inside the core, so the first table gives the core as
+one group. The same bench with ``--schematic`` splits it into the polyphase and the summer.
+
+.. include:: corners/noise_shares_split.rst
+
+At the hot res-high crossing the total is 42.0 nV/rtHz extracted (38.9 on the schematic), against
+a limit of 45. The three biquad cells and the damping resistor add up to 26.8 nV/rtHz there, more
+than twice the 12 nV/rtHz of the plan's budget. The input cell alone gives 22 nV/rtHz, a quarter of
+the noise power. On the schematic the summer gives 17.7 nV/rtHz against a budget of 13, and the
+sources and the polyphase 24.7 against 28. The extracted core loses 0.8 dB of gain ahead of the
+biquad, which raises the biquad's input-referred share by the same ratio. The common-mode loops
+and the bias add nothing that shows, since their noise reaches the output as common mode.
 
 Headroom over the IM3 waveform
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -125,12 +135,12 @@ corners.
 
 .. include:: corners/headroom.rst
 
-With signal, no tail or load enters triode at any corner or crossing of the schematic pass. The
-least margins are the pfet load of gm_2 (76 mV at ss_rc_low_1v98, 81 mV at ss_rc_low), the bias
-cascode (79 mV at ss_rc_low) and the K devices of the bias (87 mV at ff_rc_high). The summer tails
-keep at least 123 mV, the gm_cell tails 304 mV and the cmfb tails 289 mV. The start-up sense device
-is in triode by design, because it holds the start-up gate low once the loop runs. Gain is at least
-16.3 dB and IM3 at most -45.2 dBc at these corners.
+With signal, no tail or load enters triode at any corner or crossing. The least margins are the pfet
+load of gm_2 (73 mV at ss_rc_low_1v98, 78 mV at ss_rc_low), the bias cascode (79 mV at ss_rc_low)
+and the K devices of the bias (87 mV at ff_rc_high). The summer tails keep at least 124 mV, the
+gm_cell tails 302 mV and the cmfb tails 286 mV. The start-up sense device is in triode by design,
+because it holds the start-up gate low once the loop runs. Gain is at least 15.4 dB and IM3 at most
+-44.8 dBc at these corners.
 
 Long mismatch run
 -----------------
@@ -143,8 +153,7 @@ there is recorded as such, counted under every threshold, and makes the target f
 
 .. include:: corners/montecarlo.rst
 
-The first pass ran before the core was drawn, so it used the section's configuration on the
-schematic. No sample of the 600 falls under 28 dB. The worst is 28.45 dB at ff_hot, and the
+No sample of the 600 falls under 28 dB. The worst is 28.47 dB at ff_hot (seed 11), and the
 standard deviation is near 0.05 dB at every corner, well inside the 0.2 dB that the budget gives to
-mismatch. The same sample (seed 111) is the worst at all three corners, since signoff gives sample
-N the seed N at every corner and so draws the same mismatch at each.
+mismatch. signoff gives sample N the seed N at every corner and so draws the same mismatch at each,
+which is why one seed can be the worst at two corners. No sample failed.
