@@ -20,7 +20,8 @@ summer sit below it, and the two summer loads stand at the lower right.
   the centre line.
 - Narrow dummy MIMs close all four sides of the array. Their plates are shorted and tied to vss.
 - Every top plate (c0) faces the input side and every bottom plate the middle or output node,
-  in all four phases.
+  in all four phases. Each top plate is contacted by a strip a tenth of the unit wide, so little
+  m4 lies over the bottom plate.
 - Stage 1 (8 units) and stage 2 (16 units) are rows of res_high_po_1p41 interleaved ABCD DCBA,
   with a shorted dummy at each end and the kit's guard ring around each row.
 - The summer pairs are split into halves placed ABBA between their two tails (8 fingers of
@@ -49,8 +50,8 @@ The m5 lines over the four C1 rows carry the inputs and are not shielded, becaus
 room for them. Their order turns by one place from row to row, so every input lies beside each
 of its two neighbours in the sequence three times.
 
-The extracted coupling between the phase nodes of each stage is below, in fF, before and after
-the shields (``signoff extract signoff/core.toml core``, build/extracted/core.spice). A, B, C
+The extracted coupling between the phase nodes of each stage is below, in fF, in the first
+drawing without shields and as drawn now (``signoff extract signoff/core.toml core``, build/extracted/core.spice). A, B, C
 and D are I+, Q+, I- and Q-. The total is every capacitance at the node, spread over the four
 phases.
 
@@ -67,7 +68,7 @@ phases.
      - B-D
      - Total per phase
    * - input
-     - before
+     - first drawing
      - 82.2
      - 80.6
      - 82.4
@@ -76,16 +77,16 @@ phases.
      - 58.3
      - 530.0 to 530.4
    * -
-     - after
-     - 73.5
-     - 73.6
-     - 73.6
-     - 73.3
-     - 56.0
-     - 56.1
-     - 544.9 to 545.3
+     - as drawn
+     - 27.3
+     - 27.4
+     - 27.3
+     - 27.1
+     - 9.8
+     - 9.8
+     - 212.1 to 212.5
    * - stage 1 inner node
-     - before
+     - first drawing
      - 2.23
      - 2.23
      - 2.17
@@ -94,7 +95,7 @@ phases.
      - 0.38
      - 5.9 to 6.9
    * -
-     - after
+     - as drawn
      - 0.66
      - 0.66
      - 0.64
@@ -103,7 +104,7 @@ phases.
      - 0.28
      - 9.5 to 9.9
    * - middle node
-     - before
+     - first drawing
      - 66.9
      - 68.0
      - 67.0
@@ -112,16 +113,16 @@ phases.
      - 44.4
      - 600.4 to 600.7
    * -
-     - after
-     - 40.4
-     - 40.4
-     - 40.5
-     - 40.0
-     - 40.1
-     - 40.0
-     - 699.5 to 699.8
+     - as drawn
+     - 31.0
+     - 31.0
+     - 31.0
+     - 30.6
+     - 30.6
+     - 30.6
+     - 467.1 to 467.6
    * - stage 2 first inner node
-     - before
+     - first drawing
      - 2.86
      - 2.86
      - 2.81
@@ -130,7 +131,7 @@ phases.
      - 0.38
      - 8.2 to 9.3
    * -
-     - after
+     - as drawn
      - 0.66
      - 0.66
      - 0.64
@@ -139,7 +140,7 @@ phases.
      - 0.28
      - 13.1 to 13.6
    * - stage 2 second inner node
-     - before
+     - first drawing
      - 2.93
      - 2.93
      - 2.88
@@ -148,7 +149,7 @@ phases.
      - 0.38
      - 8.5 to 9.5
    * -
-     - after
+     - as drawn
      - 0.66
      - 0.66
      - 0.64
@@ -157,7 +158,7 @@ phases.
      - 0.28
      - 13.5 to 13.8
    * - stage 2 third inner node
-     - before
+     - first drawing
      - 3.19
      - 3.18
      - 3.13
@@ -166,7 +167,7 @@ phases.
      - 0.38
      - 9.4 to 10.7
    * -
-     - after
+     - as drawn
      - 0.66
      - 0.66
      - 0.64
@@ -175,7 +176,7 @@ phases.
      - 0.28
      - 15.6 to 16.0
    * - output
-     - before
+     - first drawing
      - 17.9
      - 17.0
      - 17.4
@@ -184,16 +185,18 @@ phases.
      - 8.0
      - 136.0 to 137.0
    * -
-     - after
+     - as drawn
+     - 6.94
      - 6.86
-     - 6.86
-     - 6.83
+     - 6.91
      - 6.61
-     - 6.69
+     - 6.77
      - 6.63
-     - 162.3 to 162.3
+     - 130.5 to 130.8
 
-The middle nodes now couple by 40.0 to 40.5 fF in every pair and the outputs by 6.6 to 6.9 fF.
+The middle nodes now couple by 30.6 to 31.0 fF in every pair and the outputs by 6.6 to 6.9 fF.
+The totals of the input, middle and output nodes also fell when the top-plate contacts became
+strips, because the m4 over each bottom plate had counted as capacitance across the capacitor.
 On the small inner nodes, neighbours in the sequence still couple by 0.66 fF against 0.28 fF for
 D-A. That comes from the heads of neighbouring resistor units in the ABCD DCBA rows, whose li
 and poly leave no room for a shield, and it leaves one phase of each inner node 0.3 to 0.4 fF
@@ -217,15 +220,19 @@ Figures of the drawn core. Extracted figures use ``parasitics = "c"``.
      - about 200 x 150 um planned
      - ``signoff run signoff/core.toml``
    * - image rejection, worst of 20 samples at three corners
-     - 28.48 dB (ff_hot)
+     - 28.47 dB (ff_hot)
      -
      - ``signoff run signoff/core.toml``
    * - image rejection at tt, ss_cold, ff_hot, no mismatch
-     - 28.62, 28.63, 28.61 dB
+     - 28.61, 28.62, 28.61 dB
      - 28.61, 28.62, 28.61 dB
      - ``signoff sim signoff/cutwater_image.toml irr --corner C --samples 0`` with and without ``--schematic``
+   * - image rejection at the hot res-high crossing (ff_rc_high), no mismatch
+     - 28.22 dB
+     - 28.59 dB
+     - ``signoff sim corners/crossings.toml irr --corner ff_rc_high --samples 0`` with and without ``--schematic``
    * - gain at 4 MHz, tt
-     - 16.65 dB
+     - 16.70 dB
      - 17.53 dB
      - ``signoff sim signoff/cutwater_image.toml gain --corner tt --samples 0`` with and without ``--schematic``
    * - core supply current (both tails) at tt, ss_cold, ff_hot
@@ -237,15 +244,17 @@ The core is 25% larger than planned. The array with its dummies spans 131 by 141
 spines at its sides and the resistor rows, tracks and summer below it make up the rest. The
 shields fit in the existing pitches, so the size did not change.
 
-The extracted gain is 0.19 dB lower than before the shields, from the extra capacitance to vss
-on the middle and output nodes. The rejection moved by 0.02 dB or less.
+The shields cost 0.19 dB of extracted gain, from the extra capacitance to vss on the middle and
+output nodes, and the strip contacts gave 0.05 dB back. At the CI corners the rejection is within
+0.01 dB of the schematic. At the hot res-high crossing the 0.9% that still stands across each
+capacitor costs 0.4 dB.
 
 The supply current of schematic and extraction agrees at all three corners, because the summer
 schematic draws each tail as the eight 5 um units that are drawn.
 
 The planted fault (``tests/faults/stage2_load_length.patch``) draws the stage-2 row with the
 load unit's length. ``signoff run signoff/core.toml`` reports it twice: LVS sees the merged
-string lengths, and the extracted irr row falls to 17.49 dB at ss_cold.
+string lengths, and the extracted irr row falls to 18.18 dB at ss_cold.
 
 A second fault was tried and not kept: the four Q+ units of C1 turned over, with the bottom
 plate on the input. LVS sees it, because a MIM's top plate comes first, and reports that inn_i
