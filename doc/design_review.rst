@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit work by readers who had no part in it, each given only
 the requirements and the plan. They worked concrete cases by hand against the kit's model files.
-A second reading of the plan added case 12. The table keeps each finding, the fix as it is built
-in the first release, and the bench, row or test that covers it. Where the covering run needs the
-corners, mismatch samples or crossings of the second release, the table says so.
+A second reading of the plan added case 12, and a review of the first release added cases 13 to
+15. The table keeps each finding, the fix as it is built, and the bench, row, run or test that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +31,8 @@ corners, mismatch samples or crossings of the second release, the table says so.
      - blocks irr at a crossing
      - Zeros at 2.575 and 5.625 MHz (R1 = 12 kOhm, C1 = 5.15 pF, R2 = 24 kOhm, C2 = 1.18 pF),
        placed for the kit's spread of 0.726 to 1.332.
-     - irr row at three corners with 20 samples. The passives crossings run with the second
-       release.
+     - irr row at three corners with 20 samples; irr at both passives crossings with 20 samples
+       (``make findings``, Corners notes).
    * - 3
      - IM3 at ss_cold, where the constant-gm bias lowers the summer current, reaches -36.1 dBc
        with the gain split of the plan's first draft.
@@ -52,22 +52,25 @@ corners, mismatch samples or crossings of the second release, the table says so.
        to 44 to 46 nV/rtHz at the hot res-high crossing.
      - risks noise
      - Gain placed ahead of the biquad (summer 3, biquad 6 dB), so its share is small.
-     - noise row at three corners. The hot res-high crossing runs with the second release.
+     - noise row at three corners; noise with each block's share at the hot res-high crossing
+       (``make findings``, Corners notes).
    * - 6
      - At ff_hot a tail sized for 0.15 V of VDSAT at ss_cold falls into triode, and at ff, 1.62 V,
        85 C the biquad nodes sit near 0.95 V.
      - risks gain and im3
      - Summer in moderate inversion, tails at or under 0.1 V of VDSAT at ss_cold, split tails in
        the gm_cell, node levels from a replica of the summer load drop.
-     - gain and im3 rows at ff_hot. The headroom sweep over the IM3 waveform and the hot 1.62 V
-       crossing run with the second release.
+     - gain and im3 rows at ff_hot; least VDS - VDSAT over the IM3 waveform for every biased
+       device at three corners and five crossings, with gain and im3 there (``make findings``,
+       Corners notes).
    * - 7
      - One cmfb design for two loops whose loads differ by 2.4 to 2.7 times leaves node 1 near
        29 degrees of phase margin.
      - risks cm_stability_1
-     - ``cmfb`` takes a load parameter and node 1's copy is scaled.
+     - ``cmfb`` takes a load parameter and node 1's copy is scaled. The margins settle near 65 and
+       86 degrees, so the balance target is judged by its purpose, no ringing at wake (case 14).
      - cm_stability_1 and cm_stability_2 rows at three corners with 10 samples; the stability
-       bench prints -180 where a loop has no 0 dB crossing.
+       bench prints -180 where a loop has no 0 dB crossing; the row wake_cm_overshoot.
    * - 8
      - A start-up device left on raises every current by 27 to 74% and still passes a start-up
        bench that judges the bias against its own final value. A dead bias passes wake in 0 us.
@@ -103,10 +106,67 @@ corners, mismatch samples or crossings of the second release, the table says so.
        models configuration simulates the schematic core, so a layout that loses 4 dB to
        coupling between phases would still pass.
      - blocks the extracted figure
-     - Not built yet. With the core layout, ``signoff/core.toml`` of kind analog will hold the
-       extracted core to irr of at least 25 dB over the three corners and 20 samples, and the
-       whole-section benches will simulate the extracted core.
-     - Listed in ``signoff/pending`` under ``core_analog``.
+     - ``signoff/core.toml`` of kind analog holds the extracted core (``layout/core.tcl``, DRC and
+       LVS clean, capacitance extracted) to irr of at least 25 dB over the three corners and 20
+       samples, and every whole-section bench simulates the extracted core.
+     - irr row of ``signoff/core.toml``; its planted fault ``stage2_load_length``; the 200-sample
+       record (``make montecarlo``).
+   * - 13
+     - The summer tails were single 40 um fingers against the 5 um finger of the bias reference,
+       and the first release measured 3 to 11% of current per width between those model bins. A
+       layout drawn in units would then not match the schematic that LVS compares.
+     - risks the summer current and LVS
+     - Each tail is eight separate 5 um units, the replica sink two, and each pair device two
+       3 um halves for the ABBA placement, as drawn.
+     - core supply current of ``signoff/core.toml`` (bench core_current), extracted against
+       ``--schematic``: 78.63, 55.96 and 107.74 uA both ways at tt, ss_cold and ff_hot; LVS.
+   * - 14
+     - About 20 ns after the bias started, the output common mode jumped 20 to 23% past its step
+       at wake (1.65 V against 1.40 V settled at tt) and no bench measured it. The cmfb's sum node
+       floated low in power-down, so the sink pulled the load gates down before the follower
+       could hold them.
+     - risks wake, rings at wake
+     - A pfet holds the cmfb sum node at VDD in power-down. The wake bench prints the peak and the
+       overshoot as a share of the step.
+     - row wake_cm_overshoot (at most 20%); planted fault ``cmfb_preset_missing``; tests of the
+       overshoot measurement in ``tests/post.test``.
+   * - 15
+     - The tcltest suite left its temporary folders behind.
+     - minor
+     - Each test removes what it writes in its cleanup.
+     - ``tclsh tests/all.tcl`` leaves ``build/tests`` empty.
+
+Status after the second release
+-------------------------------
+Figures of the section come from ``signoff run signoff/cutwater_image.toml`` in the CI of the
+second release, on the extracted core with the schematic biquad and bias, at tt, ss_cold and
+ff_hot. Figures at the crossings and of the long mismatch run come from ``make crossings``,
+``make findings`` and ``make montecarlo``, recorded in the Corners notes with their commands.
+
+- Cases 1, 2 and 9: worst image rejection SECTION_IRR over the three corners and 20 samples
+  each, and 28.47 dB over 200 samples at each corner. At the passives crossings the worst of 20
+  samples is 28.12 dB (ff_rc_high) and 28.54 dB (ss_rc_low) against the ideal 28.6 dB. The
+  first extraction lost 2.1 dB at ff_rc_high to top-plate metal counted across each capacitor,
+  which the strip contacts removed.
+- Cases 3 and 10: IM3 at most SECTION_IM3. At the crossings it is at most -44.8 dBc
+  (ss_rc_low_1v98).
+- Cases 4 and 5: input noise at most SECTION_NOISE. At the hot res-high crossing it is 42.0
+  nV/rtHz extracted. The biquad gives 26.8 nV/rtHz of it, more than twice its budget, and the
+  input cell alone a quarter of the noise power, so the noise row has less margin than the plan
+  expected (42.3 nV/rtHz at ss_85c_1v62 against 45).
+- Case 6: no tail or load leaves saturation over the IM3 waveform at any corner or crossing. The
+  least margins are 73 mV (a gm_2 pfet load at ss_rc_low_1v98), 79 mV (bias cascode, ss_rc_low)
+  and 87 mV (K devices, ff_rc_high). Gain is at least 15.4 dB and IM3 at most -44.8 dBc there.
+- Case 7 and 14: phase margins of at least SECTION_PM1 and SECTION_PM2 degrees over 10 samples at
+  each corner. The margins stay about 21 degrees apart, so balance is judged by the overshoot at
+  wake, which is at most SECTION_OVERSHOOT at the three corners and 10.9% at the crossings
+  (ff_85c_1v62), against the target of 20%.
+- Case 8: start-up within SECTION_STARTUP, and both planted circuit faults are caught.
+- Case 11: the function rows read SECTION_FUNCTION.
+- Case 12: ``signoff run signoff/core.toml`` ends SIGNOFF PASS, with the worst extracted sample
+  at 28.47 dB. The planted layout fault is caught by LVS and by the irr row (18.18 dB).
+- Case 13: the core supply current agrees to five figures between schematic and extraction at
+  the three corners.
 
 Status after the first release
 ------------------------------

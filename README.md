@@ -26,31 +26,40 @@ it within a microsecond, for a tracker that sleeps between short position fixes.
 
 ## Results
 
-Figures from `signoff run signoff/cutwater_image.toml` (signoff 1.6c, CI of this release), all on
-the schematic with estimated wire loads. The tt column is the typical corner (1.8 V, 27 C), with
-the worst of 20 or 10 mismatch samples where the row has them. The last column is the worst
-over tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and
-cap low). Nothing is extracted yet.
+Figures from `signoff run signoff/cutwater_image.toml` (signoff 1.6c) in the CI run of this
+release. The polyphase network and the summer are the drawn core, extracted with capacitance
+only, and the biquad and bias are their schematics with estimated wire loads between the blocks.
+The tt column is the typical corner (1.8 V, 27 C), with the worst of 20 or 10 mismatch samples
+where the row has them. The last column is the worst over tt, ss_cold (ss, 1.62 V, -40 C, res and
+cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
-| Row | Limit | tt | Worst of three corners |
-|---|---|---|---|
-| image rejection, 3 to 5 MHz, worst sample | >= 25 dB (stretch 28) | 28.53 dB | 28.51 dB (ff_hot) |
-| gain at 4 MHz | >= 6 dB | 18.17 dB | 17.37 dB (ff_hot) |
-| gain flatness, 3 to 5 MHz | <= 3 dB | 0.82 dB | 1.40 dB (ss_cold) |
-| input noise at 4 MHz | <= 45 nV/rtHz | 34.5 nV/rtHz | 38.4 nV/rtHz (ff_hot) |
-| IM3, 2 x 100 mV at the output | <= -36 dBc | -53.3 dBc | -49.7 dBc (ss_cold) |
-| wake time | <= 2 us (stretch 1) | 0.47 us | 0.66 us (ss_cold) |
-| power-down current | <= 1 uA | 0.09 nA | 0.89 nA (ff_hot) |
-| supply current at 1.8 V, 27 C | <= 0.8 mA | 0.437 mA | tt only |
-| function, wanted 3.5 MHz against image 4.5 MHz | >= 25 dB | 30.8 dB | 28.5 dB (ff_hot) |
-| common-mode phase margin, output node, worst sample | >= 45 deg | 63.7 deg | 63.6 deg (ss_cold) |
-| common-mode phase margin, second node, worst sample | >= 45 deg | 85.6 deg | 85.5 deg (ss_cold) |
-| bias start-up, worst case and sample | <= 1 us | 0.45 us | 0.54 us (ss_cold) |
-| model against transistors | <= 1.5 dB | not built | listed in `signoff/pending` |
+RESULTS_TABLE
 
-The verdict of that run is `SIGNOFF OPEN`: every row is met except the model row, which waits
-for the Verilog-A model. The planted fault (start-up device left on) is caught by the startup
-bench at every corner.
+The verdict of that run is `SIGNOFF OPEN`: every row is met, and only the model row stays open
+until the Verilog-A model exists. The planted faults (start-up device left on, cmfb without its
+sum preset) are caught by the startup and wake_cm_overshoot rows.
+
+The drawn core has a configuration of its own, `signoff/core.toml`, which holds it to the image
+rejection row on the extracted netlist between the schematic bias and biquad. Its run in the same
+CI ends `SIGNOFF PASS`: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS
+matched, worst extracted sample CORE_IRR over three corners and 20 samples, and the planted layout
+fault (stage-2 resistor row drawn at the load length) caught by LVS and by that row.
+
+Outside CI, `make crossings`, `make findings` and `make montecarlo` run every bench at the five
+crossings of process, supply, temperature and passives, the review's corner cases, and 200
+mismatch samples of the extracted core at each corner. Every row holds at every crossing, and no
+sample of the 600 falls under 28 dB (worst 28.47 dB). The records are in `doc/corners.rst`.
+
+## Core layout
+
+![core layout](doc/core_layout.png)
+
+The core is 179.1 by 208.5 um (37,349 um2, `signoff run signoff/core.toml`). Sixteen C1 units form
+a Latin square with every phase's units symmetric about the centre, the four C2 units are
+mirrored in a row beneath, dummies close the array, and the resistor rows are interleaved ABCD
+DCBA. Every group of phase wires has a vss shield between each two wires. The summer pairs are
+split ABBA between their tails. `doc/core_layout.rst` gives the floor plan and the extracted
+coupling between phases.
 
 ## Ports
 
@@ -64,29 +73,38 @@ bench at every corner.
 
 ## Running it
 
-On a fresh machine of the project's kind (ngspice 45, Tcl 8.6 with tcllib, the SKY130 kit under
-`PDK_ROOT` and `signoff`):
+On a fresh machine of the project's kind (ngspice 45, Magic, Netgen, KLayout, Tcl 8.6 with
+tcllib, the SKY130 kit under `PDK_ROOT` and `signoff`):
 
-```
-make          # every bench of the section at tt, figures as printed
-make test     # the tcltest suite, then signoff run on every configuration in signoff/
-```
+| Target | What it does |
+|---|---|
+| `make` | every bench of the section at tt, figures as printed |
+| `make test` | the tcltest suite, the core layout, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the core from `layout/core.tcl` into `build/core.gds` |
+| `make picture` | redraws `doc/core_layout.png` from that GDS |
+| `make crossings` | every bench once at each crossing, table in `doc/corners/` |
+| `make findings` | the review's corner cases (rejection at the passives crossings, noise shares, headroom) |
+| `make montecarlo` | 200 mismatch samples of irr on the extracted core at each corner |
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. The last three targets take a few
+minutes each on 8 cores and are not part of CI.
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches
 at the three corners with their mismatch samples, holds each figure to the locked limits in
-`signoff/cutwater_image.limits.toml`, and plants the faults listed in the configuration. Its
-last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
-failure is listed in `signoff/pending`, which `make test` prints first.
+`signoff/cutwater_image.limits.toml` and `signoff/core.limits.toml`, checks the drawn core's DRC,
+LVS and extraction, and plants the faults listed in the configurations. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
+`signoff/pending`, which `make test` prints first.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file: polyphase, summer, core, gm_cell, cmfb, biquad, bias, cutwater_image |
+| `layout/` | `core.tcl`, the Magic script that draws the core, and the picture generator |
 | `benches/` | ngspice decks, one per bench, and the mixer and load fixture they share |
-| `scripts/` | Tcl measurement: `measure.tcl` (curves, tones, settling, phase margin) and `post.tcl` (figures of each bench) |
-| `tests/` | tcltest cases of the measurement, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table and design-failure notes |
+| `scripts/` | Tcl measurement: `measure.tcl` (curves, tones, settling, phase margin, overshoot, headroom, noise shares), `post.tcl` (figures of each bench) and `corners.tcl` (tables of the corner runs) |
+| `corners/` | the crossing corners and review benches, kept out of CI |
+| `tests/` | tcltest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | design review, design-failure notes, core layout and corner records |
