@@ -143,26 +143,26 @@ second release, on the extracted core with the schematic biquad and bias, at tt,
 ff_hot. Figures at the crossings and of the long mismatch run come from ``make crossings``,
 ``make findings`` and ``make montecarlo``, recorded in the Corners notes with their commands.
 
-- Cases 1, 2 and 9: worst image rejection SECTION_IRR over the three corners and 20 samples
-  each, and 28.47 dB over 200 samples at each corner. At the passives crossings the worst of 20
+- Cases 1, 2 and 9: worst image rejection 28.47 dB (ff_hot) over the three corners and 20 samples
+  each, and at least 28.47 dB over 200 samples at each corner. At the passives crossings the worst of 20
   samples is 28.12 dB (ff_rc_high) and 28.54 dB (ss_rc_low) against the ideal 28.6 dB. The
   first extraction lost 2.1 dB at ff_rc_high to top-plate metal counted across each capacitor,
   which the strip contacts removed.
-- Cases 3 and 10: IM3 at most SECTION_IM3. At the crossings it is at most -44.8 dBc
+- Cases 3 and 10: IM3 at most -46.1 dBc (ss_cold). At the crossings it is at most -44.8 dBc
   (ss_rc_low_1v98).
-- Cases 4 and 5: input noise at most SECTION_NOISE. At the hot res-high crossing it is 42.0
+- Cases 4 and 5: input noise at most 42.0 nV/rtHz (ff_hot). At the hot res-high crossing it is 42.0
   nV/rtHz extracted. The biquad gives 26.8 nV/rtHz of it, more than twice its budget, and the
   input cell alone a quarter of the noise power, so the noise row has less margin than the plan
   expected (42.3 nV/rtHz at ss_85c_1v62 against 45).
 - Case 6: no tail or load leaves saturation over the IM3 waveform at any corner or crossing. The
   least margins are 73 mV (a gm_2 pfet load at ss_rc_low_1v98), 79 mV (bias cascode, ss_rc_low)
   and 87 mV (K devices, ff_rc_high). Gain is at least 15.4 dB and IM3 at most -44.8 dBc there.
-- Case 7 and 14: phase margins of at least SECTION_PM1 and SECTION_PM2 degrees over 10 samples at
-  each corner. The margins stay about 21 degrees apart, so balance is judged by the overshoot at
-  wake, which is at most SECTION_OVERSHOOT at the three corners and 10.9% at the crossings
+- Cases 7 and 14: phase margins of at least 62.8 and 85.5 degrees over 10 samples at
+  each corner. The margins stay about 22 degrees apart, so balance is judged by the overshoot at
+  wake, which is at most 0.02% at the three corners and 10.9% at the crossings
   (ff_85c_1v62), against the target of 20%.
-- Case 8: start-up within SECTION_STARTUP, and both planted circuit faults are caught.
-- Case 11: the function rows read SECTION_FUNCTION.
+- Case 8: start-up within 0.54 us (ss_cold), and both planted circuit faults are caught.
+- Case 11: the function rows read 28.6 dB (ff_hot) to 56.2 dB.
 - Case 12: ``signoff run signoff/core.toml`` ends SIGNOFF PASS, with the worst extracted sample
   at 28.47 dB. The planted layout fault is caught by LVS and by the irr row (18.18 dB).
 - Case 13: the core supply current agrees to five figures between schematic and extraction at

@@ -33,7 +33,26 @@ The tt column is the typical corner (1.8 V, 27 C), with the worst of 20 or 10 mi
 where the row has them. The last column is the worst over tt, ss_cold (ss, 1.62 V, -40 C, res and
 cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst of three corners |
+|---|---|---|---|
+| image rejection, 3 to 5 MHz, worst sample | >= 25 dB (stretch 28) | 28.50 dB | 28.47 dB (ff_hot) |
+| gain at 4 MHz | >= 6 dB | 16.70 dB | 16.22 dB (ff_hot) |
+| gain flatness, 3 to 5 MHz | <= 3 dB | 0.90 dB | 1.46 dB (ss_cold) |
+| input noise at 4 MHz | <= 45 nV/rtHz | 38.3 nV/rtHz | 42.0 nV/rtHz (ff_hot) |
+| IM3, 2 x 100 mV at the output | <= -36 dBc | -51.2 dBc | -46.1 dBc (ss_cold) |
+| wake time | <= 2 us (stretch 1) | 0.46 us | 0.66 us (ss_cold) |
+| common-mode overshoot at wake (own row) | <= 20 % | 0.008 % | 0.020 % (ss_cold) |
+| power-down current | <= 1 uA | 0.13 nA | 0.95 nA (ff_hot) |
+| supply current at 1.8 V, 27 C | <= 0.8 mA | 0.431 mA | tt only |
+| function, wanted 3.5 MHz against image 4.5 MHz | >= 25 dB | 31.1 dB | 28.6 dB (ff_hot) |
+| common-mode phase margin, output node, worst sample | >= 45 deg | 63.0 deg | 62.8 deg (ss_cold) |
+| common-mode phase margin, second node, worst sample | >= 45 deg | 85.5 deg | 85.5 deg (tt) |
+| bias start-up, worst case and sample | <= 1 us | 0.45 us | 0.54 us (ss_cold) |
+| model against transistors | <= 1.5 dB | not built | listed in `signoff/pending` |
+
+signoff words each of these rows "met on the schematic", because the biquad and the bias are
+simulated from their schematics. Its notes name those blocks, and the core in every bench is the
+extracted netlist.
 
 The verdict of that run is `SIGNOFF OPEN`: every row is met, and only the model row stays open
 until the Verilog-A model exists. The planted faults (start-up device left on, cmfb without its
@@ -42,7 +61,7 @@ sum preset) are caught by the startup and wake_cm_overshoot rows.
 The drawn core has a configuration of its own, `signoff/core.toml`, which holds it to the image
 rejection row on the extracted netlist between the schematic bias and biquad. Its run in the same
 CI ends `SIGNOFF PASS`: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS
-matched, worst extracted sample CORE_IRR over three corners and 20 samples, and the planted layout
+matched, worst extracted sample 28.47 dB over three corners and 20 samples, and the planted layout
 fault (stage-2 resistor row drawn at the load length) caught by LVS and by that row.
 
 Outside CI, `make crossings`, `make findings` and `make montecarlo` run every bench at the five
