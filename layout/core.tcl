@@ -225,30 +225,17 @@ for {set k 0} {$k < 8} {incr k} {
 
 # Stage 2: a, b, c, d in series from the middle node to the output
 set stage2_order [concat $interleave $interleave]
+set stage2_nodes {mid n1 n2 n3 out}
 for {set k 0} {$k < 16} {incr k} {
     set phase [lindex $stage2_order $k]
     set x [lindex $r2_x [expr {$k + 1}]]
     if {![info exists seen(r2,$phase)]} {
         set seen(r2,$phase) 0
     }
-    switch $seen(r2,$phase) {
-        0 {
-            stub $x top xr2 mid $phase
-            stub $x bottom xr2 n1 $phase
-        }
-        1 {
-            stub $x bottom xr2 n1 $phase
-            stub $x top xr2 n2 $phase
-        }
-        2 {
-            stub $x top xr2 n2 $phase
-            stub $x bottom xr2 n3 $phase
-        }
-        3 {
-            stub $x bottom xr2 n3 $phase
-            stub $x top xr2 out $phase
-        }
-    }
+    set index $seen(r2,$phase)
+    set sides [expr {$index % 2 ? {bottom top} : {top bottom}}]
+    stub $x [lindex $sides 0] xr2 [lindex $stage2_nodes $index] $phase
+    stub $x [lindex $sides 1] xr2 [lindex $stage2_nodes [expr {$index + 1}]] $phase
     incr seen(r2,$phase)
 }
 
