@@ -26,11 +26,12 @@ proc ::measure::read_table {path {repeated_scale 0}} {
     if {$repeated_scale} {
         set dropped [lsearch -exact -start 1 $names [lindex $names 0]]
     }
+    set columns [expr {$dropped > 0 ? [lreplace $names $dropped $dropped] : $names}]
     if {$width < 2} {
         error "measure: $path has no data column"
     }
     set table [dict create]
-    foreach name [expr {$dropped > 0 ? [lreplace $names $dropped $dropped] : $names}] {
+    foreach name $columns {
         if {[dict exists $table $name]} {
             error "measure: $path repeats column $name"
         }
@@ -51,7 +52,7 @@ proc ::measure::read_table {path {repeated_scale 0}} {
             }
             set fields [lreplace $fields $dropped $dropped]
         }
-        foreach name [expr {$dropped > 0 ? [lreplace $names $dropped $dropped] : $names}] value $fields {
+        foreach name $columns value $fields {
             if {![string is double -strict $value] || [string match -nocase *nan* $value]
                     || [string match -nocase *inf* $value]} {
                 error "measure: $path line [expr {$row + 1}] has a bad number '$value'"
