@@ -90,6 +90,7 @@ proc ::post::noise {directory} {
     emit gain_quadrature_db [measure::db $quadrature]
     emit gain_i_only_db [measure::db $single]
     emit onoise_nv [expr {1e9 * $output}]
+    return $quadrature
 }
 
 # Share of each block in the input noise at 4 MHz. Every generator's output density is
@@ -106,13 +107,11 @@ proc ::post::noise_block {generator} {
 
 proc ::post::noise_shares {directory} {
     variable centre
-    noise $directory
+    set quadrature [noise $directory]
     set table [measure::read_table [file join $directory noise_devices.dat] 1]
-    measure::check_grid [measure::column $table frequency] 3e6 5e6 201
+    lassign [band_curve $table {onoise_spectrum}] frequencies total_curve
     set generators [measure::noise_generators $table $centre]
-    set total [measure::value_at [measure::column $table frequency] [measure::column $table onoise_spectrum] $centre]
-    lassign [band_curve [table $directory noise_gain.dat] {gain}] gain_frequencies gain
-    set quadrature [measure::value_at $gain_frequencies $gain $centre]
+    set total [measure::value_at $frequencies $total_curve $centre]
 
     set powers [dict create]
     set sum 0.0
