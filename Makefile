@@ -49,7 +49,7 @@ SECTION_BENCHES := $(shell awk '/^\[/ {bench = ($$0 == "[[bench]]")} bench && /^
 PASSIVES := ff_rc_high ss_rc_low
 NOISE_CORNERS := tt ss_cold ff_hot ff_rc_high
 HEADROOM_CORNERS := tt ss_cold ff_hot ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low ss_rc_low_1v98
-MC_CONFIG ?= $(if $(wildcard signoff/core.toml),signoff/core.toml,signoff/cutwater_image.toml)
+MC_CONFIG ?= signoff/core.toml
 MC_CORNERS := tt ss_cold ff_hot
 MC_SAMPLES := 200
 

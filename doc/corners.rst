@@ -146,7 +146,7 @@ Long mismatch run
 -----------------
 ``make montecarlo`` runs irr with 200 mismatch samples at tt, ss_cold and ff_hot. The configuration
 is the make variable ``MC_CONFIG``, which defaults to ``signoff/core.toml`` (the extracted core
-alone) when that file exists and to the section's configuration before. signoff draws sample N with
+between the schematic bias and biquad). signoff draws sample N with
 seed N, so a rerun repeats the draw, and the table names the worst sample with its seed. The figure
 of every sample is read from ``spec/values.csv`` of the run. A sample whose run left no figure
 there is recorded as such, counted under every threshold, and makes the target fail.
