@@ -3,7 +3,7 @@ BENCHES := function irr gain noise im3 wake powerdown idd stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all section test unit layout picture signoff clean crossings findings montecarlo $(BENCHES)
+.PHONY: all section test unit layout model picture signoff clean crossings findings montecarlo $(BENCHES)
 
 all: section
 
@@ -14,7 +14,7 @@ $(BENCHES):
 	@echo "== $@ (tt, schematic)"
 	@signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-test: unit layout signoff
+test: unit layout model signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -33,6 +33,11 @@ layout:
 	    || { tail -20 build/core_layout.log; exit 1; }
 	@if grep -q "Error parsing" build/core_layout.log; then grep -A3 "Error parsing" build/core_layout.log; exit 1; fi
 	@test -s build/core.gds || { echo "layout: build/core.gds was not written"; exit 1; }
+
+# Verilog-A model of the section, compiled for ngspice
+model:
+	@mkdir -p build
+	openvaf model/cutwater_image.va -o build/cutwater_image.osdi
 
 # Picture of the drawn core for the documentation, not part of make test
 picture: layout

@@ -1,0 +1,226 @@
+# Fits the Verilog-A model to block runs of the core and the biquad at one corner, then compares
+# the model's section with the transistors' on image rejection and gain.
+# Runs as signoff's command bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST name its folder,
+# the corner's models and the cells (the core extracted).
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts fit.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+# DECKS
+# A committed deck loses its title and the cells that the run provides; its other includes
+# become absolute, because ngspice runs in the run folder.
+proc netlist_cells {path} {
+    set channel [open $path r]
+    set cells [regexp -all -inline -line {^\.subckt\s+(\S+)} [read $channel]]
+    close $channel
+    set names {}
+    foreach {- name} $cells {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+proc prepare {deck target prologue dropped} {
+    set channel [open [file join $::root $deck] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            if {[string match cells/*.spice $path]
+                    && [file rootname [file tail $path]] in $dropped} {
+                continue
+            }
+            set line ".include [file join $::root $path]"
+        }
+        lappend body $line
+    }
+    set channel [open $target w]
+    puts $channel [lindex $lines 0]
+    puts $channel [join $prologue \n]
+    puts $channel [join $body \n]
+    close $channel
+}
+
+proc simulate {deck outputs} {
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        fail "ngspice stopped on [file tail $deck] ($message), see $log"
+    }
+    foreach pattern {{(?in)^\s*error} {(?i)simulation interrupted} {(?i)timestep too small}
+            {(?i)singular matrix} {(?i)no such command}} {
+        if {[regexp $pattern $text line]} {
+            fail "[file tail $deck]: '[string trim $line]', see $log"
+        }
+    }
+    foreach name $outputs {
+        if {![file exists $name] || [file size $name] == 0} {
+            fail "[file tail $deck] wrote no $name, see $log"
+        }
+    }
+}
+
+# BLOCK DATA
+proc table {name} {
+    return [measure::read_table [file join $::env(SIGNOFF_DIR) $name]]
+}
+
+proc only_value {table name} {
+    set values [measure::column $table $name]
+    if {[llength $values] != 1} {
+        error "model: expected one value of $name, found [llength $values]"
+    }
+    return [lindex $values 0]
+}
+
+proc core_sequence {name} {
+    set t [table $name]
+    return [dict create frequency [measure::column $t frequency] \
+        output [fit::complex_column $t out_re out_im] \
+        admittance [fit::complex_column $t pin_re pin_im]]
+}
+
+proc biquad_run {name load} {
+    set t [table $name]
+    return [dict create load $load frequency [measure::column $t frequency] \
+        output [fit::complex_column $t out_re out_im] \
+        internal [fit::complex_column $t mid_re mid_im]]
+}
+
+# Every parameter of the model card, from the core and biquad runs.
+proc fit_model {} {
+    set op [table core_op.dat]
+    set vdd [only_value $op vdd_level]
+    set summer_cm [only_value $op sum_cm]
+    set polyphase [fit::polyphase [core_sequence core_image.dat] [core_sequence core_wanted.dat] 3e6 5e6]
+
+    set gain_i [lindex [fit::complex_column [table core_i_only.dat] out_re out_im] 0 0]
+    set gain_q [lindex [fit::complex_column [table core_q_only.dat] out_re out_im] 0 0]
+    set output [table core_output.dat]
+    set summer [fit::summer $gain_i $gain_q [lindex [fit::complex_column $output out_re out_im] 0] \
+        [only_value $output frequency] $vdd $summer_cm]
+
+    set load1 [table biquad_load1.dat]
+    set biquad [fit::biquad [list [biquad_run biquad_load1.dat 1e-12] [biquad_run biquad_load2.dat 2e-12]]]
+    set input [fit::interpolate [measure::column $load1 frequency] \
+        [fit::complex_column $load1 input_re input_im] 4e6]
+    set c_input [expr {[lindex $input 1] / (2.0 * $fit::pi * 4e6)}]
+    dict set summer c_sum [expr {[dict get $summer c_sum] + $c_input}]
+
+    set tones [table biquad_tones.dat]
+    set times [measure::column $tones time]
+    lassign [measure::im3 $times [measure::column $tones vout] 3.8e6 4.2e6 7e-6 12e-6] im3 low high
+    dict set biquad k3 [fit::third_order $biquad 1e-12 3.8e6 4.2e6 $low $high $im3]
+
+    set out_cm [only_value [table biquad_op.dat] out_cm]
+    dict set biquad out_drop [expr {$vdd - $out_cm}]
+
+    set shape [fit::band_pass [measure::column $load1 frequency] [fit::complex_column $load1 out_re out_im]]
+    set figures [dict create zero_low_mhz [expr {1e-6 * [dict get $polyphase zero_low]}] \
+        zero_high_mhz [expr {1e-6 * [dict get $polyphase zero_high]}] \
+        summer_gain_i $gain_i summer_gain_q $gain_q \
+        centre_mhz [expr {1e-6 * [dict get $shape centre]}] q [dict get $shape q] \
+        peak_gain_db [dict get $shape peak_db] im3_biquad_dbc $im3 k3 [dict get $biquad k3]]
+    set parameters [dict merge [dict remove $polyphase zero_low zero_high] $summer $biquad]
+    return [list $parameters $figures $summer_cm]
+}
+
+proc write_card {path parameters} {
+    set channel [open $path w]
+    puts $channel ".model cutwater_fit cutwater_image"
+    dict for {name value} $parameters {
+        puts $channel [format "+ %s=%.6e" $name $value]
+    }
+    close $channel
+}
+
+# SECTION FIGURES
+proc section_figures {name} {
+    set t [table $name]
+    set frequencies [measure::column $t frequency]
+    measure::check_grid $frequencies 3e6 5e6 201
+    set wanted [measure::column $t wanted]
+    set irr [lindex [measure::rejection_min $frequencies $wanted [measure::column $t image]] 0]
+    set gain [measure::db [measure::value_at $frequencies $wanted 4e6]]
+    return [list $irr $gain]
+}
+
+# RUNS
+proc main {} {
+    set directory [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set osdi [file join $::root build cutwater_image.osdi]
+    if {![file exists $osdi]} {
+        fail "no $osdi, run make model first"
+    }
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nosdi $osdi"
+    close $channel
+    cd $directory
+
+    set cells [netlist_cells $netlist]
+    set transistors [list ".include $header" ".include $netlist"]
+    prepare benches/model_core.sp core.sp $transistors $cells
+    simulate core.sp {core_op.dat core_image.dat core_wanted.dat core_i_only.dat core_q_only.dat core_output.dat}
+    prepare benches/model_biquad.sp biquad.sp $transistors $cells
+    simulate biquad.sp {biquad_op.dat biquad_load1.dat biquad_load2.dat biquad_tones.dat}
+
+    if {[catch {fit_model} result]} {
+        fail "fitting: $result"
+    }
+    lassign $result parameters figures
+    write_card cutwater_fit.spice $parameters
+
+    # The model stands in for the section's cell, and the same irr deck runs on both.
+    file mkdir model transistors
+    set wrapper [list \
+        ".subckt cutwater_image inp_i inn_i inp_q inn_q outp outn enable vdd vss" \
+        "ndut inp_i inn_i inp_q inn_q outp outn enable vdd vss cutwater_fit" \
+        ".ends cutwater_image" ".include $header" ".include [file join $directory cutwater_fit.spice]"]
+    prepare benches/irr.sp model/section.sp $wrapper {core polyphase summer biquad cutwater_image gm_cell cmfb bias}
+    file copy -force .spiceinit model/.spiceinit
+    cd model
+    simulate section.sp irr.dat
+    cd ..
+    prepare benches/irr.sp transistors/section.sp $transistors $cells
+    file copy -force .spiceinit transistors/.spiceinit
+    cd transistors
+    simulate section.sp irr.dat
+    cd ..
+
+    if {[catch {
+        lassign [section_figures model/irr.dat] irr_model gain_model
+        lassign [section_figures transistors/irr.dat] irr_transistor gain_transistor
+    } message]} {
+        fail "section figures: $message"
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+    foreach {name value} [list irr_model_db $irr_model irr_transistor_db $irr_transistor \
+            irr_delta_db [expr {abs($irr_model - $irr_transistor)}] \
+            gain_model_db $gain_model gain_transistor_db $gain_transistor \
+            gain_delta_db [expr {abs($gain_model - $gain_transistor)}]] {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+main
