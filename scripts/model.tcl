@@ -3,7 +3,7 @@
 # Runs as signoff's command bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST name its folder,
 # the corner's models and the cells (the core extracted).
 
-set root [pwd]
+set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts fit.tcl]
 
@@ -223,4 +223,8 @@ proc main {} {
     }
 }
 
-main
+
+# The tests source this file for its procedures.
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    main
+}
