@@ -3,7 +3,7 @@ BENCHES := function irr gain noise im3 wake powerdown idd stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all section test unit layout model picture signoff clean crossings findings montecarlo $(BENCHES)
+.PHONY: all section test unit layout model picture signoff clean crossings findings fit montecarlo $(BENCHES)
 
 all: section
 
@@ -89,6 +89,11 @@ findings: layout
 	($(call table,doc/corners/noise_shares_split.rst,noise build/corners/noise_split $(NOISE_CORNERS))) || status=1; \
 	($(call table,doc/corners/headroom.rst,headroom build/corners/headroom $(HEADROOM_CORNERS))) || status=1; \
 	exit $$status
+
+fit: layout model
+	@rm -rf build/corners/model && mkdir -p build/corners doc/model
+	@$(call run,build/corners/model,signoff sim $(CONFIG) model --corner $(subst $() ,$(comma),$(MC_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/model)
+	@$(call table,doc/model/fit.rst,model build/corners/model $(MC_CORNERS))
 
 montecarlo: layout
 	@rm -rf build/corners/montecarlo && mkdir -p build/corners/montecarlo doc/corners

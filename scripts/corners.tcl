@@ -3,6 +3,24 @@
 
 namespace eval ::corners {
     variable unmeasured 0
+    # model bench figures: name, words, scale, decimals
+    variable model_figures {
+        zero_low_mhz       "stage 1 image zero (MHz)"                 1 3
+        zero_high_mhz      "stage 2 image zero (MHz)"                 1 3
+        summer_gain_i      "core gain, I alone below the zeros"       1 4
+        summer_gain_q      "core gain, Q alone below the zeros"       1 4
+        centre_mhz         "biquad centre (MHz)"                      1 3
+        q                  "biquad Q"                                 1 3
+        peak_gain_db       "biquad peak gain (dB)"                    1 2
+        im3_biquad_dbc     "biquad IM3, 2 x 100 mV out (dBc)"         1 1
+        k3                 "third-order coefficient k3 (1/V2)"        1 4
+        irr_model_db       "image rejection, model (dB)"              1 2
+        irr_transistor_db  "image rejection, transistors (dB)"        1 2
+        irr_delta_db       "difference (dB)"                          1 3
+        gain_model_db      "gain at 4 MHz, model (dB)"                1 2
+        gain_transistor_db "gain at 4 MHz, transistors (dB)"          1 2
+        gain_delta_db      "difference (dB)"                          1 3
+    }
     variable drawn {core}
     # headroom groups, first match wins
     variable headroom_groups {
@@ -509,14 +527,76 @@ proc ::corners::headroom_table {root args} {
     return [join $text \n]
 }
 
+# Model card written by the model bench: ".model NAME KIND" and one "+ name=value" a line.
+proc ::corners::card {path} {
+    set lines [read_lines $path]
+    if {![regexp {^\.model\s+\S+\s+\S+$} [lindex $lines 0]]} {
+        error "corners: $path does not start with a .model line"
+    }
+    set result [dict create]
+    foreach line [lrange $lines 1 end] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\+\s*(\w+)=(\S+)$} $line -> name value]} {
+            error "corners: $path has an unparsed line '$line'"
+        }
+        dict set result $name [number $value "$path parameter $name"]
+    }
+    if {[dict size $result] == 0} {
+        error "corners: $path holds no parameter"
+    }
+    return $result
+}
+
+# Fitted figures and parameters of the model bench, one signoff sim run over CORNERS in ROOT.
+proc ::corners::model_table {root args} {
+    variable model_figures
+    set figures [dict create]
+    set cards [dict create]
+    foreach corner $args {
+        set folder [file join $root spec model $corner]
+        dict set figures $corner [figures [file join $folder command.log]]
+        dict set cards $corner [card [file join $folder cutwater_fit.spice]]
+    }
+    set rows {}
+    foreach {name words scale digits} $model_figures {
+        set line [list $words]
+        foreach corner $args {
+            if {![dict exists $figures $corner $name]} {
+                error "corners: the model run at $corner printed no $name"
+            }
+            lappend line [format %.${digits}f [expr {[dict get $figures $corner $name] * $scale}]]
+        }
+        lappend rows $line
+    }
+    set parameters {}
+    foreach name [dict keys [dict get $cards [lindex $args 0]]] {
+        set line [list "``$name``"]
+        foreach corner $args {
+            if {![dict exists $cards $corner $name]} {
+                error "corners: the card at $corner has no $name"
+            }
+            lappend line [format %.4g [dict get $cards $corner $name]]
+        }
+        lappend parameters $line
+    }
+    set kinds [netlist_of [file join $root model.log]]
+    set text [list [generated fit] "" "Run, on the $kinds:" "" "- ``[command_of [file join $root model.command]]``" "" \
+                  "Figures of the block runs and of the model against the transistors." ""]
+    lappend text [list_table [concat Figure $args] $rows] "" "Parameters of the model card (SI units, k3 in 1/V\\ :sup:`2`)." ""
+    lappend text [list_table [concat Parameter $args] $parameters]
+    return [join $text \n]
+}
+
 proc ::corners::main {arguments} {
     set usage "usage: corners.tcl crossings CONFIG ROOT SKIP CASE... | samples TARGET ROOT ROW COUNT THRESHOLDS CORNER...\
-               | noise ROOT CORNER... | headroom ROOT CORNER..."
+               | noise ROOT CORNER... | headroom ROOT CORNER... | model ROOT CORNER..."
     set arguments [lassign $arguments table]
     switch -- $table {
         crossings { set minimum 4 }
         samples { set minimum 6 }
-        noise - headroom { set minimum 2 }
+        noise - headroom - model { set minimum 2 }
         default {
             puts stderr $usage
             return 2
@@ -532,6 +612,7 @@ proc ::corners::main {arguments} {
             samples { set text [samples_table {*}$arguments] }
             noise { set text [noise_table {*}$arguments] }
             headroom { set text [headroom_table {*}$arguments] }
+            model { set text [model_table {*}$arguments] }
         }
     } message]} {
         puts stderr $message

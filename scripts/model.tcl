@@ -33,7 +33,7 @@ proc netlist_cells {path} {
     return $names
 }
 
-proc prepare {deck target prologue dropped} {
+proc prepare {deck target prologue dropped {parameters {}}} {
     set channel [open [file join $::root $deck] r]
     set lines [split [read $channel] \n]
     close $channel
@@ -45,6 +45,11 @@ proc prepare {deck target prologue dropped} {
                 continue
             }
             set line ".include [file join $::root $path]"
+        }
+        if {[string match .param* $line]} {
+            dict for {name value} $parameters {
+                regsub "(\\m$name\\s*=\\s*)\\S+" $line "\\1$value" line
+            }
         }
         lappend body $line
     }
@@ -180,7 +185,9 @@ proc main {} {
     set transistors [list ".include $header" ".include $netlist"]
     prepare benches/model_core.sp core.sp $transistors $cells
     simulate core.sp {core_op.dat core_image.dat core_wanted.dat core_i_only.dat core_q_only.dat core_output.dat}
-    prepare benches/model_biquad.sp biquad.sp $transistors $cells
+    # The biquad is driven at the common mode that the summer gives it.
+    set summer_cm [only_value [table core_op.dat] sum_cm]
+    prepare benches/model_biquad.sp biquad.sp $transistors $cells [list input_cm $summer_cm]
     simulate biquad.sp {biquad_op.dat biquad_load1.dat biquad_load2.dat biquad_tones.dat}
 
     if {[catch {fit_model} result]} {

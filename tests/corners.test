@@ -418,4 +418,70 @@ test crossings-unmeasured {every judged row is listed, and a bench that left no 
     set corners::unmeasured 0
 } -result {1 {{   * - hot} {     - gain} {     - gain} {     - 17.26 dB} {     - at least 6} {     - met} {   * - hot} {     - wake} {     - -} {     - no figure} {     - -} {     - not measured, see its run.log}}}
 
+# MODEL RECORD
+
+proc model_run {directory corners {skip {}}} {
+    foreach corner $corners {
+        set log ""
+        foreach {name -} $corners::model_figures {
+            if {$name ne $skip} {
+                append log "$name = [expr {[lsearch -exact $corners $corner] + 1.5}]\n"
+            }
+        }
+        write_file [file join $directory spec model $corner command.log] "fitting done\n$log"
+        write_file [file join $directory spec model $corner cutwater_fit.spice] \
+            ".model cutwater_fit cutwater_image\n+ r1=1.2e4\n+ k3=[expr {[lsearch -exact $corners $corner] + 0.25}]\n"
+    }
+    write_file $directory/model.command "signoff sim signoff/x.toml model --corner [join $corners ,] --samples 0\n"
+    write_file $directory/model.log "Not a sign-off. Schematic of gm_cell, cmfb, bias; runs in $directory/spec\n"
+}
+
+test card-known {parameters of a model card} -body {
+    corners::card [makeFile ".model cutwater_fit cutwater_image\n+ r1=1.2e4\n+ c1=5.1e-12\n" card.spice]
+} -cleanup {
+    removeFile card.spice
+} -result {r1 12000.0 c1 5.1e-12}
+
+test card-garbled {a line that is no parameter fails} -body {
+    corners::card [makeFile ".model cutwater_fit cutwater_image\n+ r1=1.2e4\nr1 a b 1k\n" card.spice]
+} -cleanup {
+    removeFile card.spice
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test card-header {a file that is no model card fails} -body {
+    corners::card [makeFile "+ r1=1.2e4\n" card.spice]
+} -cleanup {
+    removeFile card.spice
+} -returnCodes error -match glob -result {*.model line*}
+
+test model_table-known {figures and parameters by corner, with the run named} -setup {
+    set directory [fresh_directory model]
+    model_run $directory {tt ss_cold}
+} -body {
+    set text [corners::model_table $directory tt ss_cold]
+    list [string match "*extracted core with the schematic gm_cell, cmfb, bias*" $text] \
+        [regexp {biquad Q\n     - 1.500\n     - 2.500} $text] \
+        [regexp {``k3``\n     - 0.25\n     - 1.25} $text] [string match "*--corner tt,ss_cold*" $text]
+} -cleanup {
+    file delete -force $directory
+} -result {1 1 1 1}
+
+test model_table-missing-figure {a corner without one of the figures fails} -setup {
+    set directory [fresh_directory model]
+    model_run $directory {tt} q
+} -body {
+    corners::model_table $directory tt
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*printed no q*}
+
+test model_table-missing-corner {a corner that did not run fails} -setup {
+    set directory [fresh_directory model]
+    model_run $directory {tt}
+} -body {
+    corners::model_table $directory tt ff_hot
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*no file*ff_hot*command.log}
+
 cleanupTests

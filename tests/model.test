@@ -14,13 +14,13 @@ test netlist-cells {subcircuit names, lower case} -body {
     removeFile cells.spice
 } -result {core gm_cell}
 
-test prepare-drops {provided cells dropped, other includes made absolute} -body {
+test prepare-drops {provided cells dropped, other includes made absolute, a parameter set} -body {
     set deck [file join [temporaryDirectory] deck.sp]
     set target [file join [temporaryDirectory] prepared.sp]
     set channel [open $deck w]
-    puts $channel "title line\n.include cells/core.spice\n.include cells/biquad.spice\n.include benches/fixture.spice\nr1 a 0 1k"
+    puts $channel "title line\n.include cells/core.spice\n.include cells/biquad.spice\n.include benches/fixture.spice\n.param input_cm=1.4 load=1p"
     close $channel
-    prepare $deck $target {{.include header.spice}} {core}
+    prepare $deck $target {{.include header.spice}} {core} {input_cm 1.25 cm 9}
     set channel [open $target r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
@@ -29,7 +29,7 @@ test prepare-drops {provided cells dropped, other includes made absolute} -body 
         [expr {[lindex $lines 3] eq ".include [file join $root benches fixture.spice]"}] [lindex $lines 4]
 } -cleanup {
     file delete [file join [temporaryDirectory] deck.sp] [file join [temporaryDirectory] prepared.sp]
-} -result {{title line} {.include header.spice} 5 1 1 {r1 a 0 1k}}
+} -result {{title line} {.include header.spice} 5 1 1 {.param input_cm=1.25 load=1p}}
 
 # SECTION FIGURES
 
