@@ -1,0 +1,161 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. measure.tcl]
+source [file join $here .. corners.tcl]
+
+namespace eval ::prepare {
+    variable mixer_headers {
+        gain  {gain_error_db tt_db ss_cold_db ff_hot_db closed_form_db}
+        phase {phase_error_deg tt_db ss_cold_db ff_hot_db closed_form_db}
+    }
+}
+
+# BENCH RUNS
+
+# The netlist of a signoff sim run, from the log beside its out folder. The captions say the
+# core is extracted, so a run that simulated the core's schematic fails here.
+proc ::prepare::netlist {run} {
+    set netlist [corners::netlist_of $run.log]
+    if {![string match "extracted core*" $netlist] && $netlist ne "extracted layout"} {
+        error "prepare: $run ran on the $netlist, not on the extracted core"
+    }
+    return $netlist
+}
+
+proc ::prepare::bench_table {run bench corner file} {
+    return [measure::read_table [file join $run spec $bench $corner $file]]
+}
+
+# Blocks of "x y..." lines, one a corner, separated by two blank lines for gnuplot's index.
+proc ::prepare::blocks {header corners columns_of} {
+    set lines [list "# $header"]
+    foreach corner $corners {
+        lappend lines "# $corner"
+        foreach row [{*}$columns_of $corner] {
+            lappend lines [join [lmap value $row {format %.6g $value}] " "]
+        }
+        lappend lines "" ""
+    }
+    return [join $lines \n]
+}
+
+proc ::prepare::rows {args} {
+    set result [lrepeat [llength [lindex $args 0]] {}]
+    foreach column $args {
+        set index 0
+        foreach value $column {
+            lset result $index end+1 $value
+            incr index
+        }
+    }
+    return $result
+}
+
+proc ::prepare::irr_rows {run corner} {
+    set table [bench_table $run irr $corner irr.dat]
+    set frequencies [measure::column $table frequency]
+    set rejection [lmap wanted [measure::column $table wanted] image [measure::column $table image] {
+        if {$wanted <= 0 || $image <= 0} {
+            error "prepare: $run at $corner has a gain that is not positive"
+        }
+        expr {20.0 * log10($wanted / $image)}
+    }]
+    return [rows [lmap f $frequencies {expr {$f / 1e6}}] $rejection]
+}
+
+proc ::prepare::gain_rows {run bench file corner} {
+    set table [bench_table $run $bench $corner $file]
+    set gain [lmap value [measure::column $table gain] {
+        if {$value <= 0} {
+            error "prepare: $run at $corner has a gain that is not positive"
+        }
+        measure::db $value
+    }]
+    return [rows [lmap f [measure::column $table frequency] {expr {$f / 1e6}}] $gain]
+}
+
+proc ::prepare::wake_rows {run corner} {
+    set table [bench_table $run wake $corner wake.dat]
+    return [rows [lmap t [measure::column $table time] {expr {$t * 1e6}}] \
+                [lmap v [measure::column $table vout] {expr {$v * 1e3}}] \
+                [measure::column $table vcm] [measure::column $table enable]]
+}
+
+# MIXER SWEEPS
+
+# A sweep CSV of the model, checked against its header and written as columns for gnuplot.
+proc ::prepare::mixer {kind path} {
+    variable mixer_headers
+    if {![file exists $path]} {
+        error "prepare: $path is missing. The mixer plot needs the model sweeps (make sweeps)."
+    }
+    set lines [corners::read_lines $path]
+    set header [dict get $mixer_headers $kind]
+    if {[lindex $lines 0] ne [join $header ,]} {
+        error "prepare: $path does not start with the header [join $header ,]"
+    }
+    set result [list "# [join $header { }]"]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "prepare: $path line $number has [llength $fields] fields, expected [llength $header]"
+        }
+        lappend result [join [lmap field $fields {corners::number [string trim $field] "$path line $number"}] " "]
+    }
+    if {[llength $result] < 3} {
+        error "prepare: $path holds fewer than two points"
+    }
+    return [join $result \n]
+}
+
+proc ::prepare::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc ::prepare::main {arguments} {
+    set usage "usage: prepare.tcl irr RUN OUT CORNER... | gain RUN BENCH FILE OUT CORNER... | wake RUN OUT CORNER...\
+               | mixer gain|phase CSV OUT"
+    set counts {irr 3 gain 5 wake 3 mixer 3}
+    set arguments [lassign $arguments command]
+    if {![dict exists $counts $command] || [llength $arguments] < [dict get $counts $command]
+            || ($command eq "mixer" && [llength $arguments] != 3)} {
+        puts stderr $usage
+        return 2
+    }
+    if {[catch {
+        switch -- $command {
+            irr {
+                set corners [lassign $arguments run out]
+                set text [blocks "frequency_mhz rejection_db, [netlist $run]" $corners [list irr_rows $run]]
+            }
+            gain {
+                set corners [lassign $arguments run bench file out]
+                set text [blocks "frequency_mhz gain_db, [netlist $run]" $corners [list gain_rows $run $bench $file]]
+            }
+            wake {
+                set corners [lassign $arguments run out]
+                set text [blocks "time_us vout_mv vcm_v enable_v, [netlist $run]" $corners [list wake_rows $run]]
+            }
+            mixer {
+                lassign $arguments kind csv out
+                if {![dict exists $::prepare::mixer_headers $kind]} {
+                    error $usage
+                }
+                set text [mixer $kind $csv]
+            }
+        }
+    } message]} {
+        puts stderr $message
+        return 1
+    }
+    write $out $text
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [::prepare::main $argv]
+}
