@@ -92,3 +92,54 @@ montecarlo: layout
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# Results tables of doc/datasheet.rst and README.md from one CI run, and the datasheet's
+# plots. The plots run their benches again and are not part of CI.
+VALUES ?= build/signoff/cutwater_image/spec/values.csv
+CORE_VALUES ?= build/signoff/core/spec/values.csv
+RUN ?=
+PLOT_CONFIG := scripts/plots/plots.toml
+PLOT_CORNERS := tt ss_cold ff_hot
+SWEEPS := doc/sweeps/mixer_gain.csv doc/sweeps/mixer_phase.csv
+
+.PHONY: datasheet plots plot_curves plot_mixer plot_tool
+
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: name the run, for example RUN="CI run of commit 617afa4"'; exit 1; }
+	tclsh scripts/datasheet.tcl -run "$(RUN)" -section $(CONFIG) $(VALUES) -core signoff/core.toml $(CORE_VALUES) \
+	    -rst doc/datasheet.rst -markdown README.md
+
+plot_tool:
+	@command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+
+# Runs one bench of a configuration at the plot corners into build/plots/BENCH.
+define plot_run
+	echo "== $(2) ($(subst $() ,$(comma),$(PLOT_CORNERS)))"; \
+	signoff sim $(1) $(2) --corner $(subst $() ,$(comma),$(PLOT_CORNERS)) --samples 0 -j 2 --out build/plots/$(2) \
+	    > build/plots/$(2).log 2>&1 || { tail -20 build/plots/$(2).log; exit 1; }
+endef
+
+plots: plot_curves plot_mixer
+
+plot_curves: plot_tool layout
+	@rm -rf $(addprefix build/plots/,irr irr.log gain_wide gain_wide.log wake wake.log) && mkdir -p build/plots doc/plots
+	@$(call plot_run,$(CONFIG),irr)
+	@$(call plot_run,$(PLOT_CONFIG),gain_wide)
+	@$(call plot_run,$(CONFIG),wake)
+	tclsh scripts/plots/prepare.tcl irr build/plots/irr build/plots/irr.txt $(PLOT_CORNERS)
+	tclsh scripts/plots/prepare.tcl gain build/plots/gain_wide gain_wide gain_wide.dat build/plots/gain.txt $(PLOT_CORNERS)
+	tclsh scripts/plots/prepare.tcl wake build/plots/wake build/plots/wake.txt tt
+	gnuplot -e "data='build/plots/irr.txt'; corners='$(PLOT_CORNERS)'; output='doc/plots/irr_vs_frequency.png'" scripts/plots/irr_vs_frequency.gp
+	gnuplot -e "data='build/plots/gain.txt'; corners='$(PLOT_CORNERS)'; output='doc/plots/gain_vs_frequency.png'" scripts/plots/gain_vs_frequency.gp
+	gnuplot -e "data='build/plots/wake.txt'; output='doc/plots/wake.png'" scripts/plots/wake.gp
+
+# The sweeps are written by make sweeps. Without them this stops rather than draw empty axes.
+plot_mixer: plot_tool
+	@for file in $(SWEEPS); do \
+	    test -f $$file || { echo "plots: $$file is missing, so irr_vs_mixer_error.png is not drawn (make sweeps writes it)"; exit 1; }; \
+	done
+	@mkdir -p build/plots doc/plots
+	tclsh scripts/plots/prepare.tcl mixer gain doc/sweeps/mixer_gain.csv build/plots/mixer_gain.txt
+	tclsh scripts/plots/prepare.tcl mixer phase doc/sweeps/mixer_phase.csv build/plots/mixer_phase.txt
+	gnuplot -e "gain_data='build/plots/mixer_gain.txt'; phase_data='build/plots/mixer_phase.txt'; output='doc/plots/irr_vs_mixer_error.png'" scripts/plots/irr_vs_mixer_error.gp
