@@ -91,9 +91,9 @@ findings: layout
 	exit $$status
 
 fit: layout model
-	@rm -rf build/corners/model && mkdir -p build/corners doc/model
-	@$(call run,build/corners/model,signoff sim $(CONFIG) model --corner $(subst $() ,$(comma),$(MC_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/model)
-	@$(call table,doc/model/fit.rst,model build/corners/model $(MC_CORNERS))
+	@rm -rf build/corners/model && mkdir -p build/corners/model doc/model
+	@$(call run,build/corners/model/fit,signoff sim $(CONFIG) model --corner $(subst $() ,$(comma),$(MC_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/model/fit)
+	@$(call table,doc/model/fit.rst,model build/corners/model/fit $(MC_CORNERS))
 
 montecarlo: layout
 	@rm -rf build/corners/montecarlo && mkdir -p build/corners/montecarlo doc/corners

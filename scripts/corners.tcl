@@ -549,13 +549,14 @@ proc ::corners::card {path} {
     return $result
 }
 
-# Fitted figures and parameters of the model bench, one signoff sim run over CORNERS in ROOT.
-proc ::corners::model_table {root args} {
+# Fitted figures and parameters of the model bench, from one signoff sim run over CORNERS whose
+# out folder is RUN, with RUN.command and RUN.log beside it.
+proc ::corners::model_table {run args} {
     variable model_figures
     set figures [dict create]
     set cards [dict create]
     foreach corner $args {
-        set folder [file join $root spec model $corner]
+        set folder [file join $run spec model $corner]
         dict set figures $corner [figures [file join $folder command.log]]
         dict set cards $corner [card [file join $folder cutwater_fit.spice]]
     }
@@ -581,8 +582,8 @@ proc ::corners::model_table {root args} {
         }
         lappend parameters $line
     }
-    set kinds [netlist_of [file join $root model.log]]
-    set text [list [generated fit] "" "Run, on the $kinds:" "" "- ``[command_of [file join $root model.command]]``" "" \
+    set kinds [netlist_of $run.log]
+    set text [list [generated fit] "" "Run, on the $kinds:" "" "- ``[command_of $run.command]``" "" \
                   "Figures of the block runs and of the model against the transistors." ""]
     lappend text [list_table [concat Figure $args] $rows] "" "Parameters of the model card (SI units, k3 in 1/V\\ :sup:`2`)." ""
     lappend text [list_table [concat Parameter $args] $parameters]
@@ -591,7 +592,7 @@ proc ::corners::model_table {root args} {
 
 proc ::corners::main {arguments} {
     set usage "usage: corners.tcl crossings CONFIG ROOT SKIP CASE... | samples TARGET ROOT ROW COUNT THRESHOLDS CORNER...\
-               | noise ROOT CORNER... | headroom ROOT CORNER... | model ROOT CORNER..."
+               | noise ROOT CORNER... | headroom ROOT CORNER... | model RUN CORNER..."
     set arguments [lassign $arguments table]
     switch -- $table {
         crossings { set minimum 4 }

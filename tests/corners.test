@@ -432,8 +432,8 @@ proc model_run {directory corners {skip {}}} {
         write_file [file join $directory spec model $corner cutwater_fit.spice] \
             ".model cutwater_fit cutwater_image\n+ r1=1.2e4\n+ k3=[expr {[lsearch -exact $corners $corner] + 0.25}]\n"
     }
-    write_file $directory/model.command "signoff sim signoff/x.toml model --corner [join $corners ,] --samples 0\n"
-    write_file $directory/model.log "Not a sign-off. Schematic of gm_cell, cmfb, bias; runs in $directory/spec\n"
+    write_file $directory.command "signoff sim signoff/x.toml model --corner [join $corners ,] --samples 0\n"
+    write_file $directory.log "Not a sign-off. Schematic of gm_cell, cmfb, bias; runs in $directory/spec\n"
 }
 
 test card-known {parameters of a model card} -body {
@@ -455,7 +455,7 @@ test card-header {a file that is no model card fails} -body {
 } -returnCodes error -match glob -result {*.model line*}
 
 test model_table-known {figures and parameters by corner, with the run named} -setup {
-    set directory [fresh_directory model]
+    set directory [fresh_directory model_record]
     model_run $directory {tt ss_cold}
 } -body {
     set text [corners::model_table $directory tt ss_cold]
@@ -463,11 +463,11 @@ test model_table-known {figures and parameters by corner, with the run named} -s
         [regexp {biquad Q\n     - 1.500\n     - 2.500} $text] \
         [regexp {``k3``\n     - 0.25\n     - 1.25} $text] [string match "*--corner tt,ss_cold*" $text]
 } -cleanup {
-    file delete -force $directory
+    file delete -force $directory $directory.command $directory.log
 } -result {1 1 1 1}
 
 test model_table-missing-figure {a corner without one of the figures fails} -setup {
-    set directory [fresh_directory model]
+    set directory [fresh_directory model_record]
     model_run $directory {tt} q
 } -body {
     corners::model_table $directory tt
@@ -476,7 +476,7 @@ test model_table-missing-figure {a corner without one of the figures fails} -set
 } -returnCodes error -match glob -result {*printed no q*}
 
 test model_table-missing-corner {a corner that did not run fails} -setup {
-    set directory [fresh_directory model]
+    set directory [fresh_directory model_record]
     model_run $directory {tt}
 } -body {
     corners::model_table $directory tt ff_hot
