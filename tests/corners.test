@@ -14,7 +14,11 @@ proc write_file {path text} {
     return $path
 }
 
+# Deletes before it writes, so it refuses to work in the project itself.
 proc fresh_directory {name} {
+    if {[file normalize [temporaryDirectory]] eq $::root} {
+        error "give -tmpdir or run tests/all.tcl, to keep test folders out of the project"
+    }
     set directory [file join [temporaryDirectory] $name]
     file delete -force $directory
     file mkdir $directory
