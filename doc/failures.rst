@@ -213,3 +213,21 @@ eight capacitors from the extracted deck gave 28.60 dB back. Each top plate is n
 a strip a tenth of the unit wide (``ccov 10``). The parallel capacitance fell to 45 fF per C1
 phase and 10 fF per C2 (0.9%), and the same run reads 28.22 dB at ff_rc_high and 28.61 dB at tt.
 The extracted gain at tt rose from 16.65 to 16.70 dB.
+
+The first model run loaded no model
+-----------------------------------
+The model bench writes its own ``.spiceinit`` in each run folder. With ``pre_osdi`` there, ngspice
+45 reported "no such command" and then "Unknown model type cutwater_image", because ``pre_osdi``
+is a command of a deck's ``.control`` block, not of the start-up file. The start-up file now uses
+``osdi``, and the bench fails on any "no such command" in a log. The same first run also missed
+``vdd`` and ``.temp`` in the model's deck, because only the transistor decks took the corner's
+header. Both decks now include it.
+
+A test cleared the model folder
+-------------------------------
+``tests/corners.test`` builds each fake run in a fresh folder under tcltest's temporary directory,
+which is the current directory unless ``-tmpdir`` is given. Run alone from the project's root, the
+model record's case named its folder ``model`` and deleted ``model/cutwater_image.va``, twice,
+before the cause was seen. The case's folder is now ``model_record``, and the helper that clears
+folders refuses to work in the project's root, so a run without ``-tmpdir`` fails instead.
+``tests/all.tcl`` always passes ``-tmpdir build/tests``.

@@ -31,7 +31,8 @@ Phases are numbered I+, Q+, I-, Q-. For the wanted sequence each phase lags the 
 - Output common mode: each node pair is held at vdd - out_drop by a conductance on its mean
   value, which leaves the differential signal free.
 - Enable: a logistic step at vdd/2 scales every transconductance and the summer's tail. With
-  enable low the outputs sit at their common mode and carry no signal. The model does not
+  enable low the model's outputs stay at their common mode and carry no signal, while the
+  transistors' outputs fall to about 0.2 V (the wake curve of the datasheet). The model does not
   reproduce the bias start-up or the wake transient.
 
 The model has no noise sources. Its summer is linear, so its intermodulation is the biquad's
