@@ -97,3 +97,30 @@ montecarlo: layout
 
 clean:
 	rm -rf build
+
+# SWEEPS
+# Records too long for CI, from the Verilog-A model fitted at each corner and a few runs of the
+# transistors at tt. sweeps/sweeps.toml adds the sweep bench to the section's configuration and
+# stays out of signoff/ so that CI never runs it. Each run leaves its command, date, log and
+# exit status in build/sweeps/. The first run that exits non-zero stops the target, and the tables
+# in doc/sweeps.rst and doc/sweeps/ are rewritten only after every run has exited cleanly.
+SWEEP_ROOT := build/sweeps
+SWEEP_CONFIG := sweeps/sweeps.toml
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+define sweep_run
+	echo "$(2)" > $(SWEEP_ROOT)/$(1).command; date > $(SWEEP_ROOT)/$(1).date; echo "== $(2)"; \
+	status=0; $(2) > $(SWEEP_ROOT)/$(1).log 2>&1 || status=$$?; echo $$status > $(SWEEP_ROOT)/$(1).status; \
+	if [ $$status -ne 0 ]; then echo "   exit $$status, see $(SWEEP_ROOT)/$(1).log"; exit 1; fi
+endef
+
+.PHONY: sweeps
+sweeps: layout model
+	@rm -rf $(SWEEP_ROOT) && mkdir -p $(SWEEP_ROOT) doc/sweeps
+	@$(call sweep_run,fit,signoff sim $(CONFIG) model --corner $(subst $() ,$(comma),$(SWEEP_CORNERS)) --samples 0 -j 2 --out $(SWEEP_ROOT)/fit)
+	@$(foreach corner,$(SWEEP_CORNERS),$(call sweep_run,mixer_$(corner),tclsh scripts/sweeps.tcl mixer $(SWEEP_ROOT)/fit/spec/model/$(corner) $(SWEEP_ROOT)/mixer/$(corner));)
+	@$(foreach corner,$(SWEEP_CORNERS),$(call sweep_run,im3_model_$(corner),tclsh scripts/sweeps.tcl im3 $(SWEEP_ROOT)/fit/spec/model/$(corner) $(SWEEP_ROOT)/im3_model/$(corner));)
+	@$(call sweep_run,transistors_gain,signoff sim $(SWEEP_CONFIG) sweep_mixer --corner tt --samples 0 --at gain_error_db=-1.0$(comma)0.0$(comma)1.0 -j 2 --out $(SWEEP_ROOT)/transistors/gain)
+	@$(call sweep_run,transistors_phase,signoff sim $(SWEEP_CONFIG) sweep_mixer --corner tt --samples 0 --at phase_error_deg=-5.0$(comma)5.0 -j 2 --out $(SWEEP_ROOT)/transistors/phase)
+	@$(call sweep_run,im3,signoff sim $(CONFIG) im3 --corner $(subst $() ,$(comma),$(SWEEP_CORNERS)) --samples 0 -j 2 --out $(SWEEP_ROOT)/im3)
+	tclsh scripts/sweeps.tcl tables $(SWEEP_ROOT) doc/sweeps.rst doc/sweeps
