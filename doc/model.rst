@@ -22,9 +22,10 @@ Phases are numbered I+, Q+, I-, Q-. For the wanted sequence each phase lags the 
   summer's gate capacitance and the MIM bottom plates. For a pure sequence with rotation
   ρ (-j wanted, +j image) a stage gives U/V = (G + ρ jωC) / (G + jωC + Y_load), so the image
   vanishes at ωRC = 1 whatever the stage drives.
-- Summer: the pairs turn v_I and v_Q into gm_i v_I + gm_q v_Q and steer it, with the tail
-  current i_summer, between the two loads r_load. c_sum holds each summer output to vss and
-  includes the biquad's input capacitance.
+- Summer: the pairs turn v_I and v_Q into gm_i f_s(v_I) + gm_q f_s(v_Q) and steer it, with the
+  tail current i_summer, between the two loads r_load. Each pair compresses as
+  f_s(v) = v - k3_summer v³. c_sum holds each summer output to vss and includes the biquad's
+  input capacitance.
 - Biquad: a two-integrator loop, node 1 being the output. c_out (per side, without the external
   load) integrates gm_in f(v_sum) - gm_loop f(v_2) - g_damp v_1, and c_int integrates
   gm_loop f(v_1) - g_int v_2. Every transconductor compresses as f(v) = v - k3 v³.
@@ -35,8 +36,7 @@ Phases are numbered I+, Q+, I-, Q-. For the wanted sequence each phase lags the 
   transistors' outputs fall to about 0.2 V (the wake curve of the datasheet). The model does not
   reproduce the bias start-up or the wake transient.
 
-The model has no noise sources. Its summer is linear, so its intermodulation is the biquad's
-alone.
+The model has no noise sources.
 
 Fitting
 -------
@@ -72,6 +72,12 @@ biquad, gm_cell, cmfb and bias are schematics. It runs two block decks and fits 
      - same deck, 1 A differential into the summer outputs at 4 MHz, and the operating point
      - The output admittance is (1 + jω r_load c_sum)/(2 r_load). i_summer sets the measured
        output common mode.
+   * - k3_summer
+     - same deck, two tones at 3.8 and 4.2 MHz in the wanted sequence, each near 50 mV at the
+       summer output
+     - Both pairs see the same sequence, so their products add as the tones do and the IM3 is
+       (3/4) k3_summer a b, where a and b are the tones at each pair's input (the measured output
+       through the fitted polyphase and the measured core gain).
    * - c_out, g_damp, gm_loop, gm_in, c_int, g_int
      - biquad with bias, driven differentially at the summer's measured common mode from 1 to
        12 MHz, with 1 pF and then 2 pF per output side (``benches/model_biquad.sp``)

@@ -25,6 +25,7 @@ module cutwater_image(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss);
     parameter real gm_q = 300e-6;                   // pair Q, differential
     parameter real i_summer = 80e-6 from [0:inf);   // both tails
     parameter real c_sum = 0 from [0:inf);          // each summer output to vss
+    parameter real k3_summer = 0 from [0:inf);      // third-order coefficient of each pair, 1/V^2
 
     // BIQUAD
     parameter real gm_in = 170e-6;                  // input transconductor
@@ -40,7 +41,7 @@ module cutwater_image(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss);
     // ENABLE
     parameter real enable_width = 0.02 from (0:inf);
 
-    real on, vdd_level, v_i, v_q, v_in, v_out, v_int, i_in, i_fb, i_int, v_cm;
+    real on, vdd_level, v_i, v_q, i_steered, v_in, v_out, v_int, i_in, i_fb, i_int, v_cm;
 
     analog function real compress;
         input v, k;
@@ -89,12 +90,14 @@ module cutwater_image(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss);
 
         // SUMMER
         // Both pairs steer their tails between the shared loads, so the output is I plus Q.
+        // Each pair compresses as v - k3_summer v^3.
         v_i = V(poly_ip, poly_in);
         v_q = V(poly_qp, poly_qn);
         I(vdd, sum_p) <+ V(vdd, sum_p) / r_load;
         I(vdd, sum_n) <+ V(vdd, sum_n) / r_load;
-        I(sum_p, vss) <+ on * (0.5 * i_summer - 0.5 * (gm_i * v_i + gm_q * v_q));
-        I(sum_n, vss) <+ on * (0.5 * i_summer + 0.5 * (gm_i * v_i + gm_q * v_q));
+        i_steered = gm_i * compress(v_i, k3_summer) + gm_q * compress(v_q, k3_summer);
+        I(sum_p, vss) <+ on * (0.5 * i_summer - 0.5 * i_steered);
+        I(sum_n, vss) <+ on * (0.5 * i_summer + 0.5 * i_steered);
         I(sum_p, vss) <+ c_sum * ddt(V(sum_p, vss));
         I(sum_n, vss) <+ c_sum * ddt(V(sum_n, vss));
 

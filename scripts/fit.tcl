@@ -343,24 +343,31 @@ proc ::fit::biquad_nodes {parameters load frequency input {j1 {0.0 0.0}} {j2 {0.
     return [list $v1 $v2]
 }
 
-# Third-order intermodulation of the biquad in dBc, worse product against its nearer tone,
-# for input tones a and b (complex) at fa < fb. Each cell gives -k3 (3/4) x_a^2 conj(x_b) at
-# 2 fa - fb, which the linear loop carries to the output.
+# Output of the biquad at 2 f1 - f2 and at f1, for input tones u1 at f1 and u2 at f2 and an
+# input u3 already at 2 f1 - f2. Each cell gives -k3 (3/4) x1^2 conj(x2) there, which the linear
+# loop carries to the output.
+proc ::fit::biquad_product {parameters load k3 f1 u1 f2 u2 {u3 {0.0 0.0}}} {
+    lassign [biquad_nodes $parameters $load $f1 $u1] v1_1 v2_1
+    lassign [biquad_nodes $parameters $load $f2 $u2] v1_2 v2_2
+    set cube [expr {-0.75 * $k3}]
+    set product_in [scale [mul [mul $u1 $u1] [conjugate $u2]] [expr {$cube * [dict get $parameters gm_in]}]]
+    set product_fb [scale [mul [mul $v2_1 $v2_1] [conjugate $v2_2]] [expr {$cube * [dict get $parameters gm_loop]}]]
+    set product_2 [scale [mul [mul $v1_1 $v1_1] [conjugate $v1_2]] [expr {$cube * [dict get $parameters gm_loop]}]]
+    set f3 [expr {2.0 * $f1 - $f2}]
+    set v3 [lindex [biquad_nodes $parameters $load $f3 $u3 [sub $product_in $product_fb] $product_2] 0]
+    return [list $v3 $v1_1]
+}
+
+proc ::fit::ratio_db {product tone} {
+    expr {20.0 * log10([magnitude $product] / [magnitude $tone])}
+}
+
+# Third-order intermodulation of the biquad in dBc, the worse product against its nearer tone,
+# for input tones a and b (complex) at fa < fb.
 proc ::fit::biquad_im3 {parameters load k3 fa a fb b} {
-    set worst -1000.0
-    foreach {f1 u1 f2 u2} [list $fa $a $fb $b $fb $b $fa $a] {
-        lassign [biquad_nodes $parameters $load $f1 $u1] v1_1 v2_1
-        lassign [biquad_nodes $parameters $load $f2 $u2] v1_2 v2_2
-        set cube [expr {-0.75 * $k3}]
-        set product_in [scale [mul [mul $u1 $u1] [conjugate $u2]] [expr {$cube * [dict get $parameters gm_in]}]]
-        set product_fb [scale [mul [mul $v2_1 $v2_1] [conjugate $v2_2]] [expr {$cube * [dict get $parameters gm_loop]}]]
-        set product_2 [scale [mul [mul $v1_1 $v1_1] [conjugate $v1_2]] [expr {$cube * [dict get $parameters gm_loop]}]]
-        set f3 [expr {2.0 * $f1 - $f2}]
-        lassign [biquad_nodes $parameters $load $f3 {0.0 0.0} [sub $product_in $product_fb] $product_2] v3
-        set ratio [expr {[magnitude $v3] / [magnitude $v1_1]}]
-        set worst [expr {max($worst, 20.0 * log10($ratio))}]
-    }
-    return $worst
+    set low [ratio_db {*}[biquad_product $parameters $load $k3 $fa $a $fb $b]]
+    set high [ratio_db {*}[biquad_product $parameters $load $k3 $fb $b $fa $a]]
+    return [expr {max($low, $high)}]
 }
 
 # k3 that gives the measured intermodulation at the measured output tones.
@@ -369,6 +376,57 @@ proc ::fit::third_order {parameters load fa fb tone_a tone_b im3_dbc} {
     set b [list [expr {$tone_b / [magnitude [lindex [biquad_nodes $parameters $load $fb {1.0 0.0}] 0]]}] 0.0]
     set unit [biquad_im3 $parameters $load 1.0 $fa $a $fb $b]
     return [expr {pow(10.0, ($im3_dbc - $unit) / 20.0)}]
+}
+
+# k3 of the summer's pairs from the core's intermodulation with tones a and b (amplitudes) at
+# each pair's input. Both pairs see the same sequence, so the products add as the tones do and
+# the ratio is (3/4) k3 a b.
+proc ::fit::summer_third_order {im3_dbc a b} {
+    if {$a <= 0 || $b <= 0} {
+        error "fit: tone amplitudes must be positive"
+    }
+    return [expr {pow(10.0, $im3_dbc / 20.0) / (0.75 * $a * $b)}]
+}
+
+# SECTION
+# Differential summer output for unit differential drive of the wanted sequence at the pins,
+# with the polyphase outputs v_I (and v_Q = rho v_I) beside it.
+proc ::fit::summer_output {parameters frequency} {
+    variable pi
+    set rho [dict get $::fit::rotation wanted]
+    set v_i [polyphase_output $parameters $frequency wanted]
+    dict with parameters {}
+    set omega [expr {2.0 * $pi * $frequency}]
+    set steered [add [scale $v_i $gm_i] [scale [mul $rho $v_i] $gm_q]]
+    set output [div [scale $steered $r_load] [list 1.0 [expr {$omega * $r_load * $c_sum}]]]
+    return [list $output $v_i]
+}
+
+# IM3 of the whole model in dBc for given output tones (amplitudes) at fa < fb, with the
+# summer's products carried through the biquad beside the biquad's own.
+proc ::fit::section_im3 {parameters load fa fb tone_a tone_b} {
+    variable pi
+    set rho [dict get $::fit::rotation wanted]
+    set drives {}
+    foreach f [list $fa $fb] tone [list $tone_a $tone_b] {
+        lassign [summer_output $parameters $f] unit_sum unit_pair
+        set unit_out [lindex [biquad_nodes $parameters $load $f $unit_sum] 0]
+        set pin [expr {$tone / [magnitude $unit_out]}]
+        lappend drives [list $f [scale $unit_sum $pin] [scale $unit_pair $pin]]
+    }
+    set worst -1000.0
+    foreach {first second} [list [lindex $drives 0] [lindex $drives 1] [lindex $drives 1] [lindex $drives 0]] {
+        lassign $first f1 s1 a1
+        lassign $second f2 s2 a2
+        set f3 [expr {2.0 * $f1 - $f2}]
+        set omega [expr {2.0 * $pi * $f3}]
+        dict with parameters {}
+        set current [scale [mul [mul $a1 $a1] [conjugate $a2]] [expr {-0.75 * $k3_summer}]]
+        set current [add [scale $current $gm_i] [scale [mul $rho $current] $gm_q]]
+        set s3 [div [scale $current $r_load] [list 1.0 [expr {$omega * $r_load * $c_sum}]]]
+        set worst [expr {max($worst, [ratio_db {*}[biquad_product $parameters $load $k3 $f1 $s1 $f2 $s2 $s3]])}]
+    }
+    return $worst
 }
 
 # CENTRE, Q AND PEAK

@@ -122,6 +122,18 @@ proc fit_model {} {
     set summer [fit::summer $gain_i $gain_q [lindex [fit::complex_column $output out_re out_im] 0] \
         [only_value $output frequency] $vdd $summer_cm]
 
+    # Tone amplitudes at the pairs' inputs, through the fitted polyphase and the measured core gain.
+    set wanted [core_sequence core_wanted.dat]
+    set tones [table core_tones.dat]
+    lassign [measure::im3 [measure::column $tones time] [measure::column $tones vsum] 3.8e6 4.2e6 7e-6 12e-6] \
+        im3_summer summer_low summer_high
+    set pair {}
+    foreach f {3.8e6 4.2e6} tone [list $summer_low $summer_high] {
+        set core_gain [fit::magnitude [fit::interpolate [dict get $wanted frequency] [dict get $wanted output] $f]]
+        lappend pair [expr {$tone * [fit::magnitude [fit::polyphase_output $polyphase $f wanted]] / $core_gain}]
+    }
+    dict set summer k3_summer [fit::summer_third_order $im3_summer {*}$pair]
+
     set load1 [table biquad_load1.dat]
     set biquad [fit::biquad [list [biquad_run biquad_load1.dat 1e-12] [biquad_run biquad_load2.dat 2e-12]]]
     set input [fit::interpolate [measure::column $load1 frequency] \
@@ -142,7 +154,8 @@ proc fit_model {} {
         zero_high_mhz [expr {1e-6 * [dict get $polyphase zero_high]}] \
         summer_gain_i $gain_i summer_gain_q $gain_q \
         centre_mhz [expr {1e-6 * [dict get $shape centre]}] q [dict get $shape q] \
-        peak_gain_db [dict get $shape peak_db] im3_biquad_dbc $im3 k3 [dict get $biquad k3]]
+        peak_gain_db [dict get $shape peak_db] im3_biquad_dbc $im3 k3 [dict get $biquad k3] \
+        im3_summer_dbc $im3_summer k3_summer [dict get $summer k3_summer]]
     set parameters [dict merge [dict remove $polyphase zero_low zero_high] $summer $biquad]
     return [list $parameters $figures $summer_cm]
 }
@@ -184,7 +197,8 @@ proc main {} {
     set cells [netlist_cells $netlist]
     set transistors [list ".include $header" ".include $netlist"]
     prepare benches/model_core.sp core.sp $transistors $cells
-    simulate core.sp {core_op.dat core_image.dat core_wanted.dat core_i_only.dat core_q_only.dat core_output.dat}
+    simulate core.sp {core_op.dat core_image.dat core_wanted.dat core_i_only.dat core_q_only.dat core_output.dat
+        core_tones.dat}
     # The biquad is driven at the common mode that the summer gives it.
     set summer_cm [only_value [table core_op.dat] sum_cm]
     prepare benches/model_biquad.sp biquad.sp $transistors $cells [list input_cm $summer_cm]

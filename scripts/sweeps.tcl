@@ -90,16 +90,20 @@ proc ::sweeps::worst_irr {path} {
 
 # IM3 of an im3.dat over its whole window, as {dBc low high}. Both tones must be within
 # 0.1 dB of the level, as in the im3 bench.
-proc ::sweeps::im3_figures {path level} {
+proc ::sweeps::im3_figures {path level {strict 1}} {
     set table [measure::read_table $path]
     set times [measure::column $table time]
     set result [measure::im3 $times [measure::column $table vout] 3.8e6 4.2e6 [lindex $times 0] [lindex $times end]]
+    set reached 1
     foreach tone [lrange $result 1 2] {
         if {abs([measure::db [expr {$tone / $level}]]) > 0.1} {
-            error "sweeps: $path has a tone of [format %.2f [expr {1e3 * $tone}]] mV, more than 0.1 dB off [format %.0f [expr {1e3 * $level}]] mV"
+            if {$strict} {
+                error "sweeps: $path has a tone of [format %.2f [expr {1e3 * $tone}]] mV, more than 0.1 dB off [format %.0f [expr {1e3 * $level}]] mV"
+            }
+            set reached 0
         }
     }
-    return $result
+    return [linsert $result end $reached]
 }
 
 # Lowest figure of a list of {figure where} pairs, the first of equal ones.
@@ -142,34 +146,25 @@ proc ::sweeps::in_phase_dbc {first second} {
     return [expr {20.0 * log10(pow(10.0, $first / 20.0) + pow(10.0, $second / 20.0))}]
 }
 
-# Parameters of the card that the model bench writes, one "+ name=value" a line.
+# Parameters of the card that the model bench writes.
 proc ::sweeps::read_card {path} {
-    set lines [corners::read_lines $path]
-    if {[lindex $lines 0] ne ".model cutwater_fit cutwater_image"} {
+    if {[lindex [corners::read_lines $path] 0] ne ".model cutwater_fit cutwater_image"} {
         error "sweeps: $path does not start with .model cutwater_fit cutwater_image"
     }
-    set parameters [dict create]
-    foreach line [lrange $lines 1 end] {
-        if {![regexp {^\+ (\w+)=(\S+)$} $line -> name value]} {
-            error "sweeps: $path has an unparsed line '$line'"
-        }
-        dict set parameters $name [corners::number $value "$path parameter $name"]
-    }
-    return $parameters
+    return [corners::card $path]
 }
 
-# IM3 that the fit's closed form (fit::biquad_im3) gives for the tones at the output. Each tone
-# is taken back to the biquad input through the card's linear biquad, as the fit does.
+# IM3 that the fit's closed form of the whole model (fit::section_im3) gives for the tones at
+# the output, the summer's products carried through the biquad beside the biquad's own.
 proc ::sweeps::closed_form_im3 {parameters low high} {
     variable load
-    foreach name {c_out g_damp gm_loop gm_in c_int g_int k3} {
+    foreach name {r1 c1 r2 c2 c_pin c_mid c_poly r_load gm_i gm_q c_sum k3_summer
+            c_out g_damp gm_loop gm_in c_int g_int k3} {
         if {![dict exists $parameters $name]} {
             error "sweeps: the card has no $name"
         }
     }
-    set a [expr {$low / [fit::magnitude [lindex [fit::biquad_nodes $parameters $load 3.8e6 {1.0 0.0}] 0]]}]
-    set b [expr {$high / [fit::magnitude [lindex [fit::biquad_nodes $parameters $load 4.2e6 {1.0 0.0}] 0]]}]
-    return [fit::biquad_im3 $parameters $load [dict get $parameters k3] 3.8e6 [list $a 0.0] 4.2e6 [list $b 0.0]]
+    return [fit::section_im3 $parameters $load 3.8e6 4.2e6 $low $high]
 }
 
 # MODEL RUNS
@@ -272,12 +267,15 @@ proc ::sweeps::mixer {fit out} {
 
 proc ::sweeps::im3 {fit out} {
     variable levels
+    variable im3_level
     foreach level $levels {
         set folder [file join $out [level_folder $level]]
         run_model benches/sweep_im3.sp $fit $folder [dict create level $level] im3.dat
-        lassign [im3_figures [file join $folder im3.dat] $level] worst low high
-        puts [format "level = %.0f mV: im3_dbc = %.2f (tones %.2f and %.2f mV)" [expr {1e3 * $level}] $worst \
-            [expr {1e3 * $low}] [expr {1e3 * $high}]]
+        # Only the specification's level must be reached; above it the one rescale can fall short
+        # where the section compresses, and the table shows the tones that were reached.
+        lassign [im3_figures [file join $folder im3.dat] $level [expr {$level == $im3_level}]] worst low high reached
+        puts [format "level = %.0f mV: im3_dbc = %.2f (tones %.2f and %.2f mV)%s" [expr {1e3 * $level}] $worst \
+            [expr {1e3 * $low}] [expr {1e3 * $high}] [expr {$reached ? "" : ", off the level by more than 0.1 dB"}]]
     }
 }
 
@@ -511,15 +509,20 @@ proc ::sweeps::im3_tables {root records} {
     set model [dict create]
     foreach corner $corners {
         foreach level $levels {
-            dict set model $corner $level [im3_figures [file join $root im3_model $corner [level_folder $level] im3.dat] $level]
+            dict set model $corner $level [im3_figures [file join $root im3_model $corner [level_folder $level] im3.dat] \
+                $level [expr {$level == $im3_level}]]
         }
     }
     set rows {}
     foreach level $levels {
         set line [list [format %.0f [expr {1e3 * $level}]]]
         foreach corner $corners {
-            set figure [lindex [dict get $model $corner $level] 0]
-            lappend line [expr {$level == $im3_level ? [im3_cell $figure] : [format %.2f $figure]}]
+            lassign [dict get $model $corner $level] figure low high reached
+            set cell [expr {$level == $im3_level ? [im3_cell $figure] : [format %.2f $figure]}]
+            if {!$reached} {
+                append cell [format " (tones %.0f and %.0f mV)" [expr {1e3 * $low}] [expr {1e3 * $high}]]
+            }
+            lappend line $cell
         }
         lappend rows $line
     }

@@ -426,6 +426,15 @@ test prepare-mixer {a sweep CSV as columns} -body {
     removeFile sweep.csv
 } -result "# phase_error_deg tt_db ss_cold_db ff_hot_db closed_form_db\n-2.0 27.1 27.0 26.9 35.2\n2.0 28.0 27.9 27.8 35.2"
 
+test prepare-mixer-unbounded {the closed form's inf at zero error becomes a gap, elsewhere inf fails} -body {
+    set path [makeFile "gain_error_db,tt_db,ss_cold_db,ff_hot_db,closed_form_db\n-0.5,27.1,27.0,26.9,30.8\n0.0,28.6,28.6,28.6,inf\n" sweep.csv]
+    set good [lindex [split [prepare::mixer gain $path] \n] end]
+    set path [makeFile "gain_error_db,tt_db,ss_cold_db,ff_hot_db,closed_form_db\n-0.5,27.1,27.0,26.9,30.8\n0.0,inf,28.6,28.6,inf\n" sweep.csv]
+    list $good [catch {prepare::mixer gain $path}]
+} -cleanup {
+    removeFile sweep.csv
+} -result {{0.0 28.6 28.6 28.6 NaN} 1}
+
 test prepare-mixer-missing {a missing sweep stops with a plain message} -body {
     prepare::mixer gain [file join [temporaryDirectory] absent.csv]
 } -returnCodes error -match glob -result {*absent.csv is missing*make sweeps*}

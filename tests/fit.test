@@ -228,6 +228,37 @@ test third-order-known {k3 back from the intermodulation it gives} -body {
     near [fit::third_order $loop 1e-12 3.8e6 4.2e6 $tone_a $tone_b $im3] 0.3 1e-9
 } -result 1
 
+test summer-third-order-known {(3/4) k3 a b back to k3} -body {
+    format %.4f [fit::summer_third_order -60.0 0.01 0.01]
+} -result 13.3333
+
+test summer-third-order-unequal {unequal tones in both orders give one k3} -body {
+    list [format %.4f [fit::summer_third_order -60.0 0.02 0.005]] [format %.4f [fit::summer_third_order -60.0 0.005 0.02]]
+} -result {13.3333 13.3333}
+
+test summer-third-order-zero {a tone of no amplitude fails} -body {
+    fit::summer_third_order -60.0 0.0 0.01
+} -returnCodes error -match glob -result {*must be positive*}
+
+test section-im3-biquad-alone {with a linear summer the section gives the biquad's own IM3} -body {
+    set section [dict merge $network $loop {r_load 9.4e3 gm_i 3e-4 gm_q 2.9e-4 c_sum 1e-13 k3_summer 0.0 k3 0.2}]
+    set inputs {}
+    foreach f {3.8e6 4.2e6} {
+        set unit_sum [lindex [fit::summer_output $section $f] 0]
+        set unit_out [lindex [fit::biquad_nodes $section 1e-12 $f $unit_sum] 0]
+        lappend inputs [fit::scale $unit_sum [expr {0.1 / [fit::magnitude $unit_out]}]]
+    }
+    set expected [fit::biquad_im3 $section 1e-12 0.2 3.8e6 [lindex $inputs 0] 4.2e6 [lindex $inputs 1]]
+    expr {abs([fit::section_im3 $section 1e-12 3.8e6 4.2e6 0.1 0.1] - $expected) < 1e-9}
+} -result 1
+
+test section-im3-rises {a summer cubic adds to the biquad's} -body {
+    set section [dict merge $network $loop {r_load 9.4e3 gm_i 3e-4 gm_q 3e-4 c_sum 1e-13 k3_summer 0.0 k3 0.2}]
+    set alone [fit::section_im3 $section 1e-12 3.8e6 4.2e6 0.1 0.1]
+    dict set section k3_summer 10.0
+    expr {[fit::section_im3 $section 1e-12 3.8e6 4.2e6 0.1 0.1] > $alone + 1.0}
+} -result 1
+
 # LEAST SQUARES
 
 test solve-known {a 3 by 3 system} -body {

@@ -145,7 +145,7 @@ test im3_figures-high-worse {the worse product is taken when it is the upper one
     lmap value [sweeps::im3_figures $path 0.1] {format %.3f $value}
 } -cleanup {
     file delete $path
-} -result {-33.979 0.100 0.100}
+} -result {-33.979 0.100 0.100 1.000}
 
 test im3_figures-low-worse {the worse product is taken when it is the lower one} -body {
     set path [two_tone_file [file join [temporaryDirectory] im3.dat] 2e-3 1e-3]
@@ -161,6 +161,13 @@ test im3_figures-off-level {tones more than 0.1 dB from the level fail} -body {
     file delete $path
 } -returnCodes error -match glob -result {*more than 0.1 dB off 200 mV*}
 
+test im3_figures-off-level-kept {off the level, a point that need not reach it is kept and marked} -body {
+    set path [two_tone_file [file join [temporaryDirectory] im3.dat] 1e-3 1e-3]
+    lindex [sweeps::im3_figures $path 0.2 0] end
+} -cleanup {
+    file delete $path
+} -result 0
+
 test in_phase_dbc {two equal products add to 6.02 dB more} -body {
     list [format %.2f [sweeps::in_phase_dbc -57.0 -57.0]] [format %.2f [sweeps::in_phase_dbc -50.0 -70.0]]
 } -result {-50.98 -49.17}
@@ -170,7 +177,7 @@ test in_phase_dbc {two equal products add to 6.02 dB more} -body {
 test read_card-good {parameters of a card} -body {
     set card [sweeps::read_card [file join $cases sweeps_flat_card.spice]]
     list [dict size $card] [dict get $card gm_in] [dict get $card k3]
-} -result {7 2.0 0.2}
+} -result {19 2.0 0.2}
 
 test read_card-garbled {a bad number fails} -body {
     sweeps::read_card [file join $cases sweeps_garbled_card.spice]
@@ -185,6 +192,16 @@ test read_card-missing {a missing card fails} -body {
 test closed_form_im3-flat {a resistive biquad gives the memoryless cubic's IM3} -body {
     format %.3f [sweeps::closed_form_im3 [sweeps::read_card [file join $cases sweeps_flat_card.spice]] 0.1 0.1]
 } -result -68.519
+
+# The same resistive biquad after a summer of gain 3 per pair with k3_summer = 20 and a linear
+# biquad: 50 mV per tone at the summer output is 0.05 / (3 sqrt 2) on each pair, and IM3 is
+# (3/4) 20 (11.785 mV)^2 = -53.625 dBc.
+test closed_form_im3-summer {the summer's cubic carried through a flat biquad} -body {
+    set card [sweeps::read_card [file join $cases sweeps_flat_card.spice]]
+    dict set card k3 0.0
+    dict set card k3_summer 20.0
+    format %.3f [sweeps::closed_form_im3 $card 0.1 0.1]
+} -result -53.625
 
 test closed_form_im3-incomplete {a card without k3 fails} -body {
     sweeps::closed_form_im3 [dict remove [sweeps::read_card [file join $cases sweeps_flat_card.spice]] k3] 0.1 0.1

@@ -101,7 +101,15 @@ proc ::prepare::mixer {kind path} {
         if {[llength $fields] != [llength $header]} {
             error "prepare: $path line $number has [llength $fields] fields, expected [llength $header]"
         }
-        lappend result [join [lmap field $fields {corners::number [string trim $field] "$path line $number"}] " "]
+        # The closed form is unbounded at zero error, which gnuplot takes as a gap.
+        set values [lmap field [lrange $fields 0 end-1] {corners::number [string trim $field] "$path line $number"}]
+        set closed [string trim [lindex $fields end]]
+        if {$closed eq "inf"} {
+            lappend values NaN
+        } else {
+            lappend values [corners::number $closed "$path line $number"]
+        }
+        lappend result [join $values " "]
     }
     if {[llength $result] < 3} {
         error "prepare: $path holds fewer than two points"
