@@ -221,6 +221,18 @@ test im3-scales-with-k3 {twice k3, 6 dB more} -body {
     expr {abs($b - $a - 20.0 * log10(2.0)) < 1e-9}
 } -result 1
 
+test im3-worse-product {the worse of the two products, whichever it is} -body {
+    set result {}
+    foreach factor {0.4 2.5} {
+        set tilted [dict merge $loop [list c_out [expr {1.3e-12 * $factor}] c_int [expr {2.35e-12 * $factor}]]]
+        set low [fit::ratio_db {*}[fit::biquad_product $tilted 1e-12 0.2 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]]
+        set high [fit::ratio_db {*}[fit::biquad_product $tilted 1e-12 0.2 4.2e6 {0.05 0.0} 3.8e6 {0.05 0.0}]]
+        set worst [fit::biquad_im3 $tilted 1e-12 0.2 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]
+        lappend result [expr {$worst == max($low, $high)}] [expr {$low > $high}]
+    }
+    set result
+} -result {1 0 1 1}
+
 test third-order-known {k3 back from the intermodulation it gives} -body {
     set tone_a [fit::magnitude [lindex [fit::biquad_nodes $loop 1e-12 3.8e6 {0.05 0.0}] 0]]
     set tone_b [fit::magnitude [lindex [fit::biquad_nodes $loop 1e-12 4.2e6 {0.05 0.0}] 0]]
