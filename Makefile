@@ -111,9 +111,9 @@ CORE_VALUES ?= build/signoff/core/spec/values.csv
 RUN ?=
 PLOT_CONFIG := scripts/plots/plots.toml
 PLOT_CORNERS := tt ss_cold ff_hot
-SWEEPS := doc/sweeps/mixer_gain.csv doc/sweeps/mixer_phase.csv
+SWEEPS := doc/sweeps/mixer_gain.csv doc/sweeps/mixer_phase.csv doc/sweeps/im3_model.csv doc/sweeps/im3_section.csv
 
-.PHONY: datasheet plots plot_curves plot_mixer plot_tool
+.PHONY: datasheet plots plot_curves plot_sweeps plot_tool
 
 datasheet:
 	@test -n "$(RUN)" || { echo 'datasheet: name the run, for example RUN="CI run of commit 617afa4"'; exit 1; }
@@ -130,7 +130,7 @@ define plot_run
 	    > build/plots/$(2).log 2>&1 || { tail -20 build/plots/$(2).log; exit 1; }
 endef
 
-plots: plot_curves plot_mixer
+plots: plot_curves plot_sweeps
 
 plot_curves: plot_tool layout
 	@rm -rf $(addprefix build/plots/,irr irr.log gain_wide gain_wide.log wake wake.log) && mkdir -p build/plots doc/plots
@@ -145,14 +145,17 @@ plot_curves: plot_tool layout
 	gnuplot -e "data='build/plots/wake.txt'; output='doc/plots/wake.png'" scripts/plots/wake.gp
 
 # The sweeps are written by make sweeps. Without them this stops rather than draw empty axes.
-plot_mixer: plot_tool
+plot_sweeps: plot_tool
 	@for file in $(SWEEPS); do \
-	    test -f $$file || { echo "plots: $$file is missing, so irr_vs_mixer_error.png is not drawn (make sweeps writes it)"; exit 1; }; \
+	    test -f $$file || { echo "plots: $$file is missing, so the sweep plots are not drawn (make sweeps writes it)"; exit 1; }; \
 	done
 	@mkdir -p build/plots doc/plots
 	tclsh scripts/plots/prepare.tcl mixer gain doc/sweeps/mixer_gain.csv build/plots/mixer_gain.txt
 	tclsh scripts/plots/prepare.tcl mixer phase doc/sweeps/mixer_phase.csv build/plots/mixer_phase.txt
 	gnuplot -e "gain_data='build/plots/mixer_gain.txt'; phase_data='build/plots/mixer_phase.txt'; output='doc/plots/irr_vs_mixer_error.png'" scripts/plots/irr_vs_mixer_error.gp
+	tclsh scripts/plots/prepare.tcl mixer im3 doc/sweeps/im3_model.csv build/plots/im3_model.txt
+	tclsh scripts/plots/prepare.tcl mixer points doc/sweeps/im3_section.csv build/plots/im3_section.txt
+	gnuplot -e "model_data='build/plots/im3_model.txt'; section_data='build/plots/im3_section.txt'; output='doc/plots/im3_vs_level.png'" scripts/plots/im3_vs_level.gp
 
 # SWEEPS
 # Records too long for CI, from the Verilog-A model fitted at each corner and a few runs of the

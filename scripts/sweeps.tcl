@@ -575,6 +575,33 @@ proc ::sweeps::im3_tables {root records} {
     return [join $text \n]
 }
 
+# IM3 of the model against the output level, and the transistor section's at 100 mV per tone,
+# for the plot.
+proc ::sweeps::im3_csv {root} {
+    variable corners
+    variable levels
+    variable im3_level
+    set header "level_mv,[join [lmap corner $corners {string cat $corner _dbc}] ,]"
+    set lines [list $header]
+    foreach level $levels {
+        set line [list [format %.0f [expr {1e3 * $level}]]]
+        foreach corner $corners {
+            set path [file join $root im3_model $corner [level_folder $level] im3.dat]
+            lappend line [format %.3f [lindex [im3_figures $path $level [expr {$level == $im3_level}]] 0]]
+        }
+        lappend lines [join $line ,]
+    }
+    set section [list [format %.0f [expr {1e3 * $im3_level}]]]
+    foreach corner $corners {
+        set figures [corners::figures [file join $root im3 spec im3 $corner post.log]]
+        if {![dict exists $figures im3_dbc]} {
+            error "sweeps: the im3 run at $corner printed no im3_dbc"
+        }
+        lappend section [format %.3f [dict get $figures im3_dbc]]
+    }
+    return [list "[join $lines \n]\n" "$header\n[join $section ,]\n"]
+}
+
 proc ::sweeps::tables {root document csv_folder} {
     variable runs
     set records [dict create]
@@ -593,8 +620,10 @@ proc ::sweeps::tables {root document csv_folder} {
     dict for {name content} $regions {
         set text [replace_region $text $name $content]
     }
+    lassign [im3_csv $root] im3_model im3_section
     set files [dict create \
         [file join $csv_folder mixer_gain.csv] [sweep_csv gain [gain_errors] gain_error_db $model] \
+        [file join $csv_folder im3_model.csv] $im3_model [file join $csv_folder im3_section.csv] $im3_section \
         [file join $csv_folder mixer_phase.csv] [sweep_csv phase [phase_errors] phase_error_deg $model] \
         $document "$text\n"]
 

@@ -460,11 +460,18 @@ test prepare-mixer-short {a line with a missing field fails} -body {
     removeFile sweep.csv
 } -returnCodes error -match glob -result {*line 2 has 4 fields*}
 
+test prepare-points-one {the section's single level is enough for points, not for a curve} -body {
+    set path [makeFile "level_mv,tt_dbc,ss_cold_dbc,ff_hot_dbc\n100,-51.24,-46.07,-53.15\n" im3.csv]
+    list [prepare::mixer points $path] [catch {prepare::mixer im3 $path}]
+} -cleanup {
+    removeFile im3.csv
+} -result [list "# level_mv tt_dbc ss_cold_dbc ff_hot_dbc\n100.0 -51.24 -46.07 -53.15" 1]
+
 test prepare-mixer-empty {a header without points fails} -body {
     set path [makeFile "gain_error_db,tt_db,ss_cold_db,ff_hot_db,closed_form_db\n" sweep.csv]
     prepare::mixer gain $path
 } -cleanup {
     removeFile sweep.csv
-} -returnCodes error -match glob -result {*fewer than two points*}
+} -returnCodes error -match glob -result {*fewer than 2 points*}
 
 cleanupTests

@@ -6,7 +6,11 @@ namespace eval ::prepare {
     variable mixer_headers {
         gain  {gain_error_db tt_db ss_cold_db ff_hot_db closed_form_db}
         phase {phase_error_deg tt_db ss_cold_db ff_hot_db closed_form_db}
+        im3   {level_mv tt_dbc ss_cold_dbc ff_hot_dbc}
+        points {level_mv tt_dbc ss_cold_dbc ff_hot_dbc}
     }
+    # least number of points in each kind of sweep
+    variable least_points {gain 2 phase 2 im3 2 points 1}
 }
 
 # BENCH RUNS
@@ -85,8 +89,9 @@ proc ::prepare::wake_rows {run corner} {
 # A sweep CSV of the model, checked against its header and written as columns for gnuplot.
 proc ::prepare::mixer {kind path} {
     variable mixer_headers
+    variable least_points
     if {![file exists $path]} {
-        error "prepare: $path is missing. The mixer plot needs the model sweeps (make sweeps)."
+        error "prepare: $path is missing. The plot needs the model sweeps (make sweeps)."
     }
     set lines [corners::read_lines $path]
     set header [dict get $mixer_headers $kind]
@@ -111,8 +116,8 @@ proc ::prepare::mixer {kind path} {
         }
         lappend result [join $values " "]
     }
-    if {[llength $result] < 3} {
-        error "prepare: $path holds fewer than two points"
+    if {[llength $result] < [dict get $least_points $kind] + 1} {
+        error "prepare: $path holds fewer than [dict get $least_points $kind] points"
     }
     return [join $result \n]
 }
@@ -126,7 +131,7 @@ proc ::prepare::write {path text} {
 
 proc ::prepare::main {arguments} {
     set usage "usage: prepare.tcl irr RUN OUT CORNER... | gain RUN BENCH FILE OUT CORNER... | wake RUN OUT CORNER...\
-               | mixer gain|phase CSV OUT"
+               | mixer gain|phase|im3|points CSV OUT"
     set counts {irr 3 gain 5 wake 3 mixer 3}
     set arguments [lassign $arguments command]
     if {![dict exists $counts $command] || [llength $arguments] < [dict get $counts $command]
