@@ -476,7 +476,7 @@ test model_table-missing-figure {a corner without one of the figures fails} -set
 } -body {
     corners::model_table $directory tt
 } -cleanup {
-    file delete -force $directory
+    file delete -force $directory $directory.command $directory.log
 } -returnCodes error -match glob -result {*printed no q*}
 
 test model_table-missing-corner {a corner that did not run fails} -setup {
@@ -485,7 +485,7 @@ test model_table-missing-corner {a corner that did not run fails} -setup {
 } -body {
     corners::model_table $directory tt ff_hot
 } -cleanup {
-    file delete -force $directory
+    file delete -force $directory $directory.command $directory.log
 } -returnCodes error -match glob -result {*no file*ff_hot*command.log}
 
 cleanupTests
