@@ -136,6 +136,20 @@ covers it.
      - Each test removes what it writes in its cleanup.
      - ``tclsh tests/all.tcl`` leaves ``build/tests`` empty.
 
+Status after the third release
+------------------------------
+The third release changed no cell, so every case stands as after the second release, with the
+same figures in the CI run of commit 7f1c1ca (``signoff run`` on both configurations, each ending
+SIGNOFF PASS). It adds the Verilog-A model and its records, which the plan names but the review
+did not work through.
+
+- The model agrees with the transistors on the worst image rejection within 0.003 dB and on the
+  gain at 4 MHz within 0.032 dB at every corner (model_agreement and model_gain_agreement).
+- The model's IM3 at 100 mV per tone reads 1.8 to 2.6 dB better than the transistors', and the
+  model carries no noise. Both are written in the datasheet's model section.
+- A third planted circuit fault, the biquad's input transconductor at a tenth of its scale, moves
+  the model's gain to -1.5 dB and is caught by the model_gain row at every corner.
+
 Status after the second release
 -------------------------------
 Figures of the section come from ``signoff run signoff/cutwater_image.toml`` in the CI of the

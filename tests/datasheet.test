@@ -190,9 +190,11 @@ test stretch {a stretch row is marked} -body {
 
 test source-model {a model row names the model, another row what its bench simulates} -body {
     list [lindex [datasheet::row_cells [spec max 1.5 figure model.irr_delta_db] {} section] 4] \
+         [lindex [datasheet::row_cells [spec min 25 figure model.irr_model_db] {} section] 4] \
          [lindex [datasheet::row_cells [spec min 25] [entries tt 28.5] core] 4] \
          [lindex [datasheet::row_cells [spec min 25] [entries tt 28.5] core] 0]
-} -result [list "model against transistors" $section_source "a figure (row, core configuration)"]
+} -result [list "model against transistors" "Verilog-A model fitted at the corner" $section_source \
+    "a figure (row, core configuration)"]
 
 test figure_text {four significant figures, no exponent} -body {
     list [datasheet::figure_text 28.4719 dB] [datasheet::figure_text -46.0727 dBc] \
