@@ -139,7 +139,7 @@ covers it.
 Status after the third release
 ------------------------------
 The third release changed no cell, so every case stands as after the second release, with the
-same figures in the CI run of commit 7f1c1ca (``signoff run`` on both configurations, each ending
+same figures in the CI run of commit dc10f20 (``signoff run`` on both configurations, each ending
 SIGNOFF PASS). It adds the Verilog-A model and its records, which the plan names but the review
 did not work through.
 

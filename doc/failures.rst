@@ -228,6 +228,6 @@ A test cleared the model folder
 ``tests/corners.test`` builds each fake run in a fresh folder under tcltest's temporary directory,
 which is the current directory unless ``-tmpdir`` is given. Run alone from the project's root, the
 model record's case named its folder ``model`` and deleted ``model/cutwater_image.va``, twice,
-before the cause was seen. The case's folder is now ``model_record``, and the helper that clears
+before the cause was seen. The case's folder is now ``model_record``, and the procedure that clears
 folders refuses to work in the project's root, so a run without ``-tmpdir`` fails instead.
 ``tests/all.tcl`` always passes ``-tmpdir build/tests``.
