@@ -389,24 +389,29 @@ proc ::fit::summer_third_order {im3_dbc a b} {
 }
 
 # SECTION
+# Summer output for a pair-I input x at one frequency, the Q pair taking rho x as the wanted
+# sequence gives it, into the loads and their capacitance.
+proc ::fit::steer {parameters frequency x} {
+    variable pi
+    variable rotation
+    set rho [dict get $rotation wanted]
+    set omega [expr {2.0 * $pi * $frequency}]
+    dict with parameters {}
+    set steered [add [scale $x $gm_i] [scale [mul $rho $x] $gm_q]]
+    return [div [scale $steered $r_load] [list 1.0 [expr {$omega * $r_load * $c_sum}]]]
+}
+
 # Differential summer output for unit differential drive of the wanted sequence at the pins,
 # with the polyphase outputs v_I (and v_Q = rho v_I) beside it.
 proc ::fit::summer_output {parameters frequency} {
-    variable pi
-    set rho [dict get $::fit::rotation wanted]
     set v_i [polyphase_output $parameters $frequency wanted]
-    dict with parameters {}
-    set omega [expr {2.0 * $pi * $frequency}]
-    set steered [add [scale $v_i $gm_i] [scale [mul $rho $v_i] $gm_q]]
-    set output [div [scale $steered $r_load] [list 1.0 [expr {$omega * $r_load * $c_sum}]]]
-    return [list $output $v_i]
+    return [list [steer $parameters $frequency $v_i] $v_i]
 }
 
 # IM3 of the whole model in dBc for given output tones (amplitudes) at fa < fb, with the
-# summer's products carried through the biquad beside the biquad's own.
+# summer's products carried through the biquad beside the biquad's own. Both pairs see the
+# same sequence, so their products at 2 f1 - f2 combine as a pair-I input would.
 proc ::fit::section_im3 {parameters load fa fb tone_a tone_b} {
-    variable pi
-    set rho [dict get $::fit::rotation wanted]
     set drives {}
     foreach f [list $fa $fb] tone [list $tone_a $tone_b] {
         lassign [summer_output $parameters $f] unit_sum unit_pair
@@ -414,17 +419,15 @@ proc ::fit::section_im3 {parameters load fa fb tone_a tone_b} {
         set pin [expr {$tone / [magnitude $unit_out]}]
         lappend drives [list $f [scale $unit_sum $pin] [scale $unit_pair $pin]]
     }
+    set cube [expr {-0.75 * [dict get $parameters k3_summer]}]
     set worst -1000.0
     foreach {first second} [list [lindex $drives 0] [lindex $drives 1] [lindex $drives 1] [lindex $drives 0]] {
         lassign $first f1 s1 a1
         lassign $second f2 s2 a2
         set f3 [expr {2.0 * $f1 - $f2}]
-        set omega [expr {2.0 * $pi * $f3}]
-        dict with parameters {}
-        set current [scale [mul [mul $a1 $a1] [conjugate $a2]] [expr {-0.75 * $k3_summer}]]
-        set current [add [scale $current $gm_i] [scale [mul $rho $current] $gm_q]]
-        set s3 [div [scale $current $r_load] [list 1.0 [expr {$omega * $r_load * $c_sum}]]]
-        set worst [expr {max($worst, [ratio_db {*}[biquad_product $parameters $load $k3 $f1 $s1 $f2 $s2 $s3]])}]
+        set s3 [steer $parameters $f3 [scale [mul [mul $a1 $a1] [conjugate $a2]] $cube]]
+        set product [biquad_product $parameters $load [dict get $parameters k3] $f1 $s1 $f2 $s2 $s3]
+        set worst [expr {max($worst, [ratio_db {*}$product])}]
     }
     return $worst
 }
