@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts ngspice.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -69,11 +70,9 @@ proc simulate {deck outputs} {
     if {$status} {
         fail "ngspice stopped on [file tail $deck] ($message), see $log"
     }
-    foreach pattern {{(?in)^\s*error} {(?i)simulation interrupted} {(?i)timestep too small}
-            {(?i)singular matrix} {(?i)no such command}} {
-        if {[regexp $pattern $text line]} {
-            fail "[file tail $deck]: '[string trim $line]', see $log"
-        }
+    set fault [ngspice::fault $text]
+    if {$fault ne {}} {
+        fail "[file tail $deck]: '$fault', see $log"
     }
     foreach name $outputs {
         if {![file exists $name] || [file size $name] == 0} {
@@ -113,17 +112,16 @@ proc biquad_run {name load} {
 proc fit_model {} {
     set op [table core_op.dat]
     set vdd [only_value $op vdd_level]
-    set summer_cm [only_value $op sum_cm]
-    set polyphase [fit::polyphase [core_sequence core_image.dat] [core_sequence core_wanted.dat] 3e6 5e6]
+    set wanted [core_sequence core_wanted.dat]
+    set polyphase [fit::polyphase [core_sequence core_image.dat] $wanted 3e6 5e6]
 
     set gain_i [lindex [fit::complex_column [table core_i_only.dat] out_re out_im] 0 0]
     set gain_q [lindex [fit::complex_column [table core_q_only.dat] out_re out_im] 0 0]
     set output [table core_output.dat]
     set summer [fit::summer $gain_i $gain_q [lindex [fit::complex_column $output out_re out_im] 0] \
-        [only_value $output frequency] $vdd $summer_cm]
+        [only_value $output frequency] $vdd [only_value $op sum_cm]]
 
     # Tone amplitudes at the pairs' inputs, through the fitted polyphase and the measured core gain.
-    set wanted [core_sequence core_wanted.dat]
     set tones [table core_tones.dat]
     lassign [measure::im3 [measure::column $tones time] [measure::column $tones vsum] 3.8e6 4.2e6 7e-6 12e-6] \
         im3_summer summer_low summer_high
@@ -157,7 +155,7 @@ proc fit_model {} {
         peak_gain_db [dict get $shape peak_db] im3_biquad_dbc $im3 k3 [dict get $biquad k3] \
         im3_summer_dbc $im3_summer k3_summer [dict get $summer k3_summer]]
     set parameters [dict merge [dict remove $polyphase zero_low zero_high] $summer $biquad]
-    return [list $parameters $figures $summer_cm]
+    return [list $parameters $figures]
 }
 
 proc write_card {path parameters} {
@@ -185,13 +183,9 @@ proc main {} {
     set directory [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
-    set osdi [file join $::root build cutwater_image.osdi]
-    if {![file exists $osdi]} {
-        fail "no $osdi, run make model first"
+    if {[catch {ngspice::startup $directory [file join $::root build cutwater_image.osdi]} message]} {
+        fail $message
     }
-    set channel [open [file join $directory .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nosdi $osdi"
-    close $channel
     cd $directory
 
     set cells [netlist_cells $netlist]
@@ -212,10 +206,8 @@ proc main {} {
 
     # The model stands in for the section's cell, and the same irr deck runs on both.
     file mkdir model transistors
-    set wrapper [list \
-        ".subckt cutwater_image inp_i inn_i inp_q inn_q outp outn enable vdd vss" \
-        "ndut inp_i inn_i inp_q inn_q outp outn enable vdd vss cutwater_fit" \
-        ".ends cutwater_image" ".include $header" ".include [file join $directory cutwater_fit.spice]"]
+    set wrapper [concat [ngspice::model_cell] \
+        [list ".include $header" ".include [file join $directory cutwater_fit.spice]"]]
     prepare benches/irr.sp model/section.sp $wrapper {core polyphase summer biquad cutwater_image gm_cell cmfb bias}
     file copy -force .spiceinit model/.spiceinit
     cd model

@@ -21,6 +21,7 @@ namespace eval ::sweeps {
 source [file join $::sweeps::root scripts measure.tcl]
 source [file join $::sweeps::root scripts fit.tcl]
 source [file join $::sweeps::root scripts corners.tcl]
+source [file join $::sweeps::root scripts ngspice.tcl]
 
 # CLOSED FORM
 # Rejection of an ideal image-reject filter behind the mixer: the wanted sequence is
@@ -191,12 +192,9 @@ proc ::sweeps::model_deck {deck target fit parameters} {
         }
         lappend body $line
     }
-    set text [list [lindex $lines 0] \
-        ".subckt cutwater_image inp_i inn_i inp_q inn_q outp outn enable vdd vss" \
-        "ndut inp_i inn_i inp_q inn_q outp outn enable vdd vss cutwater_fit" \
-        ".ends cutwater_image" \
+    set text [concat [list [lindex $lines 0]] [ngspice::model_cell] [list \
         ".include [file normalize [file join $fit header.spice]]" \
-        ".include [file normalize [file join $fit cutwater_fit.spice]]"]
+        ".include [file normalize [file join $fit cutwater_fit.spice]]"]]
     lappend text {*}$body
     dict for {name value} $parameters {
         lappend text ".param $name=$value"
@@ -207,20 +205,9 @@ proc ::sweeps::model_deck {deck target fit parameters} {
     close $channel
 }
 
-# The first line of an ngspice log that shows a failed run, or nothing.
-proc ::sweeps::log_fault {text} {
-    foreach pattern {{^\s*error} {simulation interrupted} {timestep too small} {singular matrix}
-            {no such command} {no such vector}} {
-        if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
-            return [string trim $line]
-        }
-    }
-    return {}
-}
-
 proc ::sweeps::simulate {folder outputs} {
     set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    set fault [log_fault [join [corners::read_lines run.log] \n]]
+    set fault [ngspice::fault [join [corners::read_lines run.log] \n]]
     if {$status} {
         error "sweeps: ngspice stopped in $folder ($message)"
     }
@@ -236,16 +223,12 @@ proc ::sweeps::simulate {folder outputs} {
 
 proc ::sweeps::run_model {deck fit folder parameters outputs} {
     variable root
-    set osdi [file join $root build cutwater_image.osdi]
-    if {![file exists $osdi]} {
-        error "sweeps: no $osdi, run make model first"
-    }
     file delete -force $folder
     file mkdir $folder
     model_deck $deck [file join $folder run.sp] $fit $parameters
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nosdi $osdi"
-    close $channel
+    if {[catch {ngspice::startup $folder [file join $root build cutwater_image.osdi]} message]} {
+        error "sweeps: $message"
+    }
     set here [pwd]
     cd $folder
     set status [catch {simulate $folder $outputs} message]

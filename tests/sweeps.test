@@ -234,9 +234,9 @@ test model_deck-no-card {a fit folder without its card fails} -setup {
 } -returnCodes error -match glob -result {*no cutwater_fit.spice*}
 
 test log_fault {the first line that shows a failed run, and nothing for a clean log} -body {
-    list [sweeps::log_fault "Circuit: sweep_im3\nError: no such vector nowhere\nNote: done"] \
-        [sweeps::log_fault "Circuit: sweep_im3\nwarning: singular matrix:  check node x\n"] \
-        [sweeps::log_fault "Circuit: sweep_im3\nNo. of Data Rows : 5001\nNote: Simulation executed from .control section"]
+    list [ngspice::fault "Circuit: sweep_im3\nError: no such vector nowhere\nNote: done"] \
+        [ngspice::fault "Circuit: sweep_im3\nwarning: singular matrix:  check node x\n"] \
+        [ngspice::fault "Circuit: sweep_im3\nNo. of Data Rows : 5001\nNote: Simulation executed from .control section"]
 } -result {{Error: no such vector nowhere} {warning: singular matrix:  check node x} {}}
 
 # RUN RECORDS

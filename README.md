@@ -157,7 +157,7 @@ listed in `signoff/pending`, which `make test` prints first and which is now emp
 | `layout/` | `core.tcl`, the Magic script that draws the core, and the picture generator |
 | `model/` | the Verilog-A model |
 | `benches/` | ngspice decks, one per bench, the mixer and load fixture they share, the model's block runs and the sweep decks |
-| `scripts/` | Tcl: `measure.tcl` (curves, tones, settling, phase margin, overshoot, headroom, noise shares), `post.tcl` (figures of each bench), `model.tcl` and `fit.tcl` (the model bench and its fitting), `sweeps.tcl` (the model records), `corners.tcl` (tables of the long runs), `datasheet.tcl` (the results tables) and `plots/` (curves) |
+| `scripts/` | Tcl: `measure.tcl` (curves, tones, settling, phase margin, overshoot, headroom, noise shares), `post.tcl` (figures of each bench), `model.tcl` and `fit.tcl` (the model bench and its fitting), `sweeps.tcl` (the model records), `ngspice.tcl` (running ngspice and placing the model), `corners.tcl` (tables of the long runs), `datasheet.tcl` (the results tables) and `plots/` (curves) |
 | `corners/`, `sweeps/` | configurations of the long runs, kept out of CI |
 | `tests/` | tcltest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
