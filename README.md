@@ -77,8 +77,9 @@ the kit's KLayout deck and in Magic's full rules, LVS matched, its worst extract
 drawn at the load length) is caught by LVS and by that row (18.18 dB).
 
 `signoff run --release` ran once on each configuration, at commit 7f1c1ca, whose circuits,
-benches, model and configurations are those of this release (later commits changed the datasheet
-generator, tests and documents only). Both runs ended `SIGNOFF PASS`.
+benches, model and configurations are those of this release. Later commits changed the datasheet
+generator, tests and documents, and moved shared code of the model bench's scripts into one place
+without changing a figure. Both runs ended `SIGNOFF PASS`.
 
 Outside CI, `make crossings`, `make findings` and `make montecarlo` run every bench at the five
 crossings of process, supply, temperature and passives, the review's corner cases, and 200
