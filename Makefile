@@ -10,8 +10,8 @@ all: section
 # Whole section at tt, one bench after another, figures as printed
 section: $(BENCHES)
 
-$(BENCHES):
-	@echo "== $@ (tt, schematic)"
+$(BENCHES): layout
+	@echo "== $@ (tt, extracted core, schematic biquad and bias)"
 	@signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 test: unit layout model signoff
