@@ -315,6 +315,8 @@ proc ::measure::overshoot {values before settled minimum_step} {
 
 # Phase margin from a loop gain sweep: the unwrapped phase at the first fall through 0 dB, plus 180 degrees.
 # Returns {margin crossover}; a loop gain that never falls through 0 dB gives an empty list.
+# So does one that starts below 0 dB, because its first crossing is a rise and its phase has no
+# reference. A break that leaves another loop holding the node at low frequency reads that way.
 proc ::measure::phase_margin {frequencies real imaginary} {
     variable pi
     set count [llength $frequencies]
@@ -329,6 +331,9 @@ proc ::measure::phase_margin {frequencies real imaginary} {
         set magnitude [expr {hypot($re, $im)}]
         set phase [expr {atan2($im, $re) * 180.0 / $pi}]
         if {$unwrapped eq {}} {
+            if {$magnitude < 1.0} {
+                return {}
+            }
             set unwrapped $phase
         } else {
             set delta [expr {$phase - $previous_phase}]

@@ -76,3 +76,16 @@ proc loop_gain {poles gain delay fstart fstop} {
     }
     return [list $frequencies $real $imaginary]
 }
+
+# A zero at DC and two poles at 1 MHz: 0.1 at 10 kHz, 5 at 1 MHz, through 0 dB again near 10 MHz.
+proc rising_loop_gain {fstart fstop} {
+    lassign [loop_gain {{pole 1e6} {pole 1e6}} 1 0 $fstart $fstop] frequencies real imaginary
+    set rotated_real {}
+    set rotated_imaginary {}
+    foreach f $frequencies re $real im $imaginary {
+        set x [expr {$f / 1e5}]
+        lappend rotated_real [expr {-$im * $x}]
+        lappend rotated_imaginary [expr {$re * $x}]
+    }
+    return [list $frequencies $rotated_real $rotated_imaginary]
+}

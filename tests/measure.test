@@ -206,6 +206,11 @@ test phase_margin-none {a loop gain below 0 dB everywhere has no margin} -body {
     measure::phase_margin $frequencies $real $imaginary
 } -result {}
 
+test phase_margin-starts-low {a loop gain that rises through 0 dB before it falls has no margin} -body {
+    lassign [rising_loop_gain 1e4 1e10] frequencies real imaginary
+    measure::phase_margin $frequencies $real $imaginary
+} -result {}
+
 test phase_margin-sign {an inverted loop gain reads 180 degrees apart} -body {
     lassign [loop_gain {{pole 1e3}} 1e3 0 1e2 1e9] frequencies real imaginary
     set normal [lindex [measure::phase_margin $frequencies $real $imaginary] 0]
