@@ -1,11 +1,16 @@
-stability: loop gain of each common-mode loop of the biquad, by Tian's method
+stability: loop gain of the biquad's common-mode and replica-follower loops and of the constant-gm loop, by Tian's method
 .include benches/fixture.spice
 .include cells/core.spice
 .include cells/biquad.spice
+.include cells/bias.spice
 
-* Each loop is opened between the cmfb output and the pfet-load gates it drives.
-* Run 1 drives the series source (voltage_N), run 2 the shunt source (current_N).
-.param voltage_1=0 current_1=0 voltage_2=0 current_2=0
+* Every loop is opened at a port pair that the wrappers join: int1 and int2 between each cmfb
+* output and the pfet-load gates, rep1 and rep2 at each cmfb's follower gate, bias at the
+* mirror gates of the reference. Run 1 drives the series source (voltage_LOOP), run 2 the
+* shunt source (current_LOOP), and the other loops stay closed.
+.param voltage_int1=0 current_int1=0 voltage_int2=0 current_int2=0
+.param voltage_rep1=0 current_rep1=0 voltage_rep2=0 current_rep2=0
+.param voltage_bias=0 current_bias=0
 
 vdd vdd 0 {vdd}
 venable enable_drive 0 {vdd}
@@ -13,13 +18,10 @@ renable enable_drive enable 1k
 vdiff_i diff_i 0 0
 vdiff_q diff_q 0 0
 xsource diff_i diff_q inp_i inn_i inp_q inn_q 0 mixer_source
-xbias enable en enb nbias vcm_ref vdd 0 bias
+xbias enable en enb nbias vcm_ref bias_drive bias_drive bias_load vdd 0 bias_core
 xcore inp_i inn_i inp_q inn_q sum_p sum_n nbias vdd 0 core
-xbiquad sum_p sum_n outp outn nbias vcm_ref en pg1_drive pg1_load pg2_drive pg2_load vdd 0 biquad_loop
-vinject_1 pg1_load pg1_drive dc 0 ac {voltage_1}
-iinject_1 0 pg1_drive dc 0 ac {current_1}
-vinject_2 pg2_load pg2_drive dc 0 ac {voltage_2}
-iinject_2 0 pg2_drive dc 0 ac {current_2}
+xbiquad sum_p sum_n outp outn nbias vcm_ref en int1_drive int1_load int2_drive int2_load
++ rep1_drive rep1_load rep2_drive rep2_load vdd 0 biquad_loop
 cload_p outp 0 1p
 cload_n outn 0 1p
 cwire_sum_p sum_p 0 20f
@@ -27,42 +29,41 @@ cwire_sum_n sum_n 0 20f
 cwire_nbias nbias 0 60f
 cwire_vcm vcm_ref 0 20f
 
+* LOOP BREAKS
+vinject_int1 int1_load int1_drive dc 0 ac {voltage_int1}
+iinject_int1 0 int1_drive dc 0 ac {current_int1}
+vinject_int2 int2_load int2_drive dc 0 ac {voltage_int2}
+iinject_int2 0 int2_drive dc 0 ac {current_int2}
+vinject_rep1 rep1_load rep1_drive dc 0 ac {voltage_rep1}
+iinject_rep1 0 rep1_drive dc 0 ac {current_rep1}
+vinject_rep2 rep2_load rep2_drive dc 0 ac {voltage_rep2}
+iinject_rep2 0 rep2_drive dc 0 ac {current_rep2}
+vinject_bias bias_load bias_drive dc 0 ac {voltage_bias}
+iinject_bias 0 bias_drive dc 0 ac {current_bias}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* LOOP 1, OUTPUT NODE
-alterparam voltage_1=1
-reset
-ac dec 40 1e4 1e10
-let voltage_ratio = -v(pg1_drive) / v(pg1_load)
-alterparam voltage_1=0
-alterparam current_1=1
-reset
-ac dec 40 1e4 1e10
-let current_ratio = (1 + i(vinject_1)) / (-i(vinject_1))
-let voltage_ratio = ac1.voltage_ratio
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop1.dat loop_re loop_im
+foreach loop int1 int2 rep1 rep2 bias
+  alterparam voltage_$loop=1
+  reset
+  ac dec 40 1e4 1e10
+  set voltage_plot = $curplot
+  let voltage_ratio = -v({$loop}_drive) / v({$loop}_load)
 
-* LOOP 2, SECOND INTEGRATOR
-alterparam current_1=0
-alterparam voltage_2=1
-reset
-ac dec 40 1e4 1e10
-let voltage_ratio = -v(pg2_drive) / v(pg2_load)
-alterparam voltage_2=0
-alterparam current_2=1
-reset
-ac dec 40 1e4 1e10
-let current_ratio = (1 + i(vinject_2)) / (-i(vinject_2))
-let voltage_ratio = ac3.voltage_ratio
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop2.dat loop_re loop_im
+  alterparam voltage_$loop=0
+  alterparam current_$loop=1
+  reset
+  ac dec 40 1e4 1e10
+  let current_ratio = (1 + i(vinject_$loop)) / (-i(vinject_$loop))
+  let voltage_ratio = {$voltage_plot}.voltage_ratio
+  let return_ratio = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+  let loop_re = real(return_ratio)
+  let loop_im = imag(return_ratio)
+  wrdata {$loop}.dat loop_re loop_im
+  alterparam current_$loop=0
+end
 .endc
 .end

@@ -22,7 +22,7 @@ vbias vdd vdd_bias 0
 vstartup loop startup_path 0
 rcut startup_path inject {cut}
 ikick loop 0 pwl(0 0 1.2u 0 1.21u {kick} 1.4u {kick} 1.41u 0)
-xbias enable en enb nbias vcm_ref inject loop vdd_bias 0 bias_core
+xbias enable en enb nbias vcm_ref inject loop loop vdd_bias 0 bias_core
 xcore inp_i inn_i inp_q inn_q sum_p sum_n nbias vdd 0 core
 xbiquad sum_p sum_n outp outn nbias vcm_ref en vdd 0 biquad
 vdiff_i diff_i 0 0

@@ -1,4 +1,4 @@
-.subckt bias_core enable en enb nbias vcm_ref inject loop vdd vss
+.subckt bias_core enable en enb nbias vcm_ref inject loop_drive loop_load vdd vss
 
 * ENABLE BUFFER
 * Logic pfets use L=0.35 because a minimum-length pfet_01v8 leaks about
@@ -20,14 +20,16 @@ xrb source vss vss sky130_fd_pr__res_high_po_1p41 l=45.4  $ 10.7 kOhm, 5 uA at t
 
 * The K devices see only 56 mV across Rb, so their DIBL moves the current
 * with vdd. The cascode holds their drains still.
-xcascode loop vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xcascode loop_drive vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * PMOS MIRROR
-xmirror_a nbias loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=81.16 ps=81.16  $ wide for VSG at ss_cold
-xmirror_b loop loop vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* The mirror gates (loop_load) are a port apart from the diode drain (loop_drive)
+* so that a bench can open the constant-gm loop. The parent must join both with inject.
+xmirror_a nbias loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=81.16 ps=81.16  $ wide for VSG at ss_cold
+xmirror_b loop_drive loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
 * CASCODE BIAS
-xcn_feed vcn loop vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ half unit
+xcn_feed vcn loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ half unit
 xcn_diode vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=2 ps=2  $ about 0.9 V
 
 * START-UP
@@ -53,7 +55,7 @@ xrep_sink_1 rep_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.
 xrep_sink_2 rep_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16
 
 * POWER-DOWN
-xoff_loop loop en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xoff_loop loop_load en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xoff_nbias nbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xoff_vcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=2 ps=2
 xoff_kick kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=2 ps=2
@@ -61,5 +63,5 @@ xoff_kick kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 .ends bias_core
 
 .subckt bias enable en enb nbias vcm_ref vdd vss
-xcore enable en enb nbias vcm_ref loop loop vdd vss bias_core
+xcore enable en enb nbias vcm_ref loop loop loop vdd vss bias_core
 .ends bias

@@ -1,15 +1,15 @@
-.subckt cmfb outp outn vcm_ref pgate nbias en vdd vss load=1
+.subckt cmfb outp outn vcm_ref pgate sum_drive sum_load nbias en vdd vss load=1
 
 * SENSE PAIR P
 xsense_p vdd outp src_pa vss sky130_fd_pr__nfet_01v8_lvt w={2*load} l=0.5 ad={0.58*load} as={0.58*load} pd={2*(2*load+0.58)} ps={2*(2*load+0.58)}
-xref_p sum vcm_ref src_pb vss sky130_fd_pr__nfet_01v8_lvt w={2*load} l=0.5 ad={0.58*load} as={0.58*load} pd={2*(2*load+0.58)} ps={2*(2*load+0.58)}
+xref_p sum_drive vcm_ref src_pb vss sky130_fd_pr__nfet_01v8_lvt w={2*load} l=0.5 ad={0.58*load} as={0.58*load} pd={2*(2*load+0.58)} ps={2*(2*load+0.58)}
 xrdeg_pa src_pa tail_p vss sky130_fd_pr__res_high_po_0p69 l={60/load}  $ sets the loop crossover
 xrdeg_pb src_pb tail_p vss sky130_fd_pr__res_high_po_0p69 l={60/load}
 xtail_p tail_p nbias vss vss sky130_fd_pr__nfet_01v8 w={5*load} l=1 nf={floor(load+0.5)} ad={1.45*load} as={1.45*load} pd={2*(5*load+0.58)} ps={2*(5*load+0.58)}  $ 1 unit
 
 * SENSE PAIR N
 xsense_n vdd outn src_na vss sky130_fd_pr__nfet_01v8_lvt w={2*load} l=0.5 ad={0.58*load} as={0.58*load} pd={2*(2*load+0.58)} ps={2*(2*load+0.58)}
-xref_n sum vcm_ref src_nb vss sky130_fd_pr__nfet_01v8_lvt w={2*load} l=0.5 ad={0.58*load} as={0.58*load} pd={2*(2*load+0.58)} ps={2*(2*load+0.58)}
+xref_n sum_drive vcm_ref src_nb vss sky130_fd_pr__nfet_01v8_lvt w={2*load} l=0.5 ad={0.58*load} as={0.58*load} pd={2*(2*load+0.58)} ps={2*(2*load+0.58)}
 xrdeg_na src_na tail_n vss sky130_fd_pr__res_high_po_0p69 l={60/load}
 xrdeg_nb src_nb tail_n vss sky130_fd_pr__res_high_po_0p69 l={60/load}
 xtail_n tail_n nbias vss vss sky130_fd_pr__nfet_01v8 w={5*load} l=1 nf={floor(load+0.5)} ad={1.45*load} as={1.45*load} pd={2*(5*load+0.58)} ps={2*(5*load+0.58)}
@@ -18,11 +18,15 @@ xtail_n tail_n nbias vss vss sky130_fd_pr__nfet_01v8 w={5*load} l=1 nf={floor(lo
 * The pfet VSG of 1.0 to 1.2 V leaves pgate too low for the drains of the
 * sense pairs, so the replica is diode-connected through a follower. It
 * carries both reference halves, one unit per load.
-xreplica sum pgate vdd vdd sky130_fd_pr__pfet_01v8 w={3.2*load} l=0.5 nf={floor(load+0.5)} ad={0.928*load} as={0.928*load} pd={2*(3.2*load+0.58)} ps={2*(3.2*load+0.58)}  $ one load finger per unit
-xcomp sum vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={8*load}  $ damps the replica-follower loop
+xreplica sum_drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w={3.2*load} l=0.5 nf={floor(load+0.5)} ad={0.928*load} as={0.928*load} pd={2*(3.2*load+0.58)} ps={2*(3.2*load+0.58)}  $ one load finger per unit
+xcomp sum_drive vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={8*load}  $ damps the replica-follower loop
 
 * LEVEL SHIFT
-xshift vdd sum pgate vss sky130_fd_pr__nfet_01v8_lvt w={4*load} l=0.5 ad={1.16*load} as={1.16*load} pd={2*(4*load+0.58)} ps={2*(4*load+0.58)}
+* The follower gate is a port of its own (sum_load) so that a bench can open
+* the replica-follower loop. The parent must join it to sum_drive. The reference
+* drains must stay on sum_drive, because a break that leaves the common-mode loop
+* closed around an open replica is unstable on its own and reads a false margin.
+xshift vdd sum_load pgate vss sky130_fd_pr__nfet_01v8_lvt w={4*load} l=0.5 ad={1.16*load} as={1.16*load} pd={2*(4*load+0.58)} ps={2*(4*load+0.58)}
 xsink pgate nbias vss vss sky130_fd_pr__nfet_01v8 w={5*load} l=1 nf={floor(load+0.5)} ad={1.45*load} as={1.45*load} pd={2*(5*load+0.58)} ps={2*(5*load+0.58)}  $ 1 unit
 
 * POWER-DOWN
@@ -30,6 +34,6 @@ xsink pgate nbias vss vss sky130_fd_pr__nfet_01v8 w={5*load} l=1 nf={floor(load+
 * returns. Left floating, sum sat near 0.2 V, the sink alone pulled pgate
 * to 0.3 V and the loads threw the output common mode 20 to 23% past its step.
 xoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xpreset sum en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xpreset sum_drive en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 .ends cmfb

@@ -14,7 +14,7 @@ namespace eval ::post {
         powerdown {idd_off_ua 1000}
         idd {idd_ma 1000}
         function {rejection_db 0 gain_db 0}
-        stability {pm_int1_deg -180 pm_int2_deg -180}
+        stability {pm_int1_deg -180 pm_int2_deg -180 pm_rep1_deg -180 pm_rep2_deg -180 pm_bias_deg -180}
         startup {t_start_us 1000}
         headroom {im3_dbc 0}
         noise_shares {vn_nv 1000}
@@ -34,6 +34,8 @@ namespace eval ::post {
         bias      xbench.xdut.xbias.*
         other     *
     }
+    # loops that the stability bench opens
+    variable loops {int1 int2 rep1 rep2 bias}
     variable band_start 3e6
     variable band_stop 5e6
     variable band_points 201
@@ -150,18 +152,24 @@ proc ::post::headroom {directory} {
     }
 }
 
+# Every loop file is read before any figure is printed, so a missing one leaves only failing values.
 proc ::post::stability {directory} {
-    foreach node {1 2} {
-        set table [table $directory loop$node.dat]
-        set result [measure::phase_margin [measure::column $table frequency] \
-                        [measure::column $table loop_re] [measure::column $table loop_im]]
+    variable loops
+    set results {}
+    foreach loop $loops {
+        set table [table $directory $loop.dat]
+        lappend results $loop [measure::phase_margin [measure::column $table frequency] \
+                                   [measure::column $table loop_re] [measure::column $table loop_im]]
+    }
+    foreach {loop result} $results {
         if {$result eq {}} {
-            emit pm_int${node}_deg -180
-            puts stderr "stability: loop $node has no 0 dB crossing"
+            emit pm_${loop}_deg -180
+            puts stderr "stability: loop $loop has no 0 dB crossing"
             continue
         }
-        emit pm_int${node}_deg [lindex $result 0]
-        emit crossover${node}_mhz [expr {[lindex $result 1] / 1e6}]
+        lassign $result margin crossover
+        emit pm_${loop}_deg $margin
+        emit crossover_${loop}_mhz [expr {$crossover / 1e6}]
     }
 }
 

@@ -262,6 +262,80 @@ test post-wake-garbled-common-mode {a garbled common-mode sample prints failing 
 } -match glob -result {1 {*bad number '1.65x'*wake_us = 1000
 cm_overshoot_pct = 1000}}
 
+# STABILITY
+
+# One pole at 1 kHz with a gain of 1000 crosses near 1 MHz, and each delay takes
+# 360 degrees per microsecond off the 90.1-degree margin there.
+proc stability_set {directory delays} {
+    foreach {loop delay} $delays {
+        lassign [loop_gain {{pole 1e3}} 1e3 $delay 1e4 1e10] frequencies real imaginary
+        set rows {}
+        foreach f $frequencies re $real im $imaginary {
+            lappend rows [list $f $re $im]
+        }
+        write_columns [file join $directory $loop.dat] {frequency loop_re loop_im} $rows
+    }
+}
+
+proc margins {output} {
+    lmap {- loop value} [regexp -all -inline {pm_(\w+)_deg = (\S+)} $output] {
+        list $loop [format %.1f $value]
+    }
+}
+
+test post-stability-good {each loop file gives its own margin under its own name} -body {
+    set directory [fresh_directory stability_good]
+    stability_set $directory {int1 0 int2 60e-9 rep1 120e-9 rep2 30e-9 bias 90e-9}
+    lassign [run_post stability $directory] code output
+    list $code [margins $output]
+} -cleanup {
+    removeDirectory stability_good
+} -result {0 {{int1 90.1} {int2 68.5} {rep1 46.9} {rep2 79.3} {bias 57.7}}}
+
+test post-stability-missing {a missing loop file leaves only failing values} -body {
+    set directory [fresh_directory stability_missing]
+    stability_set $directory {int1 0 int2 60e-9 rep1 120e-9 rep2 30e-9}
+    run_post stability $directory
+} -cleanup {
+    removeDirectory stability_missing
+} -match glob -result {1 {stability: cannot measure: *bias.dat*pm_int1_deg = -180
+pm_int2_deg = -180
+pm_rep1_deg = -180
+pm_rep2_deg = -180
+pm_bias_deg = -180}}
+
+test post-stability-garbled {a garbled loop gain sample prints failing values} -body {
+    set directory [fresh_directory stability_garbled]
+    stability_set $directory {int1 0 int2 60e-9 rep1 120e-9 rep2 30e-9 bias 90e-9}
+    set path [file join $directory rep2.dat]
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    lset lines 50 [lreplace [lindex $lines 50] 2 2 0.5x]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    lassign [run_post stability $directory] code output
+    list $code [margins $output]
+} -cleanup {
+    removeDirectory stability_garbled
+} -result {1 {{int1 -180.0} {int2 -180.0} {rep1 -180.0} {rep2 -180.0} {bias -180.0}}}
+
+test post-stability-starts-low {a loop gain that starts below 0 dB prints -180 for that loop alone} -body {
+    set directory [fresh_directory stability_low]
+    stability_set $directory {int1 0 int2 60e-9 rep1 120e-9 rep2 30e-9 bias 90e-9}
+    lassign [rising_loop_gain 1e4 1e10] frequencies real imaginary
+    set rows {}
+    foreach f $frequencies re $real im $imaginary {
+        lappend rows [list $f $re $im]
+    }
+    write_columns [file join $directory rep1.dat] {frequency loop_re loop_im} $rows
+    lassign [run_post stability $directory] code output
+    list $code [margins $output]
+} -cleanup {
+    removeDirectory stability_low
+} -result {0 {{int1 90.1} {int2 68.5} {rep1 -180.0} {rep2 79.3} {bias 57.7}}}
+
 # NOISE NORMALISATION ON THE PASSIVE NETWORK
 
 test post-noise-passive {quadrature-referred noise is half the I-only-referred figure} -constraints ngspice -body {
