@@ -65,9 +65,12 @@ has its least margin. At 1.98 V the pfet loads of the gm_cells keep about 5 mV l
 dB worse (headroom table below). Power-down leakage, which grows with supply,
 is negligible at -40 C.
 
-The locked irr, stability and startup rows run only with mismatch samples, so the crossings
+The irr, stability and startup rows run only with mismatch samples, so the crossings
 configuration repeats them for nominal devices with the same limits (``irr_nominal``,
-``cm_stability_1_nominal``, ``cm_stability_2_nominal``, ``startup_nominal``). The function_tt row
+``cm_stability_1_nominal``, ``cm_stability_2_nominal``, ``replica_stability_1_nominal``,
+``replica_stability_2_nominal``, ``bias_loop_stability_nominal``, ``startup_nominal``). The
+three loops of the replica followers and the bias were opened after the table below was recorded,
+so it does not hold them yet. The function_tt row
 repeats the function row and is left out of the table. The specification states the supply current
 at 1.8 V and 27 C only, so its figure at a crossing is a record rather than a row that must hold.
 

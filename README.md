@@ -127,7 +127,7 @@ with tcllib, the SKY130 kit under `PDK_ROOT` and `signoff`):
 
 | Target | What it does |
 |---|---|
-| `make` | every bench of the section at tt, figures as printed |
+| `make` | draws the core, then runs every bench of the section at tt on it, figures as printed |
 | `make test` | the tcltest suite, the core layout, the model, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the core from `layout/core.tcl` into `build/core.gds` |
 | `make model` | compiles the Verilog-A model into `build/cutwater_image.osdi` |
