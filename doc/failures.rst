@@ -231,3 +231,30 @@ model record's case named its folder ``model`` and deleted ``model/cutwater_imag
 before the cause was seen. The case's folder is now ``model_record``, and the procedure that clears
 folders refuses to work in the project's root, so a run without ``-tmpdir`` fails instead.
 ``tests/all.tcl`` always passes ``-tmpdir build/tests``.
+
+Replica-follower loop of the output node under 45 degrees
+----------------------------------------------------------
+The stability bench now opens each cmfb's replica-follower loop at its follower gate
+(sum_load), where the replica path and the output node's common-mode path through the follower
+are both open. The node-1 cmfb reads 43.06, 43.24 and 42.45 degrees at tt, ss_cold and ff_hot
+with nominal devices and 41.91 degrees on the worst of 10 samples (ff_hot sample 5), against
+45 (``signoff sim signoff/cutwater_image.toml stability --corner tt,ss_cold,ff_hot --samples 10``,
+extracted core with schematic biquad and bias). At the crossings it falls to 40.09 degrees
+(ss_rc_low, ``signoff sim corners/crossings.toml stability --samples 0``). The node-2 cmfb keeps
+at least 62.8 degrees. The loop gain at the node-1 follower gate dips to about -150 degrees near
+10 MHz, between the common-mode crossover (24 MHz) and its own (54 MHz at tt).
+
+The compensation MIM does not mend it alone. At tt with nominal devices, MIM widths of 4, 6, 8
+(as built), 12 and 16 um gave 41.3, 43.1, 43.1, 41.2 and 39.0 degrees, and the wider ones took
+the output node's common-mode margin from 64.9 down to 51.0 degrees. The row replica_stability_1
+stays in the pending list until the loop of the node-1 cmfb is changed beyond the size of its
+MIM.
+
+A break between the replica drain and the rest of the sum node reads 52.0 to 53.1 degrees at the
+three corners once a full turn is taken off its phase (a copy with the reference drains on
+sum_load, same command with ``--samples 0``), but that figure is no margin. Such a break leaves
+the common-mode loop closed around an open replica, and that loop is unstable on its own. At tt
+its loop gain starts at -27 dB, rises to +11.5 dB near 30 MHz and crosses the negative real axis
+at -4.8, so it encircles -1 although the closed circuit is stable. The reference drains
+therefore stay on sum_drive, and the phase margin procedure gives no margin for a loop gain that
+starts below 0 dB.

@@ -147,8 +147,10 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 at the three corners with their mismatch samples, holds each figure to the locked limits in
 `signoff/cutwater_image.limits.toml` and `signoff/core.limits.toml`, checks the drawn core's DRC,
 LVS and extraction, and plants the faults listed in the configurations. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that every failure is
-listed in `signoff/pending`, which `make test` prints first and which is now empty.
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
+listed in `signoff/pending`, which `make test` prints first. It now holds the replica-follower
+loop of the output node's cmfb (replica_stability_1), which reads 41.9 degrees against 45 on its
+worst sample (Design failures notes).
 
 ## Layout of the repository
 
