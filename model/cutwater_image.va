@@ -35,6 +35,7 @@ module cutwater_image(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss);
     parameter real c_out = 1.4e-12 from (0:inf);    // node 1 per side, external load excluded
     parameter real c_int = 2.4e-12 from (0:inf);    // node 2 per side
     parameter real k3 = 0 from [0:inf);             // third-order coefficient of each transconductor, 1/V^2
+    parameter real g3_out = 0 from [0:inf);         // cubic conductance of node 1, A/V^3
     parameter real out_drop = 0.4;                  // output common mode below vdd
     parameter real g_cm = 1e-3 from (0:inf);        // common-mode feedback conductance
 
@@ -102,15 +103,16 @@ module cutwater_image(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss);
         I(sum_n, vss) <+ c_sum * ddt(V(sum_n, vss));
 
         // BIQUAD
-        // Two-integrator loop, node 1 is the output. Each transconductor compresses as v - k3 v^3.
+        // Two-integrator loop, node 1 is the output. Each transconductor compresses as v - k3 v^3,
+        // and node 1 also draws g3_out v^3, which sets the phase of the products at the output.
         v_in = V(sum_p, sum_n);
         v_out = V(outp, outn);
         v_int = V(int_p, int_n);
         i_in = on * gm_in * compress(v_in, k3);
         i_fb = on * gm_loop * compress(v_int, k3);
         i_int = on * gm_loop * compress(v_out, k3);
-        I(outp, vss) <+ -0.5 * (i_in - i_fb - g_damp * v_out);
-        I(outn, vss) <+ 0.5 * (i_in - i_fb - g_damp * v_out);
+        I(outp, vss) <+ -0.5 * (i_in - i_fb - g_damp * v_out - g3_out * v_out * v_out * v_out);
+        I(outn, vss) <+ 0.5 * (i_in - i_fb - g_damp * v_out - g3_out * v_out * v_out * v_out);
         I(int_p, vss) <+ -0.5 * (i_int - g_int * v_int);
         I(int_n, vss) <+ 0.5 * (i_int - g_int * v_int);
         I(outp, vss) <+ c_out * ddt(V(outp, vss));

@@ -14,14 +14,19 @@ namespace eval ::corners {
         peak_gain_db       "biquad peak gain (dB)"                    1 2
         im3_biquad_dbc     "biquad IM3, 2 x 100 mV out (dBc)"         1 1
         k3                 "third-order coefficient k3 (1/V2)"        1 4
+        g3_out             "cubic conductance of node 1 (uA/V3)"      1e6 2
         im3_summer_dbc     "core IM3, 2 x 50 mV at the summer (dBc)"  1 1
         k3_summer          "summer pairs' k3_summer (1/V2)"            1 3
         irr_model_db       "image rejection, model (dB)"              1 2
         irr_transistor_db  "image rejection, transistors (dB)"        1 2
         irr_delta_db       "difference (dB)"                          1 3
+        irr_curve_delta_db "largest difference over the curve (dB)"  1 3
         gain_model_db      "gain at 4 MHz, model (dB)"                1 2
         gain_transistor_db "gain at 4 MHz, transistors (dB)"          1 2
         gain_delta_db      "difference (dB)"                          1 3
+        im3_model_dbc      "IM3, 2 x 100 mV out, model (dBc)"         1 2
+        im3_transistor_dbc "IM3, 2 x 100 mV out, transistors (dBc)"   1 2
+        im3_delta_db       "difference (dB)"                          1 2
     }
     variable drawn {core}
     # headroom groups, first match wins

@@ -344,17 +344,25 @@ proc ::fit::biquad_nodes {parameters load frequency input {j1 {0.0 0.0}} {j2 {0.
 }
 
 # Output of the biquad at 2 f1 - f2 and at f1, for input tones u1 at f1 and u2 at f2 and an
-# input u3 already at 2 f1 - f2. Each cell gives -k3 (3/4) x1^2 conj(x2) there, which the linear
-# loop carries to the output.
-proc ::fit::biquad_product {parameters load k3 f1 u1 f2 u2 {u3 {0.0 0.0}}} {
+# input u3 already at 2 f1 - f2. Each transconductor gives -k3 (3/4) x1^2 conj(x2) there, and
+# the cubic conductance g3_out of node 1 draws (3/4) g3_out v1^2 conj(v2); the linear loop
+# carries both to the output.
+proc ::fit::biquad_product {parameters load f1 u1 f2 u2 {u3 {0.0 0.0}}} {
+    foreach name {k3 g3_out} {
+        if {![dict exists $parameters $name]} {
+            error "fit: no $name for the biquad's third order"
+        }
+    }
     lassign [biquad_nodes $parameters $load $f1 $u1] v1_1 v2_1
     lassign [biquad_nodes $parameters $load $f2 $u2] v1_2 v2_2
-    set cube [expr {-0.75 * $k3}]
+    set cube [expr {-0.75 * [dict get $parameters k3]}]
     set product_in [scale [mul [mul $u1 $u1] [conjugate $u2]] [expr {$cube * [dict get $parameters gm_in]}]]
     set product_fb [scale [mul [mul $v2_1 $v2_1] [conjugate $v2_2]] [expr {$cube * [dict get $parameters gm_loop]}]]
     set product_2 [scale [mul [mul $v1_1 $v1_1] [conjugate $v1_2]] [expr {$cube * [dict get $parameters gm_loop]}]]
+    set product_out [scale [mul [mul $v1_1 $v1_1] [conjugate $v1_2]] [expr {-0.75 * [dict get $parameters g3_out]}]]
     set f3 [expr {2.0 * $f1 - $f2}]
-    set v3 [lindex [biquad_nodes $parameters $load $f3 $u3 [sub $product_in $product_fb] $product_2] 0]
+    set j1 [add [sub $product_in $product_fb] $product_out]
+    set v3 [lindex [biquad_nodes $parameters $load $f3 $u3 $j1 $product_2] 0]
     return [list $v3 $v1_1]
 }
 
@@ -364,18 +372,81 @@ proc ::fit::ratio_db {product tone} {
 
 # Third-order intermodulation of the biquad in dBc, the worse product against its nearer tone,
 # for input tones a and b (complex) at fa < fb.
-proc ::fit::biquad_im3 {parameters load k3 fa a fb b} {
-    set low [ratio_db {*}[biquad_product $parameters $load $k3 $fa $a $fb $b]]
-    set high [ratio_db {*}[biquad_product $parameters $load $k3 $fb $b $fa $a]]
+proc ::fit::biquad_im3 {parameters load fa a fb b} {
+    set low [ratio_db {*}[biquad_product $parameters $load $fa $a $fb $b]]
+    set high [ratio_db {*}[biquad_product $parameters $load $fb $b $fa $a]]
     return [expr {max($low, $high)}]
 }
 
-# k3 that gives the measured intermodulation at the measured output tones.
-proc ::fit::third_order {parameters load fa fb tone_a tone_b im3_dbc} {
-    set a [list [expr {$tone_a / [magnitude [lindex [biquad_nodes $parameters $load $fa {1.0 0.0}] 0]]}] 0.0]
-    set b [list [expr {$tone_b / [magnitude [lindex [biquad_nodes $parameters $load $fb {1.0 0.0}] 0]]}] 0.0]
-    set unit [biquad_im3 $parameters $load 1.0 $fa $a $fb $b]
-    return [expr {pow(10.0, ($im3_dbc - $unit) / 20.0)}]
+# Complex amplitude of one tone over a window of whole periods, as v = Re(A exp(j w t)).
+proc ::fit::phasor {times values frequency t0 t1} {
+    lassign [measure::tone $times $values $frequency $t0 $t1] amplitude phase
+    list [expr {$amplitude * cos($phase)}] [expr {$amplitude * sin($phase)}]
+}
+
+# k3 and g3_out from the biquad's output with two tones at fa < fb. Both products are
+# compared as complex amplitudes, because their phase against the tones tells the
+# transconductors' cubic from that of node 1. The input tones are the output tones taken
+# back through the linear loop. Least squares, neither coefficient below zero.
+proc ::fit::biquad_third_order {parameters load fa fb times values t0 t1} {
+    set tone_a [phasor $times $values $fa $t0 $t1]
+    set tone_b [phasor $times $values $fb $t0 $t1]
+    set a [div $tone_a [lindex [biquad_nodes $parameters $load $fa {1.0 0.0}] 0]]
+    set b [div $tone_b [lindex [biquad_nodes $parameters $load $fb {1.0 0.0}] 0]]
+    set unit_k3 [dict replace $parameters k3 1.0 g3_out 0.0]
+    set unit_g3 [dict replace $parameters k3 0.0 g3_out 1.0]
+    set rows {}
+    set values_measured {}
+    foreach {f1 u1 f2 u2} [list $fa $a $fb $b $fb $b $fa $a] {
+        set measured [phasor $times $values [expr {2.0 * $f1 - $f2}] $t0 $t1]
+        set by_k3 [lindex [biquad_product $unit_k3 $load $f1 $u1 $f2 $u2] 0]
+        set by_g3 [lindex [biquad_product $unit_g3 $load $f1 $u1 $f2 $u2] 0]
+        foreach part {0 1} {
+            lappend rows [list [lindex $by_k3 $part] [lindex $by_g3 $part]]
+            lappend values_measured [lindex $measured $part]
+        }
+    }
+    lassign [non_negative $rows $values_measured] k3 g3_out
+    return [dict create k3 $k3 g3_out $g3_out]
+}
+
+# Least squares with every unknown at zero or above, for two unknowns: the free solution if
+# it has no negative, else the better of the two with one unknown held at zero.
+proc ::fit::non_negative {rows values} {
+    set free [least_squares $rows $values]
+    if {[tcl::mathfunc::min {*}$free] >= 0.0} {
+        return $free
+    }
+    if {[llength $free] != 2} {
+        error "fit: a bounded fit of [llength $free] unknowns is not written"
+    }
+    set best {}
+    foreach keep {0 1} {
+        set dot 0.0
+        set norm 0.0
+        foreach row $rows value $values {
+            set a [lindex $row $keep]
+            set dot [expr {$dot + $a * $value}]
+            set norm [expr {$norm + $a * $a}]
+        }
+        if {$norm == 0.0} {
+            continue
+        }
+        set x [expr {max(0.0, $dot / $norm)}]
+        set residual 0.0
+        foreach row $rows value $values {
+            set residual [expr {$residual + ($value - $x * [lindex $row $keep]) ** 2}]
+        }
+        if {$best eq {} || $residual < [lindex $best 0]} {
+            set solution [lrepeat 2 0.0]
+            lset solution $keep $x
+            set best [list $residual $solution]
+        }
+    }
+    if {$best eq {} || [tcl::mathfunc::max {*}[lindex $best 1]] <= 0.0} {
+        error "fit: no third-order term above zero fits the products"
+    }
+    return [lindex $best 1]
 }
 
 # k3 of the summer's pairs from the core's intermodulation with tones a and b (amplitudes) at
@@ -426,7 +497,7 @@ proc ::fit::section_im3 {parameters load fa fb tone_a tone_b} {
         lassign $second f2 s2 a2
         set f3 [expr {2.0 * $f1 - $f2}]
         set s3 [steer $parameters $f3 [scale [mul [mul $a1 $a1] [conjugate $a2]] $cube]]
-        set product [biquad_product $parameters $load [dict get $parameters k3] $f1 $s1 $f2 $s2 $s3]
+        set product [biquad_product $parameters $load $f1 $s1 $f2 $s2 $s3]
         set worst [expr {max($worst, [ratio_db {*}$product])}]
     }
     return $worst

@@ -8,6 +8,17 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts fit.tcl]
 source [file join $root scripts ngspice.tcl]
 
+# HELD PARAMETERS
+# Written into every card at these values, never fitted. g_cm only holds the model's common
+# mode, which no figure of the model reads, and the transistors' common-mode loops have rows of
+# their own. enable_width shapes an enable edge that the model does not follow (no start-up or
+# wake), so the transistors give nothing to fit it to.
+set held {g_cm 1e-3 enable_width 0.02}
+
+# Both rejection curves are clipped here before they are compared. Above 50 dB the mixer would
+# need better than 0.36 degrees and 0.055 dB of I/Q matching for the polyphase to show at all.
+set ceiling_db 50.0
+
 proc fail {message} {
     puts stderr "model: $message"
     exit 1
@@ -141,8 +152,9 @@ proc fit_model {} {
 
     set tones [table biquad_tones.dat]
     set times [measure::column $tones time]
-    lassign [measure::im3 $times [measure::column $tones vout] 3.8e6 4.2e6 7e-6 12e-6] im3 low high
-    dict set biquad k3 [fit::third_order $biquad 1e-12 3.8e6 4.2e6 $low $high $im3]
+    set waveform [measure::column $tones vout]
+    set im3 [lindex [measure::im3 $times $waveform 3.8e6 4.2e6 7e-6 12e-6] 0]
+    set biquad [dict merge $biquad [fit::biquad_third_order $biquad 1e-12 3.8e6 4.2e6 $times $waveform 7e-6 12e-6]]
 
     set out_cm [only_value [table biquad_op.dat] out_cm]
     dict set biquad out_drop [expr {$vdd - $out_cm}]
@@ -153,6 +165,7 @@ proc fit_model {} {
         summer_gain_i $gain_i summer_gain_q $gain_q \
         centre_mhz [expr {1e-6 * [dict get $shape centre]}] q [dict get $shape q] \
         peak_gain_db [dict get $shape peak_db] im3_biquad_dbc $im3 k3 [dict get $biquad k3] \
+        g3_out [dict get $biquad g3_out] \
         im3_summer_dbc $im3_summer k3_summer [dict get $summer k3_summer]]
     set parameters [dict merge [dict remove $polyphase zero_low zero_high] $summer $biquad]
     return [list $parameters $figures]
@@ -167,18 +180,115 @@ proc write_card {path parameters} {
     close $channel
 }
 
+# CARD AGAINST THE MODEL
+# Names of the parameters that a Verilog-A file declares.
+proc va_parameters {path} {
+    if {![file readable $path]} {
+        error "model: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {- name} [regexp -all -inline {\mparameter\s+(?:real|integer)\s+(\w+)} $text] {
+        lappend names $name
+    }
+    if {[llength $names] == 0} {
+        error "model: $path declares no parameter"
+    }
+    return $names
+}
+
+# A written card must give every parameter of the model and nothing else, because the
+# simulator would take a missing one from the Verilog-A default without a word.
+proc check_card {card va} {
+    if {![file readable $card]} {
+        error "model: no file $card"
+    }
+    set channel [open $card r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne ".model cutwater_fit cutwater_image"} {
+        error "model: $card does not start with .model cutwater_fit cutwater_image"
+    }
+    set given {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^\+ (\w+)=(\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "model: $card has an unparsed line '$line'"
+        }
+        lappend given $name
+    }
+    set declared [va_parameters $va]
+    set missing [lmap name $declared {expr {$name in $given ? [continue] : $name}}]
+    set unknown [lmap name $given {expr {$name in $declared ? [continue] : $name}}]
+    if {[llength $missing]} {
+        error "model: $card has no [join $missing {, }], which [file tail $va] declares"
+    }
+    if {[llength $unknown]} {
+        error "model: $card gives [join $unknown {, }], which [file tail $va] does not declare"
+    }
+    return [llength $given]
+}
+
 # SECTION FIGURES
+# Worst rejection, gain at 4 MHz and the rejection at every point of the irr deck's grid.
 proc section_figures {name} {
     set t [table $name]
     set frequencies [measure::column $t frequency]
     measure::check_grid $frequencies 3e6 5e6 201
     set wanted [measure::column $t wanted]
-    set irr [lindex [measure::rejection_min $frequencies $wanted [measure::column $t image]] 0]
+    set image [measure::column $t image]
+    set irr [lindex [measure::rejection_min $frequencies $wanted $image] 0]
     set gain [measure::db [measure::value_at $frequencies $wanted 4e6]]
-    return [list $irr $gain]
+    set curve [lmap w $wanted i $image {measure::db [expr {abs($w) / abs($i)}]}]
+    return [list $irr $gain $curve]
+}
+
+# Largest difference between two rejection curves on the same grid, both clipped at a
+# ceiling. A null inside the band is infinitely deep in the model and some 57 dB deep in the
+# extracted layout, and that difference says nothing about the model.
+proc curve_delta {first second ceiling} {
+    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+        error "model: the rejection curves hold [llength $first] and [llength $second] points"
+    }
+    set worst 0.0
+    foreach a $first b $second {
+        set worst [expr {max($worst, abs(min($a, $ceiling) - min($b, $ceiling)))}]
+    }
+    return $worst
+}
+
+# IM3 of the short two-tone run, the worse product against its nearer tone, referred to 100 mV
+# per tone. Both products grow as the product of the tones, so the figure is moved by the
+# tones' distance from 100 mV. Tones more than 1 dB away mean the level was not set and fail.
+proc section_im3 {name} {
+    set t [table $name]
+    lassign [measure::im3 [measure::column $t time] [measure::column $t vout] 3.8e6 4.2e6 1e-6 6e-6] \
+        im3 low high
+    foreach tone [list $low $high] {
+        if {abs([measure::db [expr {$tone / 0.1}]]) > 1.0} {
+            error "model: $name has a tone of [format %.1f [expr {1e3 * $tone}]] mV, more than 1 dB off 100 mV"
+        }
+    }
+    return [expr {$im3 - [measure::db [expr {$low * $high / 0.01}]]}]
 }
 
 # RUNS
+# The same deck on the model and on the transistors, each in its own folder.
+proc run_section {deck wrapper transistors cells outputs} {
+    set name [file rootname [file tail $deck]]
+    foreach {folder prologue dropped} [list model $wrapper \
+            {core polyphase summer biquad cutwater_image gm_cell cmfb bias} transistors $transistors $cells] {
+        file mkdir $folder
+        prepare $deck [file join $folder $name.sp] $prologue $dropped
+        file copy -force .spiceinit [file join $folder .spiceinit]
+        cd $folder
+        simulate $name.sp $outputs
+        cd ..
+    }
+}
+
+# Returns the printed figures as a dict, so that a test can read them.
 proc main {} {
     set directory [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
@@ -202,38 +312,38 @@ proc main {} {
         fail "fitting: $result"
     }
     lassign $result parameters figures
-    write_card cutwater_fit.spice $parameters
+    write_card cutwater_fit.spice [dict merge $parameters $::held]
+    if {[catch {check_card cutwater_fit.spice [file join $::root model cutwater_image.va]} message]} {
+        fail $message
+    }
 
-    # The model stands in for the section's cell, and the same irr deck runs on both.
-    file mkdir model transistors
+    # The model stands in for the section's cell, and the same decks run on both.
     set wrapper [concat [ngspice::model_cell] \
         [list ".include $header" ".include [file join $directory cutwater_fit.spice]"]]
-    prepare benches/irr.sp model/section.sp $wrapper {core polyphase summer biquad cutwater_image gm_cell cmfb bias}
-    file copy -force .spiceinit model/.spiceinit
-    cd model
-    simulate section.sp irr.dat
-    cd ..
-    prepare benches/irr.sp transistors/section.sp $transistors $cells
-    file copy -force .spiceinit transistors/.spiceinit
-    cd transistors
-    simulate section.sp irr.dat
-    cd ..
+    run_section benches/irr.sp $wrapper $transistors $cells irr.dat
+    run_section benches/model_im3.sp $wrapper $transistors $cells im3.dat
 
     if {[catch {
-        lassign [section_figures model/irr.dat] irr_model gain_model
-        lassign [section_figures transistors/irr.dat] irr_transistor gain_transistor
+        lassign [section_figures model/irr.dat] irr_model gain_model curve_model
+        lassign [section_figures transistors/irr.dat] irr_transistor gain_transistor curve_transistor
+        set im3_model [section_im3 model/im3.dat]
+        set im3_transistor [section_im3 transistors/im3.dat]
+        set curve [curve_delta $curve_model $curve_transistor $::ceiling_db]
     } message]} {
         fail "section figures: $message"
+    }
+    dict for {name value} [dict create irr_model_db $irr_model irr_transistor_db $irr_transistor \
+            irr_delta_db [expr {abs($irr_model - $irr_transistor)}] irr_curve_delta_db $curve \
+            gain_model_db $gain_model gain_transistor_db $gain_transistor \
+            gain_delta_db [expr {abs($gain_model - $gain_transistor)}] \
+            im3_model_dbc $im3_model im3_transistor_dbc $im3_transistor \
+            im3_delta_db [expr {abs($im3_model - $im3_transistor)}]] {
+        dict set figures $name $value
     }
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }
-    foreach {name value} [list irr_model_db $irr_model irr_transistor_db $irr_transistor \
-            irr_delta_db [expr {abs($irr_model - $irr_transistor)}] \
-            gain_model_db $gain_model gain_transistor_db $gain_transistor \
-            gain_delta_db [expr {abs($gain_model - $gain_transistor)}]] {
-        puts [format "%s = %.6g" $name $value]
-    }
+    return $figures
 }
 
 

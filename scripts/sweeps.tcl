@@ -160,7 +160,7 @@ proc ::sweeps::read_card {path} {
 proc ::sweeps::closed_form_im3 {parameters low high} {
     variable load
     foreach name {r1 c1 r2 c2 c_pin c_mid c_poly r_load gm_i gm_q c_sum k3_summer
-            c_out g_damp gm_loop gm_in c_int g_int k3} {
+            c_out g_damp gm_loop gm_in c_int g_int k3 g3_out} {
         if {![dict exists $parameters $name]} {
             error "sweeps: the card has no $name"
         }

@@ -211,34 +211,97 @@ test band-pass-edge {a response that peaks at the grid edge fails} -body {
 # THIRD ORDER
 
 test im3-single-cell {one resistive-loaded cell gives 3/4 k3 a b} -body {
-    set cell {c_out 0.0 g_damp 1.0 gm_loop 0.0 gm_in 1.0 c_int 1e-12 g_int 1.0}
-    fit::biquad_im3 $cell 0.0 1.0 3.8e6 {0.1 0.0} 4.2e6 {0.1 0.0}
+    set cell {c_out 0.0 g_damp 1.0 gm_loop 0.0 gm_in 1.0 c_int 1e-12 g_int 1.0 k3 1.0 g3_out 0.0}
+    fit::biquad_im3 $cell 0.0 3.8e6 {0.1 0.0} 4.2e6 {0.1 0.0}
 } -match regexp -result {^-42\.49}
 
+# 100 mV out across 2 S, and (3/4) 4 (0.1)^3 / 2 = 1.5 mV of product.
+test im3-node-cubic {a cubic conductance on a resistive node gives 3/4 g3 v^2 over its conductance} -body {
+    set cell {c_out 0.0 g_damp 2.0 gm_loop 0.0 gm_in 2.0 c_int 1e-12 g_int 1.0 k3 0.0 g3_out 4.0}
+    format %.3f [fit::biquad_im3 $cell 0.0 3.8e6 {0.1 0.0} 4.2e6 {0.1 0.0}]
+} -result -36.478
+
+test im3-no-cubic {a card without g3_out fails} -body {
+    fit::biquad_im3 [dict remove [dict merge $loop {k3 0.1 g3_out 0.0}] g3_out] 1e-12 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}
+} -returnCodes error -match glob -result {*no g3_out*}
+
 test im3-scales-with-k3 {twice k3, 6 dB more} -body {
-    set a [fit::biquad_im3 $loop 1e-12 0.1 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]
-    set b [fit::biquad_im3 $loop 1e-12 0.2 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]
+    set a [fit::biquad_im3 [dict merge $loop {k3 0.1 g3_out 0.0}] 1e-12 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]
+    set b [fit::biquad_im3 [dict merge $loop {k3 0.2 g3_out 0.0}] 1e-12 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]
     expr {abs($b - $a - 20.0 * log10(2.0)) < 1e-9}
 } -result 1
 
 test im3-worse-product {the worse of the two products, whichever it is} -body {
     set result {}
     foreach factor {0.4 2.5} {
-        set tilted [dict merge $loop [list c_out [expr {1.3e-12 * $factor}] c_int [expr {2.35e-12 * $factor}]]]
-        set low [fit::ratio_db {*}[fit::biquad_product $tilted 1e-12 0.2 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]]
-        set high [fit::ratio_db {*}[fit::biquad_product $tilted 1e-12 0.2 4.2e6 {0.05 0.0} 3.8e6 {0.05 0.0}]]
-        set worst [fit::biquad_im3 $tilted 1e-12 0.2 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]
+        set tilted [dict merge $loop [list c_out [expr {1.3e-12 * $factor}] c_int [expr {2.35e-12 * $factor}] \
+            k3 0.2 g3_out 0.0]]
+        set low [fit::ratio_db {*}[fit::biquad_product $tilted 1e-12 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]]
+        set high [fit::ratio_db {*}[fit::biquad_product $tilted 1e-12 4.2e6 {0.05 0.0} 3.8e6 {0.05 0.0}]]
+        set worst [fit::biquad_im3 $tilted 1e-12 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]
         lappend result [expr {$worst == max($low, $high)}] [expr {$low > $high}]
     }
     set result
 } -result {1 0 1 1}
 
-test third-order-known {k3 back from the intermodulation it gives} -body {
-    set tone_a [fit::magnitude [lindex [fit::biquad_nodes $loop 1e-12 3.8e6 {0.05 0.0}] 0]]
-    set tone_b [fit::magnitude [lindex [fit::biquad_nodes $loop 1e-12 4.2e6 {0.05 0.0}] 0]]
-    set im3 [fit::biquad_im3 $loop 1e-12 0.3 3.8e6 {0.05 0.0} 4.2e6 {0.05 0.0}]
-    near [fit::third_order $loop 1e-12 3.8e6 4.2e6 $tone_a $tone_b $im3] 0.3 1e-9
-} -result 1
+# Output of the loop for input tones of 50 mV, sampled at 1 ns from 7 to 12 us with both
+# products as the model gives them, each scaled by sign.
+proc loop_output {parameters sign} {
+    set load 1e-12
+    set a {0.05 0.0}
+    set b {0.0 -0.05}
+    set parts {}
+    foreach {f1 u1 f2 u2} [list 3.8e6 $a 4.2e6 $b 4.2e6 $b 3.8e6 $a] {
+        lassign [fit::biquad_product $parameters $load $f1 $u1 $f2 $u2] product tone
+        lappend parts $f1 $tone [expr {2.0 * $f1 - $f2}] [fit::scale $product $sign]
+    }
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 5000} {incr i} {
+        set t [expr {7e-6 + $i * 1e-9}]
+        set v 0.0
+        foreach {f phasor} $parts {
+            set angle [expr {2.0 * $fit::pi * $f * $t}]
+            set v [expr {$v + [lindex $phasor 0] * cos($angle) - [lindex $phasor 1] * sin($angle)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test third-order-known {k3 and g3_out back from the products they give} -body {
+    set true [dict merge $loop {k3 0.05 g3_out 1.5e-5}]
+    lassign [loop_output $true 1.0] times values
+    set fitted [fit::biquad_third_order $loop 1e-12 3.8e6 4.2e6 $times $values 7e-6 12e-6]
+    list [near [dict get $fitted k3] 0.05 1e-3] [near [dict get $fitted g3_out] 1.5e-5 1e-3]
+} -result {1 1}
+
+test third-order-apart {each term alone is found alone, not mistaken for the other} -body {
+    set result {}
+    foreach {k3 g3} {0.05 0.0 0.0 1.5e-5} {
+        lassign [loop_output [dict merge $loop [list k3 $k3 g3_out $g3]] 1.0] times values
+        set fitted [fit::biquad_third_order $loop 1e-12 3.8e6 4.2e6 $times $values 7e-6 12e-6]
+        lappend result [format %.4f [dict get $fitted k3]] [format %.3g [expr {1e6 * [dict get $fitted g3_out]}]]
+    }
+    set result
+} -result {0.0500 0 0.0000 15}
+
+test third-order-expanding {products of the wrong sign fit no term above zero} -body {
+    lassign [loop_output [dict merge $loop {k3 0.05 g3_out 1.5e-5}] -1.0] times values
+    fit::biquad_third_order $loop 1e-12 3.8e6 4.2e6 $times $values 7e-6 12e-6
+} -returnCodes error -match glob -result {*no third-order term above zero*}
+
+test non-negative-free {a solution with no negative is the free one} -body {
+    lmap x [fit::non_negative {{1.0 0.0} {0.0 1.0} {1.0 1.0}} {2.0 3.0 5.0}] {format %.6f $x}
+} -result {2.000000 3.000000}
+
+# The free solution is 2 and -3. With the second at zero the first is 0.5 (residual 13.5),
+# with the first at zero the second would be -2 and is held at zero (residual 14).
+test non-negative-held {a negative unknown is held at zero and the other refitted, in either place} -body {
+    list [lmap x [fit::non_negative {{1.0 0.0} {0.0 1.0} {1.0 1.0}} {2.0 -3.0 -1.0}] {format %.6f $x}] \
+         [lmap x [fit::non_negative {{0.0 1.0} {1.0 0.0} {1.0 1.0}} {2.0 -3.0 -1.0}] {format %.6f $x}]
+} -result {{0.500000 0.000000} {0.000000 0.500000}}
 
 test summer-third-order-known {(3/4) k3 a b back to k3} -body {
     format %.4f [fit::summer_third_order -60.0 0.01 0.01]
@@ -253,19 +316,19 @@ test summer-third-order-zero {a tone of no amplitude fails} -body {
 } -returnCodes error -match glob -result {*must be positive*}
 
 test section-im3-biquad-alone {with a linear summer the section gives the biquad's own IM3} -body {
-    set section [dict merge $network $loop {r_load 9.4e3 gm_i 3e-4 gm_q 2.9e-4 c_sum 1e-13 k3_summer 0.0 k3 0.2}]
+    set section [dict merge $network $loop {r_load 9.4e3 gm_i 3e-4 gm_q 2.9e-4 c_sum 1e-13 k3_summer 0.0 k3 0.2 g3_out 1e-5}]
     set inputs {}
     foreach f {3.8e6 4.2e6} {
         set unit_sum [lindex [fit::summer_output $section $f] 0]
         set unit_out [lindex [fit::biquad_nodes $section 1e-12 $f $unit_sum] 0]
         lappend inputs [fit::scale $unit_sum [expr {0.1 / [fit::magnitude $unit_out]}]]
     }
-    set expected [fit::biquad_im3 $section 1e-12 0.2 3.8e6 [lindex $inputs 0] 4.2e6 [lindex $inputs 1]]
+    set expected [fit::biquad_im3 $section 1e-12 3.8e6 [lindex $inputs 0] 4.2e6 [lindex $inputs 1]]
     expr {abs([fit::section_im3 $section 1e-12 3.8e6 4.2e6 0.1 0.1] - $expected) < 1e-9}
 } -result 1
 
 test section-im3-rises {a summer cubic adds to the biquad's} -body {
-    set section [dict merge $network $loop {r_load 9.4e3 gm_i 3e-4 gm_q 3e-4 c_sum 1e-13 k3_summer 0.0 k3 0.2}]
+    set section [dict merge $network $loop {r_load 9.4e3 gm_i 3e-4 gm_q 3e-4 c_sum 1e-13 k3_summer 0.0 k3 0.2 g3_out 0.0}]
     set alone [fit::section_im3 $section 1e-12 3.8e6 4.2e6 0.1 0.1]
     dict set section k3_summer 10.0
     expr {[fit::section_im3 $section 1e-12 3.8e6 4.2e6 0.1 0.1] > $alone + 1.0}

@@ -45,10 +45,12 @@ proc write_section {name rejection} {
 test section-known {worst rejection and the gain at 4 MHz} -body {
     set ::env(SIGNOFF_DIR) [temporaryDirectory]
     write_section section.dat 28.6
-    lmap x [section_figures section.dat] {format %.3f $x}
+    lassign [section_figures section.dat] irr gain curve
+    list [format %.3f $irr] [format %.3f $gain] [llength $curve] [format %.3f [lindex $curve 0]] \
+        [format %.3f [lindex $curve 100]] [format %.3f [lindex $curve end]]
 } -cleanup {
     removeFile section.dat
-} -result {28.600 6.021}
+} -result {28.600 6.021 201 38.600 28.600 38.600}
 
 test section-garbled {a garbled line fails} -body {
     set ::env(SIGNOFF_DIR) [temporaryDirectory]

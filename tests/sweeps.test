@@ -177,7 +177,7 @@ test in_phase_dbc {two equal products add to 6.02 dB more} -body {
 test read_card-good {parameters of a card} -body {
     set card [sweeps::read_card [file join $cases sweeps_flat_card.spice]]
     list [dict size $card] [dict get $card gm_in] [dict get $card k3]
-} -result {19 2.0 0.2}
+} -result {20 2.0 0.2}
 
 test read_card-garbled {a bad number fails} -body {
     sweeps::read_card [file join $cases sweeps_garbled_card.spice]
@@ -202,6 +202,15 @@ test closed_form_im3-summer {the summer's cubic carried through a flat biquad} -
     dict set card k3_summer 20.0
     format %.3f [sweeps::closed_form_im3 $card 0.1 0.1]
 } -result -53.625
+
+# The same resistive biquad with linear transconductors and g3_out = 0.2 A/V^3 on node 1:
+# 100 mV per tone across 1 S gives (3/4) 0.2 (0.1)^2 = -56.478 dBc.
+test closed_form_im3-node {the cubic conductance of node 1 alone} -body {
+    set card [sweeps::read_card [file join $cases sweeps_flat_card.spice]]
+    dict set card k3 0.0
+    dict set card g3_out 0.2
+    format %.3f [sweeps::closed_form_im3 $card 0.1 0.1]
+} -result -56.478
 
 test closed_form_im3-incomplete {a card without k3 fails} -body {
     sweeps::closed_form_im3 [dict remove [sweeps::read_card [file join $cases sweeps_flat_card.spice]] k3] 0.1 0.1

@@ -18,3 +18,4 @@
 + c_int=1.000000e-12
 + g_int=1.000000e+00
 + k3=2.000000e-01
++ g3_out=0.000000e+00
