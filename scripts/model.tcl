@@ -72,9 +72,13 @@ proc prepare {deck target prologue dropped {parameters {}}} {
     close $channel
 }
 
+proc run_ngspice {deck log} {
+    exec ngspice -b $deck > $log 2>@1
+}
+
 proc simulate {deck outputs} {
     set log [file rootname $deck].log
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set status [catch {run_ngspice $deck $log} message]
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -189,6 +193,8 @@ proc va_parameters {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    regsub -all {/\*.*?\*/} $text {} text
+    regsub -all -line {//.*$} $text {} text
     set names {}
     foreach {- name} [regexp -all -inline {\mparameter\s+(?:real|integer)\s+(\w+)} $text] {
         lappend names $name
