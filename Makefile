@@ -19,10 +19,18 @@ test: unit layout model signoff
 unit:
 	tclsh tests/all.tcl
 
+# signoff records no commit, so the commit taken before the runs is left in each run folder
+# for make datasheet. A tree with uncommitted changes is marked -dirty there.
+SIGNOFF_FLAGS ?=
+
 signoff:
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@commit=$$(git describe --always --dirty --abbrev=7 2>/dev/null || true); \
+	test -n "$$commit" || echo "signoff: no git commit found, so make datasheet will refuse these runs"; \
+	status=0; for config in $(CONFIGS); do \
+	    signoff run $$config $(SIGNOFF_FLAGS) || status=1; \
+	    folder=build/signoff/$$(basename $$config .toml); \
+	    if [ -n "$$commit" ] && [ -d $$folder ]; then echo $$commit > $$folder/commit; fi; \
 	done; exit $$status
 
 # Drawn core, rebuilt from its script every time
@@ -104,11 +112,10 @@ clean:
 	rm -rf build
 
 # DATASHEET
-# Results tables of doc/datasheet.rst and README.md from one CI run, and the datasheet's
-# plots. The plots run their benches again and are not part of CI.
-VALUES ?= build/signoff/cutwater_image/spec/values.csv
-CORE_VALUES ?= build/signoff/core/spec/values.csv
-RUN ?=
+# Results tables of doc/datasheet.rst and README.md from the run folders of one make signoff,
+# and the datasheet's plots. The plots run their benches again and are not part of CI.
+RUN_FOLDER ?= build/signoff/cutwater_image
+CORE_RUN_FOLDER ?= build/signoff/core
 PLOT_CONFIG := scripts/plots/plots.toml
 PLOT_CORNERS := tt ss_cold ff_hot
 SWEEPS := doc/sweeps/mixer_gain.csv doc/sweeps/mixer_phase.csv doc/sweeps/im3_model.csv doc/sweeps/im3_section.csv
@@ -116,8 +123,7 @@ SWEEPS := doc/sweeps/mixer_gain.csv doc/sweeps/mixer_phase.csv doc/sweeps/im3_mo
 .PHONY: datasheet plots plot_curves plot_sweeps plot_tool
 
 datasheet:
-	@test -n "$(RUN)" || { echo 'datasheet: name the run, for example RUN="CI run of commit 617afa4"'; exit 1; }
-	tclsh scripts/datasheet.tcl -run "$(RUN)" -section $(CONFIG) $(VALUES) -core signoff/core.toml $(CORE_VALUES) \
+	tclsh scripts/datasheet.tcl -section $(CONFIG) $(RUN_FOLDER) -core signoff/core.toml $(CORE_RUN_FOLDER) \
 	    -rst doc/datasheet.rst -markdown README.md
 
 plot_tool:

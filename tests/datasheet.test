@@ -46,9 +46,9 @@ proc entries {args} {
     lmap {where value} $args {list [lindex $where 0] $where $value}
 }
 
-# Limit, tt and worst cells of one row.
-proc cells {spec entries} {
-    lrange [datasheet::row_cells $spec $entries section] 1 3
+# Limit, tt and worst cells of one row, given the status that its run gave it.
+proc cells {spec entries {status met}} {
+    lrange [datasheet::row_cells $spec $entries section $status] 1 3
 }
 
 # Both targets under the temporary folder, with the markers of the cases.
@@ -62,8 +62,17 @@ proc targets {} {
 
 proc case_configurations {} {
     global cases
-    list [list section tests/cases/datasheet_section.toml [file join $cases datasheet_section_values.csv]] \
-         [list core tests/cases/datasheet_core.toml [file join $cases datasheet_core_values.csv]]
+    list [list section tests/cases/datasheet_section.toml [file join $cases datasheet_section_run]] \
+         [list core tests/cases/datasheet_core.toml [file join $cases datasheet_core_run]]
+}
+
+# A copy of the section's case run under the temporary folder, for tests that spoil one file.
+proc case_run {name} {
+    global cases
+    set directory [fresh_directory $name]
+    file delete $directory
+    file copy [file join $cases datasheet_section_run] $directory
+    return $directory
 }
 
 # CONFIGURATION
@@ -161,7 +170,7 @@ test worst-samples {worst sample over the corners, tt as its own worst sample} -
 test worst-samples-short {a corner with fewer samples than the row asks is named} -body {
     lindex [cells [spec min 25 samples 2 corners {tt ss_cold ff_hot}] \
                 [entries {tt sample 1} 28.65 {tt sample 2} 28.52 {ss_cold sample 1} 28.61 \
-                         {ff_hot sample 1} 28.74 {ff_hot sample 2} 28.47]] 2
+                         {ff_hot sample 1} 28.74 {ff_hot sample 2} 28.47] missed] 2
 } -result {28.47 dB (ff_hot sample 2), 1 of 2 samples at ss_cold}
 
 test worst-samples-tt {a row with samples and no corners is held at tt alone} -body {
@@ -173,26 +182,26 @@ test worst-tt-only {a row of tt alone says so} -body {
 } -result {{at most 0.8 mA} {0.4306 mA} {0.4306 mA (tt only)}}
 
 test not-run {a row with no figure prints not run, never a zero} -body {
-    cells [spec max 1.5] {}
+    cells [spec max 1.5] {} missed
 } -result {{at most 1.5 dB} {not run} {not run}}
 
 test not-run-corner {a corner without a figure is named} -body {
-    cells [spec max 20 unit %] [entries tt 0.00815876 ss_cold 0.0199352]
+    cells [spec max 20 unit %] [entries tt 0.00815876 ss_cold 0.0199352] missed
 } -result {{at most 20 %} {0.008159 %} {0.01994 % (ss_cold), not run at ff_hot}}
 
 test not-run-tt {tt without a figure is not run, the worst is of the others} -body {
-    cells [spec min 6] [entries ss_cold 16.27 ff_hot 16.22]
+    cells [spec min 6] [entries ss_cold 16.27 ff_hot 16.22] missed
 } -result {{at least 6 dB} {not run} {16.22 dB (ff_hot), not run at tt}}
 
 test stretch {a stretch row is marked} -body {
-    lindex [cells [spec max 1 unit us stretch 1] [entries tt 0.46 ss_cold 0.66 ff_hot 0.42]] 0
+    lindex [cells [spec max 1 unit us stretch 1] [entries tt 0.46 ss_cold 0.66 ff_hot 0.42] "met (stretch)"] 0
 } -result {at most 1 us (stretch)}
 
 test source-model {a model row names the model, another row what its bench simulates} -body {
-    list [lindex [datasheet::row_cells [spec max 1.5 figure model.irr_delta_db] {} section] 4] \
-         [lindex [datasheet::row_cells [spec min 25 figure model.irr_model_db] {} section] 4] \
-         [lindex [datasheet::row_cells [spec min 25] [entries tt 28.5] core] 4] \
-         [lindex [datasheet::row_cells [spec min 25] [entries tt 28.5] core] 0]
+    list [lindex [datasheet::row_cells [spec max 1.5 figure model.irr_delta_db] {} section missed] 5] \
+         [lindex [datasheet::row_cells [spec min 25 figure model.irr_model_db] {} section missed] 5] \
+         [lindex [datasheet::row_cells [spec min 25 corners tt] [entries tt 28.5] core met] 5] \
+         [lindex [datasheet::row_cells [spec min 25 corners tt] [entries tt 28.5] core met] 0]
 } -result [list "model against transistors" "Verilog-A model fitted at the corner" $section_source \
     "a figure (row, core configuration)"]
 
@@ -204,85 +213,180 @@ test figure_text {four significant figures, no exponent} -body {
 
 # FIGURES
 
-test table_rows-known {rows of the cases} -body {
-    join [lmap row [datasheet::table_rows [case_configurations] "CI run of commit 1234567" $root] {lrange $row 0 3}] \n
-} -result {{gain at 4 MHz (gain)} {at least 6 dB} {16.70 dB} {16.22 dB (ff_hot)}
-{input noise at 4 MHz (noise)} {at most 45 nV/rtHz} {38.30 nV/rtHz} {42.00 nV/rtHz (ss_cold)}
-{image rejection, worst sample (irr)} {at least 25 dB} {28.50 dB} {28.48 dB (ss_cold sample 2)}
-{supply current (supply_current)} {at most 0.8 mA} {0.4306 mA} {0.4306 mA (tt only)}
-{model against transistors (model_agreement)} {at most 1.5 dB} {not run} {not run}
-{wake time stretch goal (wake_stretch)} {at most 1 us (stretch)} {0.4635 us} {0.6625 us (ss_cold)}
-{common-mode overshoot at wake (wake_cm_overshoot)} {at most 20 %} {0.008159 %} {0.01994 % (ss_cold), not run at ff_hot}
-{image rejection of the extracted core (irr, core configuration)} {at least 25 dB} {28.59 dB} {28.47 dB (ff_hot sample 1)}}
+test table_rows-known {rows of the cases, with the status that each run gave} -body {
+    join [lmap row [datasheet::table_rows [case_configurations] $root] {lrange $row 0 4}] \n
+} -result {{gain at 4 MHz (gain)} {at least 6 dB} {16.70 dB} {16.22 dB (ff_hot)} met
+{input noise at 4 MHz (noise)} {at most 45 nV/rtHz} {38.30 nV/rtHz} {47.21 nV/rtHz (ff_hot)} missed
+{image rejection, worst sample (irr)} {at least 25 dB} {28.50 dB} {28.48 dB (ss_cold sample 2)} met
+{supply current (supply_current)} {at most 0.8 mA} {0.4306 mA} {0.4306 mA (tt only)} met
+{model against transistors (model_agreement)} {at most 1.5 dB} {not run} {not run} pending
+{wake time stretch goal (wake_stretch)} {at most 1 us (stretch)} {0.4635 us} {0.6625 us (ss_cold)} {met (stretch)}
+{common-mode overshoot at wake (wake_cm_overshoot)} {at most 20 %} {0.008159 %} {0.01994 % (ss_cold), not run at ff_hot} missed
+{image rejection of the extracted core (irr, core configuration)} {at least 25 dB} {28.59 dB} {28.47 dB (ff_hot sample 1)} met}
 
-test table_rows-source-run {source and run of each row} -body {
-    lsort -unique [lmap row [datasheet::table_rows [case_configurations] "CI run of commit 1234567" $root] {lrange $row 4 5}]
-} -result [list [list $section_source "CI run of commit 1234567"] \
-                [list "model against transistors" "CI run of commit 1234567"]]
+test table_rows-source-run {source of each row, and its run named by the commit in its folder} -body {
+    lsort -unique [lmap row [datasheet::table_rows [case_configurations] $root] {lrange $row 5 6}]
+} -result [list [list $section_source "release run of commit 7654321"] \
+                [list $section_source "signoff run of commit 1234567"] \
+                [list "model against transistors" "signoff run of commit 1234567"]]
+
+# RUN FOLDER
+
+test read_run-known {values, statuses and the words for the run} -body {
+    set run [datasheet::read_run [file join $cases datasheet_section_run]]
+    list [file tail [dict get $run values]] [dict get $run label] [dict get $run statuses noise] \
+        [dict get $run statuses model_agreement] [dict get $run statuses wake_stretch]
+} -result {values.csv {signoff run of commit 1234567} missed pending {met (stretch)}}
+
+test read_run-no-commit {a run folder without a commit fails} -body {
+    set run [case_run datasheet_run]
+    file delete [file join $run commit]
+    datasheet::read_run $run
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_run]
+} -returnCodes error -match glob -result {*holds no commit*}
+
+test read_run-dirty {a run made with uncommitted changes fails} -body {
+    set run [case_run datasheet_run]
+    write_file [file join $run commit] "1234567-dirty\n"
+    datasheet::read_run $run
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_run]
+} -returnCodes error -match glob -result {*uncommitted changes on 1234567-dirty}
+
+test read_run-not-commit {a commit file that holds no commit fails} -body {
+    set run [case_run datasheet_run]
+    write_file [file join $run commit] "CI run\n"
+    datasheet::read_run $run
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_run]
+} -returnCodes error -match glob -result {*holds 'CI run', not a commit}
+
+test read_run-no-report {a run folder without report.json fails} -body {
+    set run [case_run datasheet_run]
+    file delete [file join $run report.json]
+    datasheet::read_run $run
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_run]
+} -returnCodes error -match glob -result {*no file*report.json*}
+
+test read_run-garbled {a report cut short fails} -body {
+    set run [case_run datasheet_run]
+    set path [file join $run report.json]
+    write_file $path [string range [read_file $path] 0 200]
+    datasheet::read_run $run
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_run]
+} -returnCodes error -match glob -result {*not readable as JSON*}
+
+test read_run-no-spec {a run that judged no row fails} -body {
+    set run [case_run datasheet_run]
+    write_file [file join $run report.json] {{"verdict": "PARTIAL", "release": false, "checks": {"lock": {"status": "pass", "items": []}}}}
+    datasheet::read_run $run
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_run]
+} -returnCodes error -match glob -result {*has no spec check*}
+
+test read_run-unknown-status {a status other than pass or fail fails} -body {
+    set run [case_run datasheet_run]
+    set path [file join $run report.json]
+    write_file $path [string map {{"name": "gain", "status": "pass"} {"name": "gain", "status": "skipped"}} [read_file $path]]
+    datasheet::read_run $run
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_run]
+} -returnCodes error -match glob -result {*row gain the status 'skipped'}
+
+test table_rows-no-status {a row that the run did not judge fails} -body {
+    set run [case_run datasheet_run]
+    set path [file join $run report.json]
+    write_file $path [string map {{{"name": "gain", "status": "pass", "text": "16.2245 dB (at least 6) at ff_hot"},} {}} [read_file $path]]
+    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $run]] $root
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_run]
+} -returnCodes error -match glob -result {*gives no status for row gain}
+
+test status-contradicted {a status that the figures contradict fails, either way} -body {
+    list [catch {cells [spec min 25] [entries tt 28.6 ss_cold 24.0 ff_hot 28.2] met} first] $first \
+         [catch {cells [spec min 25] [entries tt 28.6 ss_cold 28.9 ff_hot 28.2] missed} second] $second
+} -result {1 {datasheet: the run calls row row met, and its figures say otherwise} 1 {datasheet: the run calls row row missed, and its figures say otherwise}}
+
+test status-unknown {a status outside the table's words fails} -body {
+    cells [spec min 25] [entries tt 28.6 ss_cold 28.9 ff_hot 28.2] passed
+} -returnCodes error -match glob -result {*status 'passed'}
+
+# A run folder with the case's commit and report and the values given here.
+proc values_run {text} {
+    set run [case_run datasheet_values]
+    write_file [file join $run spec values.csv] $text
+    return $run
+}
+
+proc values_rows {text} {
+    global root
+    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml [values_run $text]]] $root
+}
 
 test read_figures-missing {a missing values.csv fails} -body {
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml [file join $cases absent.csv]]] run $root
-} -returnCodes error -match glob -result {*no file*absent.csv*}
+    set run [case_run datasheet_values]
+    file delete [file join $run spec values.csv]
+    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $run]] $root
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_values]
+} -returnCodes error -match glob -result {*no file*values.csv*}
 
 test read_figures-garbled {a garbled number fails} -body {
-    set path [makeFile "row,where,value,unit,netlist\ngain,tt,16.7x,dB,schematic\n" values.csv]
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $path]] run $root
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7x,dB,schematic\n"
 } -cleanup {
-    removeFile values.csv
+    file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*bad number*}
 
 test read_figures-short-line {a line of four fields fails} -body {
-    set path [makeFile "row,where,value,unit,netlist\ngain,tt,16.7,dB\n" values.csv]
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $path]] run $root
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB\n"
 } -cleanup {
-    removeFile values.csv
+    file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*4 fields*}
 
 test read_figures-where {a place that is not a corner or a sample fails} -body {
-    set path [makeFile "row,where,value,unit,netlist\ngain,tt sample,16.7,dB,schematic\n" values.csv]
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $path]] run $root
+    values_rows "row,where,value,unit,netlist\ngain,tt sample,16.7,dB,schematic\n"
 } -cleanup {
-    removeFile values.csv
+    file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*place 'tt sample'*}
 
 test read_figures-twice {a row given twice at one place fails} -body {
-    set path [makeFile "row,where,value,unit,netlist\ngain,tt,16.7,dB,schematic\ngain,tt,16.9,dB,schematic\n" values.csv]
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $path]] run $root
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB,schematic\ngain,tt,16.9,dB,schematic\n"
 } -cleanup {
-    removeFile values.csv
+    file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*twice*}
 
 test read_figures-unit {a unit other than the row's fails} -body {
-    set path [makeFile "row,where,value,unit,netlist\nnoise,tt,38.3,uV/rtHz,schematic\n" values.csv]
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $path]] run $root
+    values_rows "row,where,value,unit,netlist\nnoise,tt,38.3,uV/rtHz,schematic\n"
 } -cleanup {
-    removeFile values.csv
+    file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*uV/rtHz*nV/rtHz*}
 
 test read_figures-netlist {a section figure from another netlist fails, since the source would be wrong} -body {
-    set path [makeFile "row,where,value,unit,netlist\ngain,tt,16.7,dB,layout\n" values.csv]
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $path]] run $root
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB,layout\n"
 } -cleanup {
-    removeFile values.csv
+    file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*netlist 'layout'*}
 
 test read_figures-swapped {values of another configuration fail} -body {
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml [file join $cases datasheet_core_values.csv]]] run $root
+    values_rows [read_file [file join $cases datasheet_core_run spec values.csv]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*netlist 'layout'*}
 
 test read_figures-no-row {values that share no row with the configuration fail} -body {
-    set path [makeFile "row,where,value,unit,netlist\nfunction,tt,31.1,dB,schematic\n" values.csv]
-    datasheet::table_rows [list [list section tests/cases/datasheet_section.toml $path]] run $root
+    values_rows "row,where,value,unit,netlist\nfunction,tt,31.1,dB,schematic\n"
 } -cleanup {
-    removeFile values.csv
+    file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*no row of its configuration*}
 
 # OUTPUT
 
 test generate-both {one run writes both tables between their markers} -body {
     set directory [targets]
-    datasheet::generate [case_configurations] "CI run of commit 1234567" $root \
-        [file join $directory sheet.rst] [file join $directory readme.md]
+    datasheet::generate [case_configurations] $root [file join $directory sheet.rst] [file join $directory readme.md]
     set markdown [split [read_file [file join $directory readme.md]] \n]
     set rst [split [read_file [file join $directory sheet.rst]] \n]
     list [lrange $markdown 4 9] [lindex $markdown end-1] \
@@ -291,26 +395,34 @@ test generate-both {one run writes both tables between their markers} -body {
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_targets]
 } -result [list [list "<!-- results: begin, generated by make datasheet -->" "" \
-    "Generated by `make datasheet` from the CI run of commit 1234567. Rerun it rather than edit the table." "" \
-    "| Row | Limit | tt | Worst of tt, ss_cold, ff_hot | Source | Run |" "|---|---|---|---|---|---|"] \
+    "Generated by `make datasheet` from the signoff run of commit 1234567 and the release run of commit 7654321. Rerun it rather than edit the table." "" \
+    "| Row | Limit | tt | Worst of tt, ss_cold, ff_hot | Status | Source | Run |" "|---|---|---|---|---|---|---|"] \
     "Text after the table stays." \
-    "Generated by ``make datasheet`` from the CI run of commit 1234567. Rerun it rather than edit the table." \
+    "Generated by ``make datasheet`` from the signoff run of commit 1234567 and the release run of commit 7654321. Rerun it rather than edit the table." \
     "Text after the table stays." [list "| 28.47 dB (ff_hot sample 1) |"]]
 
-test generate-markdown-row {a markdown row in full} -body {
+test generate-markdown-row {a markdown row in full, a failed row marked as missed} -body {
     set directory [targets]
-    datasheet::generate [case_configurations] "CI run of commit 1234567" $root \
-        [file join $directory sheet.rst] [file join $directory readme.md]
+    datasheet::generate [case_configurations] $root [file join $directory sheet.rst] [file join $directory readme.md]
     lsearch -inline [split [read_file [file join $directory readme.md]] \n] {| input noise*}
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_targets]
-} -result "| input noise at 4 MHz (noise) | at most 45 nV/rtHz | 38.30 nV/rtHz | 42.00 nV/rtHz (ss_cold) | $section_source | CI run of commit 1234567 |"
+} -result "| input noise at 4 MHz (noise) | at most 45 nV/rtHz | 38.30 nV/rtHz | 47.21 nV/rtHz (ff_hot) | missed | $section_source | signoff run of commit 1234567 |"
+
+test generate-rst-status {the grid table marks the failed, pending and stretch rows} -body {
+    set directory [targets]
+    datasheet::generate [case_configurations] $root [file join $directory sheet.rst] [file join $directory readme.md]
+    set rst [read_file [file join $directory sheet.rst]]
+    list [regexp -all {\| missed +\|} $rst] [regexp -all {\| pending +\|} $rst] [regexp -all {\| met +\|} $rst] \
+        [regexp -all {\| met \(stretch\) +\|} $rst]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] datasheet_targets]
+} -result {2 1 4 1}
 
 test generate-again {a second run gives the same files} -body {
     set directory [targets]
     foreach pass {1 2} {
-        datasheet::generate [case_configurations] "CI run of commit 1234567" $root \
-            [file join $directory sheet.rst] [file join $directory readme.md]
+        datasheet::generate [case_configurations] $root [file join $directory sheet.rst] [file join $directory readme.md]
         lappend texts [read_file [file join $directory sheet.rst]][read_file [file join $directory readme.md]]
     }
     expr {[lindex $texts 0] eq [lindex $texts 1]}
@@ -323,7 +435,7 @@ test generate-marker-missing {a missing end marker fails and neither file is wri
     set readme [file join $directory readme.md]
     write_file $readme [string map {"<!-- results: end -->\n" ""} [read_file $readme]]
     set before [read_file [file join $directory sheet.rst]][read_file $readme]
-    set status [catch {datasheet::generate [case_configurations] run $root [file join $directory sheet.rst] $readme} message]
+    set status [catch {datasheet::generate [case_configurations] $root [file join $directory sheet.rst] $readme} message]
     list $status $message [expr {$before eq "[read_file [file join $directory sheet.rst]][read_file $readme]"}]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_targets]
@@ -333,7 +445,7 @@ test generate-marker-twice {a repeated begin marker fails} -body {
     set directory [targets]
     set sheet [file join $directory sheet.rst]
     write_file $sheet "[read_file $sheet]\n.. results: begin, generated by make datasheet\n"
-    datasheet::generate [case_configurations] run $root $sheet [file join $directory readme.md]
+    datasheet::generate [case_configurations] $root $sheet [file join $directory readme.md]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_targets]
 } -returnCodes error -match glob -result {*sheet.rst needs the line*}
@@ -342,20 +454,20 @@ test generate-marker-order {an end marker above its begin marker fails} -body {
     set directory [targets]
     set sheet [file join $directory sheet.rst]
     write_file $sheet ".. results: end\n\n.. results: begin, generated by make datasheet\n"
-    datasheet::generate [case_configurations] run $root $sheet [file join $directory readme.md]
+    datasheet::generate [case_configurations] $root $sheet [file join $directory readme.md]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_targets]
 } -returnCodes error -match glob -result {*end marker before*}
 
-test main-status {the command exits 0 on the cases, 1 on a missing file and 2 on a bad command line} -body {
+test main-status {the command exits 0 on the cases, 1 on a missing run and 2 on a bad command line} -body {
     set directory [targets]
     set common [list -rst [file join $directory sheet.rst] -markdown [file join $directory readme.md] -root $root]
-    set good [list -run "CI run" -section tests/cases/datasheet_section.toml [file join $cases datasheet_section_values.csv] \
-                  -core tests/cases/datasheet_core.toml [file join $cases datasheet_core_values.csv]]
+    set good [list -section tests/cases/datasheet_section.toml [file join $cases datasheet_section_run] \
+                  -core tests/cases/datasheet_core.toml [file join $cases datasheet_core_run]]
     set script [file join $root scripts datasheet.tcl]
     set results {}
     foreach arguments [list [concat $good $common] \
-                            [concat [list -run "CI run" -section tests/cases/datasheet_section.toml absent.csv] $common] \
+                            [concat [list -section tests/cases/datasheet_section.toml absent] $common] \
                             [concat $good -rst]] {
         set status [catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} message options]
         if {$status == 0} {
