@@ -3,7 +3,8 @@ Design failures
 
 Each failure met while building the section, with its cause and the fix. Figures come from
 schematic block runs at the corner named, made while designing and not kept in the repository,
-except the two bench failures, which come from ``signoff sim`` runs of the benches at tt.
+except the bench and model notes, which come from ``signoff sim`` runs of their benches at the
+corner named.
 
 Bias leaked through a logic pfet in power-down
 ----------------------------------------------
@@ -231,3 +232,34 @@ model record's case named its folder ``model`` and deleted ``model/cutwater_imag
 before the cause was seen. The case's folder is now ``model_record``, and the procedure that clears
 folders refuses to work in the project's root, so a run without ``-tmpdir`` fails instead.
 ``tests/all.tcl`` always passes ``-tmpdir build/tests``.
+
+The model's IM3 read 2 dB better than the transistors
+-----------------------------------------------------
+k3 was fitted to the magnitude of the biquad's worse product alone. With the same k3 in every
+transconductor, the loop cells, which see twice the input cell's swing, made most of the model's
+product, and it came out about 65 degrees from the transistors' in the biquad's block runs. The
+summer's products, which the model gets right in magnitude and phase, then added short of in
+phase, and the section read -53.0 against -51.2 dBc at tt (2.6 dB apart at ff_hot). Node 1 now
+carries a cubic conductance g3_out, fitted with k3 from both products as complex amplitudes, and
+the model bench reads -51.03 against -51.25 dBc at tt.
+
+The worst-point agreement could not see a polyphase fault
+---------------------------------------------------------
+The fit takes both image zeros from the core run that the irr deck sees, so the model's worst
+rejection followed the transistors' to 0.15 dB even with one phase's stage-2 resistor 25% long
+(30.23 against 30.38 dB), while the curves parted by 3.13 dB near 5 MHz. The model bench now
+holds the whole curve (model_curve_agreement).
+
+A null in the band read as a 17.6 dB disagreement
+-------------------------------------------------
+The first curve comparison took the difference at every point as it was. At ss_cold the upper
+null falls at 4.53 MHz, where the model's rejection reached 74.2 dB and the extracted layout's
+56.6 dB, and at ff_hot the lower null gave 15.5 dB. Both curves are now clipped at 50 dB before
+the difference is taken, which leaves 0.73 dB at ss_cold.
+
+The results tables marked no failed row
+---------------------------------------
+The generator read only the figures of a run, so a failed row was printed like a met one, and
+the run was named by whatever the command line said. It now reads each row's status from the
+run's report.json and the commit that make signoff leaves in the run folder, and stops when
+either is missing or the status and the figures disagree.

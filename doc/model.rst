@@ -8,7 +8,8 @@ analog operators, because OpenVAF builds continuous-time models only. ``make mod
 with OpenVAF into ``build/cutwater_image.osdi``, which ngspice loads with ``osdi`` in its
 ``.spiceinit``. A deck places it as an N element with a ``.model`` card of kind
 ``cutwater_image``. The card is never typed in. The model bench writes it at each corner from
-block runs of the transistors.
+block runs of the transistors, apart from two parameters that are held at fixed values for the
+reasons given below.
 
 Equations
 ---------
@@ -27,8 +28,11 @@ Phases are numbered I+, Q+, I-, Q-. For the wanted sequence each phase lags the 
   f_s(v) = v - k3_summer v³. c_sum holds each summer output to vss and includes the biquad's
   input capacitance.
 - Biquad: a two-integrator loop, node 1 being the output. c_out (per side, without the external
-  load) integrates gm_in f(v_sum) - gm_loop f(v_2) - g_damp v_1, and c_int integrates
-  gm_loop f(v_1) - g_int v_2. Every transconductor compresses as f(v) = v - k3 v³.
+  load) integrates gm_in f(v_sum) - gm_loop f(v_2) - g_damp v_1 - g3_out v_1³, and c_int
+  integrates gm_loop f(v_1) - g_int v_2. Every transconductor compresses as f(v) = v - k3 v³.
+  The cubic conductance g3_out stands for what compresses on node 1 itself (the loads and outputs
+  of three gm cells and the larger cmfb). It is small, but it sets the phase of the biquad's
+  products, and with it how they add to the summer's.
 - Output common mode: each node pair is held at vdd - out_drop by a conductance on its mean
   value, which leaves the differential signal free.
 - Enable: a logistic step at vdd/2 scales every transconductance and the summer's tail. With
@@ -86,35 +90,138 @@ biquad, gm_cell, cmfb and bias are schematics. It runs two block decks and fits 
    * - c_sum (added part)
      - same run
      - The biquad's input capacitance at 4 MHz joins the summer's own.
-   * - k3
+   * - k3, g3_out
      - same deck, two tones at 3.8 and 4.2 MHz, each near 100 mV at the output
-     - The measured IM3 against the closed form of the fitted loop. Each cell adds
-       -k3 (3/4) x_a² x_b* at 2 f_a - f_b, which the linear loop carries to the output, so IM3
-       scales with k3.
+     - Both products (2 f_a - f_b and 2 f_b - f_a) are taken as complex amplitudes against the
+       tones of the same window, and the input tones are the output tones taken back through
+       the fitted loop. A transconductor adds -k3 (3/4) x_a² x_b* at its output, and node 1 draws
+       (3/4) g3_out v_a² v_b*. The loop carries both to the output, so each product is linear in
+       k3 and g3_out, and the four real equations are solved by least squares with neither
+       coefficient below zero.
    * - out_drop
      - biquad operating point
      - vdd less the output common mode.
 
-The bench then runs ``benches/irr.sp`` twice, once with the model standing in for the section's
-cell and once on the transistors, and prints the worst image rejection from 3 to 5 MHz and the
-gain at 4 MHz of each, with their differences. Any simulation that fails, writes no data or
-reports an error stops the bench with a non-zero exit, and signoff then counts its rows as
-failed.
+A fit of k3 alone to the magnitude of the worse product, as the first model did, matched the
+biquad's block IM3 but put its products about 65 degrees away from the transistors' in the
+model bench's block runs at every corner. The summer's products then added to them short of in
+phase, and the model's section IM3 read 1.8 to 2.6 dB better than the transistors'. With g3_out
+both products of each block run are met within 0.6 dB and 0.5 degrees, and the section IM3
+within 0.4 dB (table below).
 
-The rows that judge the model are the specification's model_agreement (image rejection within
-1.5 dB of the transistors) and three of our own: model_gain_agreement (gain within 1 dB),
-model_irr (the model's rejection at least the specification's 25 dB) and model_gain (the model's
-gain at least the specification's 6 dB). All four hold at every corner.
+Held parameters
+---------------
+
+Two parameters of the model are written into every card at fixed values and never fitted:
+
+- g_cm = 1 mS holds each node pair's common mode at vdd - out_drop. No figure of the model reads
+  the common mode, and the transistors' common-mode loops have their own stability rows.
+- enable_width = 20 mV is the width of the logistic enable step. The model does not follow the
+  start-up or the wake, so the transistors give nothing to fit it to.
+
+Both values sit in ``scripts/model.tcl`` with the reason. After writing a card the bench reads it
+back and compares it with the parameter declarations of ``model/cutwater_image.va``. A parameter
+that the card lacks, which the simulator would silently take from the Verilog-A default, or one
+that the model does not declare, stops the bench.
+
+Comparison with the transistors
+-------------------------------
+
+The bench then runs two section decks, each once with the model standing in for the section's
+cell and once on the transistors:
+
+- ``benches/irr.sp``, the irr deck of the specification, for the rejection from 3 to 5 MHz and
+  the gain at 4 MHz;
+- ``benches/model_im3.sp``, two tones in the wanted sequence set to 100 mV each at the output
+  from the small-signal gain, in one transient of 6 us. The products are taken over the window
+  from 1 to 6 us, which holds whole periods of both tones and of both products. The tones are not
+  rescaled as in the im3 bench. Both products grow as the product of the two tones, so the figure
+  is referred to 100 mV by that product, and a tone more than 1 dB off stops the bench. On the
+  transistors at tt this gives -51.245 dBc against -51.235 dBc from the im3 bench.
+
+Any simulation that fails, writes no data or reports an error stops the bench with a non-zero
+exit, and signoff then counts its rows as failed.
+
+The fit takes both image zeros of the polyphase and its stage admittances from the same core
+run that the irr deck sees, so the model's worst rejection agrees with the transistors' to a few
+thousandths of a dB by construction. That difference (model_agreement) is a fit residual. It
+does not show a fault that the model cannot take in: with one phase's stage-2 resistor 25% long
+in the schematic, the transistors read 30.38 dB, the model 30.23 dB, and model_agreement still
+passes. The whole curve shows it. The bench takes the rejection at each of the 201 points of the
+irr deck's grid for both, clips both curves at 50 dB and prints the largest difference
+(irr_curve_delta_db). The clip keeps out the depth of a null that falls inside the band (4.53 MHz
+at ss_cold, 3.26 MHz at ff_hot), which is infinite in the model and about 57 dB in the extracted
+layout. Above 50 dB a mixer would need better than 0.36 degrees and 0.055 dB of I/Q matching for
+the polyphase to show at all. With the resistor fault above the curves differ by 3.13 dB, near
+5 MHz.
+
+The rows that judge the model are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - model_agreement (specification)
+     - worst rejection from 3 to 5 MHz, model against transistors
+     - at most 1.5 dB
+   * - model_curve_agreement
+     - largest difference between the two rejection curves, both clipped at 50 dB
+     - at most 1.5 dB
+   * - model_im3_agreement
+     - IM3 with two tones of 100 mV at the output, model against transistors
+     - at most 3 dB
+   * - model_gain_agreement
+     - gain at 4 MHz, model against transistors
+     - at most 1 dB
+   * - model_irr
+     - the model's worst rejection
+     - at least 25 dB
+   * - model_gain
+     - the model's gain at 4 MHz
+     - at least 6 dB
+
+All but the first are our own rows in ``signoff/cutwater_image.toml``.
 
 A planted fault (``tests/faults/gm_in_scale_slip.patch``) sets the biquad's input transconductor
 at a tenth of its scale. The biquad's block run carries it into gm_in, the model's gain at 4 MHz
 falls to about -1.5 dB at tt and model_gain fails.
+
+Tests
+-----
+
+Besides the unit tests of each step, ``tests/model.test`` runs the fit and the bench's main
+procedure on the files of one model bench run at tt, kept in ``tests/cases/model_run`` (its
+README names the run). ngspice is replaced by a log line there, so every file the bench reads is
+the stored one. The fitted card is checked against the block runs by routes that the fit does
+not take: the summer's IM3 through the card's transconductances and loads, c_sum from the output
+and input admittances, both products of the biquad, and the polyphase rejection at 4 MHz. The
+main procedure must read the transistors' rejection from their own run, and a copy with the
+transistors' image doubled must read 6.02 dB apart on the worst point and on the whole curve.
+
+``tests/planted.test`` applies three deliberate slips of ``tests/faults/`` to a copy of the
+scripts and runs ``tests/model.test`` there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Cases that fail on the copy
+   * - the transistors' figures read from the model's run (``model_compared_with_itself``)
+     - main-stored, main-transistors-apart
+   * - the summer's tones multiplied by the core gain in the k3_summer fit
+       (``summer_gain_multiplied``)
+     - fit-stored-summer, main-stored
+   * - the biquad's input capacitance taken from c_sum (``c_input_sign``)
+     - fit-stored-c_sum
 
 Record
 ------
 
 ``make fit`` runs the model bench at the three corners and writes the table below. The two
 image zeros move with the kit's RC product and the biquad's centre follows them, because the
-bias is a constant-gm reference on the polyphase resistor.
+bias is a constant-gm reference on the polyphase resistor. The curve difference is largest at
+ss_cold (0.73 dB), where the upper null sits at 4.53 MHz and the curves part on its flanks.
 
 .. include:: model/fit.rst

@@ -592,7 +592,7 @@ proc ::corners::model_table {run args} {
     set kinds [netlist_of $run.log]
     set text [list [generated fit] "" "Run, on the $kinds:" "" "- ``[command_of $run.command]``" "" \
                   "Figures of the block runs and of the model against the transistors." ""]
-    lappend text [list_table [concat Figure $args] $rows] "" "Parameters of the model card (SI units, k3 in 1/V\\ :sup:`2`)." ""
+    lappend text [list_table [concat Figure $args] $rows] "" "Parameters of the model card (SI units, k3 in 1/V\\ :sup:`2`, g3_out in A/V\\ :sup:`3`)." ""
     lappend text [list_table [concat Parameter $args] $parameters]
     return [join $text \n]
 }

@@ -539,9 +539,11 @@ proc ::sweeps::im3_tables {root records} {
             [format %.2f $biquad] [format %.2f $summer] [format %.2f $both] [im3_cell $transistor] \
             [format %+.2f [expr {$transistor - $modelled}]]]
         lappend checks [list [expr {-abs($modelled - $closed)}] $corner]
-        lappend sentences [format "At %s the model gives %.1f dBc and the transistors %.1f dBc, %.1f dB more.\
+        set apart [expr {$transistor - $modelled}]
+        lappend sentences [format "At %s the model gives %.1f dBc and the transistors %.1f dBc, %.1f dB %s.\
             The summer gives %.1f dBc at its own output and the biquad alone %.1f dBc, which add in phase to\
-            %.1f dBc." $corner $modelled $transistor [expr {$transistor - $modelled}] $summer $biquad $both]
+            %.1f dBc." $corner $modelled $transistor [expr {abs($apart)}] [expr {$apart < 0 ? "less" : "more"}] \
+            $summer $biquad $both]
         puts [format "%s at 100 mV: model %.2f dBc, closed form %.2f dBc, transistor biquad %.2f dBc, summer %.2f dBc, section %.2f dBc" \
             $corner $modelled $closed $biquad $summer $transistor]
     }
