@@ -1,5 +1,5 @@
 # Fits the Verilog-A model to block runs of the core and the biquad at one corner, then compares
-# the model's section with the transistors' on image rejection and gain.
+# the model's section with the transistors' on image rejection, gain and IM3.
 # Runs as signoff's command bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST name its folder,
 # the corner's models and the cells (the core extracted).
 
@@ -221,6 +221,9 @@ proc check_card {card va} {
     foreach line [lrange $lines 1 end] {
         if {![regexp {^\+ (\w+)=(\S+)$} $line -> name value] || ![string is double -strict $value]} {
             error "model: $card has an unparsed line '$line'"
+        }
+        if {$name in $given} {
+            error "model: $card gives $name twice"
         }
         lappend given $name
     }

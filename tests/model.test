@@ -166,6 +166,14 @@ test check_card-unknown {a parameter that the model does not declare fails} -bod
     file delete [file join [temporaryDirectory] card.spice]
 } -returnCodes error -match glob -result {*gives k5, which*does not declare}
 
+test check_card-twice {a parameter given twice fails} -body {
+    set path [full_card [file join [temporaryDirectory] card.spice]]
+    write_text $path "[read_text $path]+ k3=2.000000e-01\n"
+    check_card $path $va
+} -cleanup {
+    file delete [file join [temporaryDirectory] card.spice]
+} -returnCodes error -match glob -result {*gives k3 twice}
+
 test check_card-garbled {a value that is not a number fails} -body {
     set path [full_card [file join [temporaryDirectory] card.spice]]
     write_text $path [string map {"+ k3=1.000000e+00" "+ k3=1.0e+0x"} [read_text $path]]
