@@ -335,8 +335,6 @@ proc main {} {
     if {[catch {
         lassign [section_figures model/irr.dat] irr_model gain_model curve_model
         lassign [section_figures transistors/irr.dat] irr_transistor gain_transistor curve_transistor
-        set im3_model [section_im3 model/im3.dat]
-        set im3_transistor [section_im3 transistors/im3.dat]
         set curve [curve_delta $curve_model $curve_transistor $::ceiling_db]
     } message]} {
         fail "section figures: $message"
@@ -344,10 +342,23 @@ proc main {} {
     dict for {name value} [dict create irr_model_db $irr_model irr_transistor_db $irr_transistor \
             irr_delta_db [expr {abs($irr_model - $irr_transistor)}] irr_curve_delta_db $curve \
             gain_model_db $gain_model gain_transistor_db $gain_transistor \
-            gain_delta_db [expr {abs($gain_model - $gain_transistor)}] \
-            im3_model_dbc $im3_model im3_transistor_dbc $im3_transistor \
-            im3_delta_db [expr {abs($im3_model - $im3_transistor)}]] {
+            gain_delta_db [expr {abs($gain_model - $gain_transistor)}]] {
         dict set figures $name $value
+    }
+
+    # A section that compresses too far to reach 100 mV per tone gives no IM3 to compare. The
+    # bench then prints a difference of 100 dB, which fails its row, and goes on, so that a
+    # fault in the gain still reaches the gain rows instead of stopping the bench.
+    if {[catch {
+        set im3_model [section_im3 model/im3.dat]
+        set im3_transistor [section_im3 transistors/im3.dat]
+    } message]} {
+        puts stderr "model: IM3 not compared: $message"
+        dict set figures im3_delta_db 100.0
+    } else {
+        dict set figures im3_model_dbc $im3_model
+        dict set figures im3_transistor_dbc $im3_transistor
+        dict set figures im3_delta_db [expr {abs($im3_model - $im3_transistor)}]
     }
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]

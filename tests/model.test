@@ -463,6 +463,25 @@ test main-transistors-apart {a transistor curve 6 dB under the model's is seen a
     remove_main main_apart
 } -result {0 1 1 1}
 
+# The model's two-tone run scaled to 70 mV per tone, as a section that compresses far short of
+# 100 mV would give it.
+test main-im3-level {tones far from 100 mV print a failing IM3 difference and leave the rest} -body {
+    lassign [stored_main main_level {} {
+        set path [file join $directory model im3.dat]
+        set lines [split [string trim [read_text $path]] \n]
+        set scaled [list [lindex $lines 0]]
+        foreach line [lrange $lines 1 end] {
+            lassign $line t v
+            lappend scaled "$t [expr {0.7 * $v}]"
+        }
+        write_text $path [join $scaled \n]\n
+    }] status output figures
+    list $status [dict get $figures im3_delta_db] [dict exists $figures im3_model_dbc] \
+        [dict exists $figures gain_model_db] [regexp {IM3 not compared: .*im3.dat has a tone of 69\.\d mV} $output]
+} -cleanup {
+    remove_main main_level
+} -result {0 100 0 1 1}
+
 test main-held-missing {a held parameter left out of the card stops the bench} -body {
     lassign [stored_main main_held {set held {g_cm 1e-3}}] status output
     list $status [string match "*has no enable_width*" $output] [regexp -line {^irr_model_db} $output]
