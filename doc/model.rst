@@ -136,11 +136,15 @@ cell and once on the transistors:
   from the small-signal gain, in one transient of 6 us. The products are taken over the window
   from 1 to 6 us, which holds whole periods of both tones and of both products. The tones are not
   rescaled as in the im3 bench. Both products grow as the product of the two tones, so the figure
-  is referred to 100 mV by that product, and a tone more than 1 dB off stops the bench. On the
-  transistors at tt this gives -51.245 dBc against -51.235 dBc from the im3 bench.
+  is referred to 100 mV by that product. On the transistors at tt this gives -51.245 dBc
+  against -51.235 dBc from the im3 bench.
 
 Any simulation that fails, writes no data or reports an error stops the bench with a non-zero
-exit, and signoff then counts its rows as failed.
+exit, and signoff then counts its rows as failed. A two-tone run with a tone more than 1 dB from
+100 mV is the one exception. A section that compresses that far gives no IM3 to compare, so the
+bench prints an IM3 difference of 100 dB, which fails model_im3_agreement, and goes on. With the
+planted gm_in fault the model's tones reach only 71 mV, and the gain rows must still see the
+fault.
 
 The fit takes both image zeros of the polyphase and its stage admittances from the same core
 run that the irr deck sees, so the model's worst rejection agrees with the transistors' to a few
