@@ -127,8 +127,8 @@ that the model does not declare, stops the bench.
 Comparison with the transistors
 -------------------------------
 
-The bench then runs two section decks, each once with the model standing in for the section's
-cell and once on the transistors:
+After the fit the bench runs two section decks, each once with the model standing in for the
+section's cell and once on the transistors:
 
 - ``benches/irr.sp``, the irr deck of the specification, for the rejection from 3 to 5 MHz and
   the gain at 4 MHz;
@@ -149,9 +149,10 @@ fault.
 The fit takes both image zeros of the polyphase and its stage admittances from the same core
 run that the irr deck sees, so the model's worst rejection agrees with the transistors' to a few
 thousandths of a dB by construction. That difference (model_agreement) is a fit residual. It
-does not show a fault that the model cannot take in: with one phase's stage-2 resistor 25% long
-in the schematic, the transistors read 30.38 dB, the model 30.23 dB, and model_agreement still
-passes. The whole curve shows it. The bench takes the rejection at each of the 201 points of the
+does not show a fault that the model cannot take in. We lengthened one phase's stage-2 resistor
+by 25% in a copy of the schematic (the four xr2_ip units at 31.06 um) and ran
+``signoff sim signoff/cutwater_image.toml model --corner tt --samples 0 --schematic`` on it. The
+transistors read 30.38 dB, the model 30.23 dB, and model_agreement still passes. The whole curve shows it. The bench takes the rejection at each of the 201 points of the
 irr deck's grid for both, clips both curves at 50 dB and prints the largest difference
 (irr_curve_delta_db). The clip keeps out the depth of a null that falls inside the band (4.53 MHz
 at ss_cold, 3.26 MHz at ff_hot), which is infinite in the model and about 57 dB in the extracted
