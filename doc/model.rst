@@ -59,12 +59,16 @@ biquad, gm_cell, cmfb and bias are schematics. It runs two block decks and fits 
    * - r1, c1, c_pin
      - core with bias, each pin driven by an ideal source, image sequence from 1 to 10 MHz
        (``benches/model_core.sp``)
-     - The image output's lower null sets ω1 = 1/(r1 c1). There the first stage's outputs are at
-       ground, so the mean pin admittance is 1/r1 + jω1 (c1 + c_pin).
+     - One null of the image output sets ω1 = 1/(r1 c1) of the first stage, the one at the pins.
+       There the first stage's outputs are at ground, so the mean pin admittance is
+       1/r1 + jω1 (c1 + c_pin).
    * - r2, c2, c_mid
      - same run
-     - At the upper null the first stage is peeled off the pin admittance. What is left is the
-       second stage's input, 1/r2 + jω2 (c2 + c_mid).
+     - At the other null the first stage is peeled off the pin admittance. What is left is the
+       second stage's input, 1/r2 + jω2 (c2 + c_mid). Either null can be the first stage's,
+       because the stages may come in either order. Both choices give the same network at the
+       pins and the output, but only the right one leaves c_pin, c_mid and c_poly at zero or
+       above, so the fit tries the lower null first and keeps the first choice that does.
    * - c_poly
      - same deck, wanted sequence
      - Both stages are peeled off the pin admittance at every point from 3 to 5 MHz, and the

@@ -5,8 +5,8 @@ namespace eval ::corners {
     variable unmeasured 0
     # model bench figures: name, words, scale, decimals
     variable model_figures {
-        zero_low_mhz       "stage 1 image zero (MHz)"                 1 3
-        zero_high_mhz      "stage 2 image zero (MHz)"                 1 3
+        zero_low_mhz       "lower image zero (MHz)"                   1 3
+        zero_high_mhz      "upper image zero (MHz)"                   1 3
         summer_gain_i      "core gain, I alone below the zeros"       1 4
         summer_gain_q      "core gain, Q alone below the zeros"       1 4
         centre_mhz         "biquad centre (MHz)"                      1 3

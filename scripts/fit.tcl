@@ -137,25 +137,44 @@ proc ::fit::peel {omega admittance conductance capacitance c_input rotation} {
 }
 
 # Both stages from the core driven at its pins. Each stage nulls the image where
-# omega R C = 1, whatever loads it, and there the stage's output is at ground, so the
-# input admittance shows that stage alone. The wanted sequence across the band then
-# gives the load on the last stage.
+# omega R C = 1, whatever loads it, and there the stage's output is at ground, so at the null
+# of the stage at the pins the input admittance shows that stage alone. The stages may come in
+# either order, and both choices give networks that are the same at the pins and the output,
+# but only the right one has no negative capacitance to ground. The lower null is tried first.
 proc ::fit::polyphase {image wanted band_start band_stop} {
+    lassign [nulls [dict get $image frequency] [dict get $image output] 2] zero_low zero_high
+    set reasons {}
+    foreach {first second} [list $zero_low $zero_high $zero_high $zero_low] {
+        if {[catch {polyphase_stages $image $wanted $first $second $band_start $band_stop} network]} {
+            lappend reasons $network
+            continue
+        }
+        set negative [lmap name {c_pin c_mid c_poly} {expr {[dict get $network $name] < 0 ? $name : [continue]}}]
+        if {[llength $negative] == 0} {
+            return [dict merge $network [dict create zero_low $zero_low zero_high $zero_high]]
+        }
+        lappend reasons "with the stage at the pins nulling at [format %.4g $first] Hz,\
+            [join $negative { and }] fall below zero"
+    }
+    error "fit: no order of the polyphase stages fits ([join $reasons {; }])"
+}
+
+# The network with the stage at the pins nulling at first and the other at second.
+proc ::fit::polyphase_stages {image wanted first second band_start band_stop} {
     variable pi
     variable rotation
     set image_rotation [dict get $rotation image]
     set wanted_rotation [dict get $rotation wanted]
     set frequencies [dict get $image frequency]
-    lassign [nulls $frequencies [dict get $image output] 2] zero_low zero_high
 
-    set omega [expr {2.0 * $pi * $zero_low}]
-    set y [interpolate $frequencies [dict get $image admittance] $zero_low]
+    set omega [expr {2.0 * $pi * $first}]
+    set y [interpolate $frequencies [dict get $image admittance] $first]
     set g1 [lindex $y 0]
     set c1 [expr {$g1 / $omega}]
     set c_pin [expr {[lindex $y 1] / $omega - $c1}]
 
-    set omega [expr {2.0 * $pi * $zero_high}]
-    set y [interpolate $frequencies [dict get $image admittance] $zero_high]
+    set omega [expr {2.0 * $pi * $second}]
+    set y [interpolate $frequencies [dict get $image admittance] $second]
     set load [lindex [peel $omega $y $g1 $c1 $c_pin $image_rotation] 1]
     set g2 [lindex $load 0]
     set c2 [expr {$g2 / $omega}]
@@ -180,8 +199,7 @@ proc ::fit::polyphase {image wanted band_start band_stop} {
         error "fit: a stage conductance is not positive ($g1, $g2)"
     }
     return [dict create r1 [expr {1.0 / $g1}] c1 $c1 r2 [expr {1.0 / $g2}] c2 $c2 \
-        c_pin $c_pin c_mid $c_mid c_poly [expr {$sum / $count}] \
-        zero_low $zero_low zero_high $zero_high]
+        c_pin $c_pin c_mid $c_mid c_poly [expr {$sum / $count}]]
 }
 
 # Differential output of the polyphase for one sequence, pins driven at unit difference.

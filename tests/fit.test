@@ -140,6 +140,24 @@ test polyphase-swapped {sequences swapped find no image zeros} -body {
         [synthetic_core $network image $frequencies 1.0] 3e6 5e6
 } -returnCodes error -match glob -result {*nulls found*}
 
+test polyphase-order {the stage with the higher zero at the pins is found as such} -body {
+    set frequencies [log_grid 1e6 1e7 400]
+    set swapped {r1 12e3 c1 2.36e-12 r2 36e3 c2 1.72e-12 c_pin 0.2e-12 c_mid 0.5e-12 c_poly 0.17e-12}
+    set fitted [fit::polyphase [synthetic_core $swapped image $frequencies 2.8] \
+        [synthetic_core $swapped wanted $frequencies 2.8] 3e6 5e6]
+    set result {}
+    foreach name {r1 c1 r2 c2 c_pin c_mid c_poly} {
+        lappend result $name [near [dict get $fitted $name] [dict get $swapped $name] 0.01]
+    }
+    set result
+} -result {r1 1 c1 1 r2 1 c2 1 c_pin 1 c_mid 1 c_poly 1}
+
+test polyphase-no-order {a network that no order fits without negative capacitance fails} -body {
+    set frequencies [log_grid 1e6 1e7 400]
+    set odd {r1 12e3 c1 5.2e-12 r2 24e3 c2 1.2e-12 c_pin -0.4e-12 c_mid 0.5e-12 c_poly 0.17e-12}
+    fit::polyphase [synthetic_core $odd image $frequencies 1.0] [synthetic_core $odd wanted $frequencies 1.0] 3e6 5e6
+} -returnCodes error -match glob -result {fit: no order of the polyphase stages fits*c_pin*}
+
 test polyphase-rejection {model rejection of the fitted network, about 28.6 dB at 4 MHz} -body {
     set wanted [fit::magnitude [fit::polyphase_output $network 4e6 wanted]]
     set image [fit::magnitude [fit::polyphase_output $network 4e6 image]]
