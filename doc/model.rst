@@ -135,7 +135,7 @@ After the fit the bench runs two section decks, each once with the model standin
 section's cell and once on the transistors:
 
 - ``benches/irr.sp``, the irr deck of the specification, for the rejection from 3 to 5 MHz and
-  the gain at 4 MHz;
+  the gain at 4 MHz.
 - ``benches/model_im3.sp``, two tones in the wanted sequence set to 100 mV each at the output
   from the small-signal gain, in one transient of 6 us. The products are taken over the window
   from 1 to 6 us, which holds whole periods of both tones and of both products. The tones are not

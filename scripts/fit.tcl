@@ -363,7 +363,7 @@ proc ::fit::biquad_nodes {parameters load frequency input {j1 {0.0 0.0}} {j2 {0.
 
 # Output of the biquad at 2 f1 - f2 and at f1, for input tones u1 at f1 and u2 at f2 and an
 # input u3 already at 2 f1 - f2. Each transconductor gives -k3 (3/4) x1^2 conj(x2) there, and
-# the cubic conductance g3_out of node 1 draws (3/4) g3_out v1^2 conj(v2); the linear loop
+# the cubic conductance g3_out of node 1 draws (3/4) g3_out v1^2 conj(v2). The linear loop
 # carries both to the output.
 proc ::fit::biquad_product {parameters load f1 u1 f2 u2 {u3 {0.0 0.0}}} {
     foreach name {k3 g3_out} {
