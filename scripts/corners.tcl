@@ -5,8 +5,8 @@ namespace eval ::corners {
     variable unmeasured 0
     # model bench figures: name, words, scale, decimals
     variable model_figures {
-        zero_low_mhz       "stage 1 image zero (MHz)"                 1 3
-        zero_high_mhz      "stage 2 image zero (MHz)"                 1 3
+        zero_low_mhz       "lower image zero (MHz)"                   1 3
+        zero_high_mhz      "upper image zero (MHz)"                   1 3
         summer_gain_i      "core gain, I alone below the zeros"       1 4
         summer_gain_q      "core gain, Q alone below the zeros"       1 4
         centre_mhz         "biquad centre (MHz)"                      1 3
@@ -14,14 +14,19 @@ namespace eval ::corners {
         peak_gain_db       "biquad peak gain (dB)"                    1 2
         im3_biquad_dbc     "biquad IM3, 2 x 100 mV out (dBc)"         1 1
         k3                 "third-order coefficient k3 (1/V2)"        1 4
+        g3_out             "cubic conductance of node 1 (uA/V3)"      1e6 2
         im3_summer_dbc     "core IM3, 2 x 50 mV at the summer (dBc)"  1 1
         k3_summer          "summer pairs' k3_summer (1/V2)"            1 3
         irr_model_db       "image rejection, model (dB)"              1 2
         irr_transistor_db  "image rejection, transistors (dB)"        1 2
         irr_delta_db       "difference (dB)"                          1 3
+        irr_curve_delta_db "largest difference over the curve (dB)"  1 3
         gain_model_db      "gain at 4 MHz, model (dB)"                1 2
         gain_transistor_db "gain at 4 MHz, transistors (dB)"          1 2
         gain_delta_db      "difference (dB)"                          1 3
+        im3_model_dbc      "IM3, 2 x 100 mV out, model (dBc)"         1 2
+        im3_transistor_dbc "IM3, 2 x 100 mV out, transistors (dBc)"   1 2
+        im3_delta_db       "difference (dB)"                          1 2
     }
     variable drawn {core}
     # headroom groups, first match wins
@@ -587,7 +592,7 @@ proc ::corners::model_table {run args} {
     set kinds [netlist_of $run.log]
     set text [list [generated fit] "" "Run, on the $kinds:" "" "- ``[command_of $run.command]``" "" \
                   "Figures of the block runs and of the model against the transistors." ""]
-    lappend text [list_table [concat Figure $args] $rows] "" "Parameters of the model card (SI units, k3 in 1/V\\ :sup:`2`)." ""
+    lappend text [list_table [concat Figure $args] $rows] "" "Parameters of the model card (SI units, k3 in 1/V\\ :sup:`2`, g3_out in A/V\\ :sup:`3`)." ""
     lappend text [list_table [concat Parameter $args] $parameters]
     return [join $text \n]
 }
