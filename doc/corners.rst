@@ -103,10 +103,10 @@ Noise shares
 ~~~~~~~~~~~~
 The noise_shares bench is the noise bench with a .noise summary at every point, so ngspice keeps
 the output density of every noise generator. The post script groups the generators by block
-instance, refers each group to the input by the quadrature gain (as vn_nv is), and fails unless the
-groups add up to the total within 1%. The mixer's 4 kOhm resistors are the source group. Generators
-inside the core that carry no block name of the schematic (as in an extracted netlist) fall in one
-core group.
+instance, refers each group to the input as vn_nv is (over the root sum of squares of the two
+single-channel gains), and fails unless the groups add up to the total within 1%. The mixer's
+4 kOhm resistors are the source group. Generators inside the core that carry no block name of the
+schematic (as in an extracted netlist) fall in one core group.
 
 .. include:: corners/noise_shares.rst
 

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work by readers who had no part in it, each given only
 the requirements and the plan. They worked concrete cases by hand against the kit's model files.
-A second reading of the plan added case 12, and a review of the first release added cases 13 to
-15. The table keeps each finding, the fix as it is built, and the bench, row, run or test that
+A second reading of the plan added case 12, a review of the first release added cases 13 to
+15, and a review of the third release added case 16. The table keeps each finding, the fix as it is built, and the bench, row, run or test that
 covers it.
 
 .. list-table::
@@ -46,7 +46,7 @@ covers it.
      - blocks noise through the bench
      - ``vn_nv`` is the .noise output density over the quadrature gain of an .ac run in the same
        deck. Both gains and the raw density are printed.
-     - noise row; test ``post-noise-passive`` runs the polyphase alone and checks a ratio of 2.00.
+     - Replaced by case 16, which found this reference wrong.
    * - 5
      - Degenerated biquad cells with pfet loads have a noise factor near 8, which takes the total
        to 44 to 46 nV/rtHz at the hot res-high crossing.
@@ -135,6 +135,20 @@ covers it.
      - minor
      - Each test removes what it writes in its cleanup.
      - ``tclsh tests/all.tcl`` leaves ``build/tests`` empty.
+   * - 16
+     - The fix of case 4 divides the output density by the quadrature gain. The I and Q inputs
+       carry uncorrelated noise, which adds in power at the output, so that figure is the input
+       noise of one channel over sqrt(2). The 8 kOhm source of one channel (11.5 nV/rtHz) read
+       8.15 nV/rtHz. Referred per channel, the section reads 54.1, 47.8 and 59.4 nV/rtHz at tt,
+       ss_cold and ff_hot on the extracted core, against 45.
+     - blocks noise at every corner
+     - ``vn_nv`` is the .noise output density over ``sqrt(|H_I|^2 + |H_Q|^2)``, each gain
+       from its own .ac run in the same deck with the other source's ac at zero. The bench prints both
+       gains and the output density, and noise_shares refers every block the same way. The
+       design is changed until the row holds.
+     - noise row at three corners; tests ``post-noise-source`` (a noiseless network behind the
+       mixer source reads 11.516 nV/rtHz with unequal gains in both orders),
+       ``post-noise-passive``, ``post-noise-unequal-gains`` and ``input_noise-equal-gains``.
 
 Status after the third release
 ------------------------------

@@ -231,3 +231,17 @@ model record's case named its folder ``model`` and deleted ``model/cutwater_imag
 before the cause was seen. The case's folder is now ``model_record``, and the procedure that clears
 folders refuses to work in the project's root, so a run without ``-tmpdir`` fails instead.
 ``tests/all.tcl`` always passes ``-tmpdir build/tests``.
+
+Noise referred to the quadrature gain read sqrt(2) low
+------------------------------------------------------
+The noise bench divided the .noise output density by the gain with both channels driven in
+quadrature. The mixer's noise reaches the I and Q inputs uncorrelated and adds in power at the
+output, while the quadrature signal adds in amplitude, so the figure was the input noise of one
+channel over sqrt(2). It read one channel's 8 kOhm source (11.5 nV/rtHz) as 8.15 nV/rtHz. The
+bench now takes the gain of each channel alone from its own .ac run, with the other source's ac
+at zero, and divides the output density by ``sqrt(|H_I|^2 + |H_Q|^2)``. On this reference the
+section reads 54.1, 47.8 and 59.4 nV/rtHz at tt, ss_cold and ff_hot on the extracted core, and
+50.2, 44.3 and 55.1 on the schematic (``signoff sim signoff/cutwater_image.toml noise --corner
+tt,ss_cold,ff_hot --samples 0``, with and without ``--schematic``). The noise row is missed and
+stands in ``signoff/pending``. The test ``post-noise-source`` holds a noiseless network behind
+the mixer source to 11.516 nV/rtHz.

@@ -134,12 +134,16 @@ proc ::measure::ripple_db {frequencies magnitudes reference} {
     return $worst
 }
 
-# Input-referred density: output density over the gain with both channels in quadrature.
-proc ::measure::input_noise {output_density gain} {
-    if {$gain <= 0 || $output_density <= 0} {
-        error "measure: noise density $output_density or gain $gain is not positive"
+# Input-referred density per channel. The I and Q sources carry uncorrelated noise of equal
+# density, which adds in power at the output, so the output density is divided by the root sum of
+# squares of the gains from each channel alone.
+proc ::measure::input_noise {output_density gain_i gain_q} {
+    foreach value [list $output_density $gain_i $gain_q] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "measure: noise density $output_density or gains $gain_i and $gain_q are not all positive"
+        }
     }
-    return [expr {$output_density / $gain}]
+    return [expr {$output_density / hypot($gain_i, $gain_q)}]
 }
 
 # TIME DOMAIN

@@ -77,24 +77,25 @@ proc ::post::gain {directory} {
     emit ripple_db [measure::ripple_db $frequencies $gain $centre]
 }
 
-# The .noise input-referred figure uses the I-only gain, half the quadrature gain, so only the
-# output density is taken from .noise and it is divided by the quadrature gain of the .ac run.
+# Only the output density is taken from .noise, whose own input-referred figure uses the gain
+# from vdiff_i alone. Each channel's gain comes from its own .ac run.
 proc ::post::noise {directory} {
     variable centre
-    lassign [band_curve [table $directory noise.dat] {onoise inoise}] frequencies onoise inoise
-    lassign [band_curve [table $directory noise_gain.dat] {gain}] gain_frequencies gain
+    lassign [band_curve [table $directory noise.dat] {onoise}] frequencies onoise
+    lassign [band_curve [table $directory noise_gain.dat] {gain_i gain_q}] gain_frequencies gain_i gain_q
     set output [measure::value_at $frequencies $onoise $centre]
-    set quadrature [measure::value_at $gain_frequencies $gain $centre]
-    set single [expr {$output / [measure::value_at $frequencies $inoise $centre]}]
-    emit vn_nv [expr {1e9 * [measure::input_noise $output $quadrature]}]
-    emit gain_quadrature_db [measure::db $quadrature]
-    emit gain_i_only_db [measure::db $single]
+    set single_i [measure::value_at $gain_frequencies $gain_i $centre]
+    set single_q [measure::value_at $gain_frequencies $gain_q $centre]
+    set input [measure::input_noise $output $single_i $single_q]
+    emit vn_nv [expr {1e9 * $input}]
+    emit gain_i_db [measure::db $single_i]
+    emit gain_q_db [measure::db $single_q]
     emit onoise_nv [expr {1e9 * $output}]
-    return $quadrature
+    return [expr {$output / $input}]
 }
 
 # Share of each block in the input noise at 4 MHz. Every generator's output density is
-# referred to the input by the quadrature gain, like vn_nv.
+# referred to the input like vn_nv.
 proc ::post::noise_block {generator} {
     variable noise_blocks
     regsub {^onoise(\.m\.|_r\.)} $generator {} path
@@ -107,7 +108,7 @@ proc ::post::noise_block {generator} {
 
 proc ::post::noise_shares {directory} {
     variable centre
-    set quadrature [noise $directory]
+    set reference [noise $directory]
     set table [measure::read_table [file join $directory noise_devices.dat] 1]
     lassign [band_curve $table {onoise_spectrum}] frequencies total_curve
     set generators [measure::noise_generators $table $centre]
@@ -133,7 +134,7 @@ proc ::post::noise_shares {directory} {
             continue
         }
         set power [dict get $powers $block]
-        emit vn_${block}_nv [expr {1e9 * sqrt($power) / $quadrature}]
+        emit vn_${block}_nv [expr {1e9 * sqrt($power) / $reference}]
         emit share_${block}_pct [expr {100.0 * $power / $sum}]
     }
 }

@@ -314,16 +314,16 @@ test noise_generators-parts {the 1/f and thermal parts of a generator are left o
     measure::noise_generators $table 4e6
 } -result {onoise.m.x1.mn 3e-9 onoise_r.x2.r0 4e-9}
 
-test post-noise-shares {shares of two blocks, 3 and 4 nV/rtHz at the output over a gain of 2} -setup {
+test post-noise-shares {shares of two blocks, 3 and 4 nV/rtHz at the output over channel gains of 1.2 and 1.6} -setup {
     set directory [fresh_directory shares]
 } -body {
-    set gain "frequency gain\n"
-    set noise "frequency onoise inoise\n"
+    set gain "frequency gain_i gain_q\n"
+    set noise "frequency onoise\n"
     set devices "frequency frequency onoise_spectrum onoise.m.xbench.xdut.xcore.xsummer.xtail_i.mn onoise.m.xbench.xdut.xcore.xsummer.xtail_i.mn.id onoise_r.xbench.xsource.rp_i onoise_r.xbench.xsource.rp_i_thermal\n"
     for {set i 0} {$i <= 200} {incr i} {
         set f [expr {3e6 + $i * 1e4}]
-        append gain "$f 2.0\n"
-        append noise "$f 5e-9 5e-9\n"
+        append gain "$f 1.2 1.6\n"
+        append noise "$f 5e-9\n"
         append devices "$f $f 5e-9 3e-9 3e-9 4e-9 4e-9\n"
     }
     write_file [file join $directory noise_gain.dat] $gain
@@ -340,13 +340,13 @@ test post-noise-shares {shares of two blocks, 3 and 4 nV/rtHz at the output over
 test post-noise-shares-missed {generators that do not add up to the total fail} -setup {
     set directory [fresh_directory shares]
 } -body {
-    set gain "frequency gain\n"
-    set noise "frequency onoise inoise\n"
+    set gain "frequency gain_i gain_q\n"
+    set noise "frequency onoise\n"
     set devices "frequency frequency onoise_spectrum onoise.m.xbench.xdut.xcore.xsummer.xtail_i.mn\n"
     for {set i 0} {$i <= 200} {incr i} {
         set f [expr {3e6 + $i * 1e4}]
-        append gain "$f 2.0\n"
-        append noise "$f 5e-9 5e-9\n"
+        append gain "$f 1.2 1.6\n"
+        append noise "$f 5e-9\n"
         append devices "$f $f 5e-9 3e-9\n"
     }
     write_file [file join $directory noise_gain.dat] $gain

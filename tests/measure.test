@@ -109,6 +109,30 @@ test value_at-gain {gain at 4 MHz, a factor of two apart} -body {
     format %.3f [measure::db [measure::value_at {3e6 4e6 5e6} {1.0 2.0 1.0} 4e6]]
 } -result 6.021
 
+# INPUT NOISE
+
+test input_noise-unequal-gains {gains of 3 and 4 refer 5 nV/rtHz to 1 nV/rtHz, in both orders} -body {
+    list [format %.6g [measure::input_noise 5e-9 3.0 4.0]] [format %.6g [measure::input_noise 5e-9 4.0 3.0]]
+} -result {1e-09 1e-09}
+
+test input_noise-equal-gains {equal gains divide by sqrt(2) times one gain, neither the sum nor one gain} -body {
+    set vn [measure::input_noise 1e-8 2.0 2.0]
+    list [expr {abs($vn / (1e-8 / (2.0 * sqrt(2))) - 1) < 1e-9}] \
+        [expr {abs($vn / 2.5e-9 - 1) < 0.1}] [expr {abs($vn / 5e-9 - 1) < 0.1}]
+} -result {1 0 0}
+
+test input_noise-zero-gain {a channel without gain fails} -body {
+    measure::input_noise 5e-9 3.0 0.0
+} -returnCodes error -match glob -result {*not all positive*}
+
+test input_noise-negative-density {a negative density fails} -body {
+    measure::input_noise -5e-9 3.0 4.0
+} -returnCodes error -match glob -result {*not all positive*}
+
+test input_noise-garbled {a gain that is not a number fails} -body {
+    measure::input_noise 5e-9 3.0 4.0x
+} -returnCodes error -match glob -result {*not all positive*}
+
 # TONES AND INTERMODULATION
 
 test tone-amplitudes {two tones in a coherent window} -body {

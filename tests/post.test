@@ -262,26 +262,109 @@ test post-wake-garbled-common-mode {a garbled common-mode sample prints failing 
 } -match glob -result {1 {*bad number '1.65x'*wake_us = 1000
 cm_overshoot_pct = 1000}}
 
-# NOISE NORMALISATION ON THE PASSIVE NETWORK
+# INPUT NOISE
 
-test post-noise-passive {quadrature-referred noise is half the I-only-referred figure} -constraints ngspice -body {
-    set directory [fresh_directory noise_passive]
-    set channel [open [file join $::root tests cases noise_passive.sp] r]
-    set deck [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @ROOT@ $::root] [read $channel]]
+proc noise_files {directory onoise gain_i gain_q} {
+    set noise {}
+    set gains {}
+    foreach f [band] {
+        lappend noise [list $f $onoise]
+        lappend gains [list $f $gain_i $gain_q]
+    }
+    write_columns [file join $directory noise.dat] {frequency onoise} $noise
+    write_columns [file join $directory noise_gain.dat] {frequency gain_i gain_q} $gains
+}
+
+test post-noise-unequal-gains {5 nV/rtHz over channel gains of 3 and 4 is 1 nV/rtHz, in both orders} -body {
+    set directory [fresh_directory noise_unequal]
+    set result {}
+    foreach gains {{3.0 4.0} {4.0 3.0}} {
+        noise_files $directory 5e-9 {*}$gains
+        lassign [run_post noise $directory] code output
+        lappend result $code [figures $output {vn_nv gain_i_db gain_q_db onoise_nv}]
+    }
+    set result
+} -cleanup {
+    removeDirectory noise_unequal
+} -result {0 {1.000 9.542 12.041 5.000} 0 {1.000 12.041 9.542 5.000}}
+
+test post-noise-no-gains {a noise run without its gain file prints the failing value} -body {
+    set directory [fresh_directory noise_no_gains]
+    noise_files $directory 5e-9 3.0 4.0
+    file delete [file join $directory noise_gain.dat]
+    run_post noise $directory
+} -cleanup {
+    removeDirectory noise_no_gains
+} -match glob -result {1 {noise: cannot measure: *no file*vn_nv = 1000}}
+
+test post-noise-one-gain {a gain file with one quadrature gain and no channel gains fails} -body {
+    set directory [fresh_directory noise_one_gain]
+    noise_files $directory 5e-9 3.0 4.0
+    write_columns [file join $directory noise_gain.dat] {frequency gain} [lmap f [band] {list $f 5.0}]
+    run_post noise $directory
+} -cleanup {
+    removeDirectory noise_one_gain
+} -match glob -result {1 {noise: cannot measure: *no column gain_i*vn_nv = 1000}}
+
+test post-noise-garbled {a garbled output density prints the failing value} -body {
+    set directory [fresh_directory noise_garbled]
+    noise_files $directory 5e-9x 3.0 4.0
+    run_post noise $directory
+} -cleanup {
+    removeDirectory noise_garbled
+} -match glob -result {1 {noise: cannot measure: *bad number '5e-9x'*vn_nv = 1000}}
+
+# Runs a deck of tests/cases in a fresh directory, with @WORD@ marks replaced.
+proc run_case {name deck {words {}}} {
+    set directory [fresh_directory $name]
+    set channel [open [file join $::root tests cases $deck] r]
+    set text [string map [concat [list @PDK_ROOT@ $::env(PDK_ROOT) @ROOT@ $::root] $words] [read $channel]]
     close $channel
     set channel [open [file join $directory deck.sp] w]
-    puts $channel $deck
+    puts $channel $text
     close $channel
     exec sh -c "cd '$directory' && ngspice -b deck.sp > ngspice.log 2>&1"
+    return $directory
+}
+
+proc first_row_at {path frequency} {
+    set table [measure::read_table $path]
+    lmap name [lrange [dict keys $table] 1 end] {
+        measure::value_at [measure::column $table frequency] [measure::column $table $name] $frequency
+    }
+}
+
+# 4kT times 8 kOhm at 27 C, with ngspice's Boltzmann constant
+set source_density_nv [expr {1e9 * sqrt(4 * 1.38064852e-23 * 300.15 * 8000)}]
+
+test post-noise-source {a noiseless network returns the 11.516 nV/rtHz of one channel's 8 kOhm, unequal gains in both orders} -constraints ngspice -body {
+    set result {}
+    foreach gains {{1 0.5} {0.5 1}} {
+        set directory [run_case noise_source noise_source.sp [list @GAIN_I@ [lindex $gains 0] @GAIN_Q@ [lindex $gains 1]]]
+        lassign [run_post noise $directory] code output
+        lassign [figures $output {vn_nv gain_i_db gain_q_db}] - gain_i gain_q
+        regexp {vn_nv = (\S+)} $output -> vn
+        lappend result $code [expr {abs($vn / $source_density_nv - 1) < 1e-4}] [expr {$gain_i > $gain_q}]
+    }
+    set result
+} -cleanup {
+    removeDirectory noise_source
+} -result {0 1 1 0 1 0}
+
+# Over 3 to 5 MHz the polyphase passes the wanted sequence with twice one channel's gain, so the
+# figure is sqrt(2) above the one referred to the quadrature gain, less what the image still passes.
+test post-noise-passive {the polyphase alone reads sqrt(2/(1 + image^2/wanted^2)) times its quadrature-referred figure} -constraints ngspice -body {
+    set directory [run_case noise_passive noise_passive.sp]
     lassign [run_post noise $directory] code output
-    regexp {vn_nv = (\S+)} $output -> quadrature
-    regexp {gain_quadrature_db = (\S+)} $output -> gain_quadrature
-    regexp {gain_i_only_db = (\S+)} $output -> gain_single
-    regexp {onoise_nv = (\S+)} $output -> onoise
-    set single [expr {$onoise / pow(10, $gain_single / 20.0)}]
-    list $code [format %.2f [expr {$single / $quadrature}]] [expr {$quadrature > 15 && $quadrature < 30}]
+    regexp {vn_nv = (\S+)} $output -> vn
+    lassign [first_row_at [file join $directory noise_sequences.dat] 4e6] wanted image
+    set onoise [expr {1e9 * [lindex [first_row_at [file join $directory noise.dat] 4e6] 0]}]
+    set quadrature_referred [expr {$onoise / $wanted}]
+    set expected [expr {$quadrature_referred * sqrt(2.0 / (1.0 + ($image / $wanted) ** 2))}]
+    list $code [expr {abs($vn / $expected - 1) < 1e-5}] [format %.3f [expr {$vn / $quadrature_referred}]] \
+        [expr {$vn > 25 && $vn < 40}]
 } -cleanup {
     removeDirectory noise_passive
-} -result {0 2.00 1}
+} -result {0 1 1.413 1}
 
 cleanupTests
