@@ -41,16 +41,18 @@ xpullup kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=
 * REPLICA
 * The lvt device on vcn copies one half of a summer pair device at its 0.9 V
 * input and current, so the sink sits at the summer's tail voltage. The sink
-* is two copies of the 5 um unit like the summer tails, because a wide single
+* is four copies of the 5 um unit like the summer tails, because a wide single
 * finger falls in another model bin and carries 3 to 11 percent more current
 * per width.
-xrep1 vdd rep1 vss sky130_fd_pr__res_high_po_1p41 l=42.21  $ summer load unit
-xrep2 rep1 rep2 vss sky130_fd_pr__res_high_po_1p41 l=42.21
-xrep3 rep2 rep3 vss sky130_fd_pr__res_high_po_1p41 l=42.21
-xrep4 rep3 vcm_ref vss sky130_fd_pr__res_high_po_1p41 l=42.21
-xrep_pair vcm_ref vcn rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16  $ one summer half
-xrep_sink_1 rep_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 2 units
+xrep1 vdd rep1 vss sky130_fd_pr__res_high_po_1p41 l=20.5  $ summer load unit
+xrep2 rep1 rep2 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xrep3 rep2 rep3 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xrep4 rep3 vcm_ref vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xrep_pair vcm_ref vcn rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=37.16 ps=37.16  $ one summer half
+xrep_sink_1 rep_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 4 units, the summer half's current on a quarter of its load
 xrep_sink_2 rep_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xrep_sink_3 rep_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xrep_sink_4 rep_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16
 
 * POWER-DOWN
 xoff_loop loop en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=3.16 ps=3.16
