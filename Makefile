@@ -33,6 +33,8 @@ layout:
 	    || { tail -20 build/core_layout.log; exit 1; }
 	@if grep -q "Error parsing" build/core_layout.log; then grep -A3 "Error parsing" build/core_layout.log; exit 1; fi
 	@test -s build/core.gds || { echo "layout: build/core.gds was not written"; exit 1; }
+	@grep "single via cuts" build/core_layout.log || { echo "layout: no count of single via cuts"; exit 1; }
+	@grep -q "^core: 0 single via cuts" build/core_layout.log || { echo "layout: signal vias with a single cut"; exit 1; }
 
 # Verilog-A model of the section, compiled for ngspice
 model:
