@@ -3,15 +3,18 @@
 * STAGE 1, ZERO AT 5.625 MHZ
 * The higher zero comes first, on the lower resistor. Rejection does not depend on the order
 * of the stages, and this order gives less noise and 0.3 dB more gain behind the 4 kOhm source.
-* 12 kOhm as two 6 kOhm units, length set for 6 kOhm at tt with heads
-xr1_ip_a inp_i  r1_ip  vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr1_ip_b r1_ip  mid_ip vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr1_qp_a inp_q  r1_qp  vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr1_qp_b r1_qp  mid_qp vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr1_in_a inn_i  r1_in  vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr1_in_b r1_in  mid_in vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr1_qn_a inn_q  r1_qn  vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr1_qn_b r1_qn  mid_qn vss sky130_fd_pr__res_high_po_1p41 l=24.85
+* 12 kOhm as two 6 kOhm units. Every unit of both stages is drawn 1.5% short of 6 kOhm
+* (24.47 against 24.85 um), because the wires and vias of the drawn core add about that
+* much to each string. The length centres the worst rejection at the two passives crossings
+* on an rc extraction of the core.
+xr1_ip_a inp_i  r1_ip  vss sky130_fd_pr__res_high_po_1p41 l=24.47  $ re-centred on the rc extraction
+xr1_ip_b r1_ip  mid_ip vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr1_qp_a inp_q  r1_qp  vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr1_qp_b r1_qp  mid_qp vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr1_in_a inn_i  r1_in  vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr1_in_b r1_in  mid_in vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr1_qn_a inn_q  r1_qn  vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr1_qn_b r1_qn  mid_qn vss sky130_fd_pr__res_high_po_1p41 l=24.47
 
 * 2.35 pF as four 0.588 pF units
 * Each output takes its capacitor from the input that lags it by 90 degrees
@@ -36,30 +39,30 @@ xc1_qn_d inp_i mid_qn sky130_fd_pr__cap_mim_m3_1 w=17.0 l=17.0
 
 * STAGE 2, ZERO AT 2.575 MHZ
 * 36 kOhm as six 6 kOhm units
-xr2_ip_a mid_ip  r2_ip_1 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_ip_b r2_ip_1 r2_ip_2 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_ip_c r2_ip_2 r2_ip_3 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_ip_d r2_ip_3 r2_ip_4 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_ip_e r2_ip_4 r2_ip_5 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_ip_f r2_ip_5 outp_i  vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qp_a mid_qp  r2_qp_1 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qp_b r2_qp_1 r2_qp_2 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qp_c r2_qp_2 r2_qp_3 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qp_d r2_qp_3 r2_qp_4 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qp_e r2_qp_4 r2_qp_5 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qp_f r2_qp_5 outp_q  vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_in_a mid_in  r2_in_1 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_in_b r2_in_1 r2_in_2 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_in_c r2_in_2 r2_in_3 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_in_d r2_in_3 r2_in_4 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_in_e r2_in_4 r2_in_5 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_in_f r2_in_5 outn_i  vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qn_a mid_qn  r2_qn_1 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qn_b r2_qn_1 r2_qn_2 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qn_c r2_qn_2 r2_qn_3 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qn_d r2_qn_3 r2_qn_4 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qn_e r2_qn_4 r2_qn_5 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-xr2_qn_f r2_qn_5 outn_q  vss sky130_fd_pr__res_high_po_1p41 l=24.85
+xr2_ip_a mid_ip  r2_ip_1 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_ip_b r2_ip_1 r2_ip_2 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_ip_c r2_ip_2 r2_ip_3 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_ip_d r2_ip_3 r2_ip_4 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_ip_e r2_ip_4 r2_ip_5 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_ip_f r2_ip_5 outp_i  vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qp_a mid_qp  r2_qp_1 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qp_b r2_qp_1 r2_qp_2 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qp_c r2_qp_2 r2_qp_3 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qp_d r2_qp_3 r2_qp_4 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qp_e r2_qp_4 r2_qp_5 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qp_f r2_qp_5 outp_q  vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_in_a mid_in  r2_in_1 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_in_b r2_in_1 r2_in_2 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_in_c r2_in_2 r2_in_3 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_in_d r2_in_3 r2_in_4 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_in_e r2_in_4 r2_in_5 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_in_f r2_in_5 outn_i  vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qn_a mid_qn  r2_qn_1 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qn_b r2_qn_1 r2_qn_2 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qn_c r2_qn_2 r2_qn_3 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qn_d r2_qn_3 r2_qn_4 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qn_e r2_qn_4 r2_qn_5 vss sky130_fd_pr__res_high_po_1p41 l=24.47
+xr2_qn_f r2_qn_5 outn_q  vss sky130_fd_pr__res_high_po_1p41 l=24.47
 
 * 1.71 pF as two 0.857 pF units, same rotation and orientation as stage 1
 * Both unit sizes are centred for the worst rejection over the three corners and the

@@ -266,10 +266,11 @@ proc stub {x end row group phase} {
     via $x $to m1 m2
 }
 
+set unit_length 24.47
 set interleave {0 1 2 3 3 2 1 0}
 set stage2_order [concat $interleave $interleave $interleave]
-set r1_x [resistor_row xr1 24.5 24.85 $interleave]
-set r2_x [resistor_row xr2 60.85 24.85 $stage2_order]
+set r1_x [resistor_row xr1 24.5 $unit_length $interleave]
+set r2_x [resistor_row xr2 60.85 $unit_length $stage2_order]
 tie_dummies $r1_x $row_length(xr1)
 tie_dummies $r2_x $row_length(xr2)
 
