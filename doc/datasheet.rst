@@ -83,8 +83,11 @@ mixer's own 4 kOhm is inside every gain and noise figure.
    * - enable drive
      - through 1 kOhm, 1 ns edge
 
-Gain and input noise refer to the differential source voltage of one channel, with the other
-channel driven in quadrature at equal amplitude.
+Gain refers to the differential source voltage of one channel, with the other channel driven in
+quadrature at equal amplitude. Input noise is referred to each channel's own differential source,
+because the mixer's noise reaches I and Q uncorrelated. It is the output density over
+``sqrt(|H_I|^2 + |H_Q|^2)``, with each gain taken with that channel alone, so a noiseless section
+reads the 11.5 nV/rtHz of one channel's 8 kOhm.
 
 The results are judged at three corners. The passives move with the transistors at the two
 extremes, so ss_cold has the largest RC product and ff_hot the smallest.
