@@ -3,7 +3,7 @@ BENCHES := function irr gain noise im3 wake powerdown idd stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all section test unit layout model picture signoff clean crossings findings fit montecarlo $(BENCHES)
+.PHONY: all section test unit layout model picture signoff clean crossings findings passives fit montecarlo $(BENCHES)
 
 all: section
 
@@ -62,6 +62,8 @@ CROSSING_CONFIG := corners/crossings.toml
 CROSSINGS := ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low ss_rc_low_1v98
 SECTION_BENCHES := $(shell awk '/^\[/ {bench = ($$0 == "[[bench]]")} bench && /^name *=/ {gsub(/[" ]/, ""); sub(/^name=/, ""); print}' $(CONFIG))
 PASSIVES := ff_rc_high ss_rc_low
+# The drawn core's configuration with wire and via resistance, for the passives crossings only
+PASSIVES_RC_CONFIG := corners/passives_rc.toml
 NOISE_CORNERS := tt ss_cold ff_hot ff_rc_high
 HEADROOM_CORNERS := tt ss_cold ff_hot ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low ss_rc_low_1v98
 MC_CONFIG ?= signoff/core.toml
@@ -85,16 +87,25 @@ crossings: layout
 	@$(foreach case,$(CROSSINGS),$(call run,build/corners/crossings/$(case),signoff sim $(CROSSING_CONFIG) $(SECTION_BENCHES) --corner $(case) --samples 0 -j $(JOBS) --out build/corners/crossings/$(case));)
 	@$(call table,doc/corners/crossings.rst,crossings $(CROSSING_CONFIG) build/corners/crossings "function_tt" $(CROSSINGS))
 
-findings: layout
-	@rm -rf build/corners/passives build/corners/noise build/corners/noise_split build/corners/headroom
-	@mkdir -p build/corners/passives build/corners/headroom doc/corners
+# Rejection at the passives crossings, extracted with capacitance only as in CI and with rc
+passives: layout
+	@rm -rf build/corners/passives build/corners/passives_rc
+	@mkdir -p build/corners/passives build/corners/passives_rc doc/corners
 	@$(foreach corner,$(PASSIVES),$(call run,build/corners/passives/$(corner),signoff sim $(CROSSING_CONFIG) irr --corner $(corner) --samples 20 -j $(JOBS) --out build/corners/passives/$(corner));)
+	@$(foreach corner,$(PASSIVES),$(call run,build/corners/passives_rc/$(corner),signoff sim $(PASSIVES_RC_CONFIG) irr --corner $(corner) --samples 20 -j $(JOBS) --out build/corners/passives_rc/$(corner));)
+	@status=0; \
+	($(call table,doc/corners/passives_irr.rst,samples passives build/corners/passives irr 20 "25 28" $(PASSIVES))) || status=1; \
+	($(call table,doc/corners/passives_irr_rc.rst,samples passives build/corners/passives_rc irr 20 "25 28" $(PASSIVES))) || status=1; \
+	exit $$status
+
+findings: passives
+	@rm -rf build/corners/noise build/corners/noise_split build/corners/headroom
+	@mkdir -p build/corners/headroom doc/corners
 	@$(call run,build/corners/noise,signoff sim $(CROSSING_CONFIG) noise_shares --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/noise)
 	@$(call run,build/corners/noise_split,signoff sim $(CROSSING_CONFIG) noise_shares --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --schematic --samples 0 -j $(JOBS) --out build/corners/noise_split)
 	@$(call run,build/corners/headroom/margins,signoff sim $(CROSSING_CONFIG) headroom --corner $(subst $() ,$(comma),$(HEADROOM_CORNERS)) --schematic --samples 0 -j $(JOBS) --out build/corners/headroom/margins)
 	@$(call run,build/corners/headroom/rows,signoff sim $(CROSSING_CONFIG) gain im3 --corner $(subst $() ,$(comma),$(HEADROOM_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/headroom/rows)
 	@status=0; \
-	($(call table,doc/corners/passives_irr.rst,samples findings build/corners/passives irr 20 "25 28" $(PASSIVES))) || status=1; \
 	($(call table,doc/corners/noise_shares.rst,noise build/corners/noise $(NOISE_CORNERS))) || status=1; \
 	($(call table,doc/corners/noise_shares_split.rst,noise build/corners/noise_split $(NOISE_CORNERS))) || status=1; \
 	($(call table,doc/corners/headroom.rst,headroom build/corners/headroom $(HEADROOM_CORNERS))) || status=1; \
