@@ -39,8 +39,10 @@ set wr_singlescale
 set wr_vecnames
 
 * REFERENCE, START-UP CUT OFF AND THE LOOP KICKED ONCE AFTER ENABLE
+* The kick is 30 uA because 10 uA for 0.2 us left the loop creeping up for 5 us at ss_cold,
+* with every tail of the section on nbias, and the reference was read before it settled.
 alterparam cut=1e12
-alterparam kick=10u
+alterparam kick=30u
 reset
 tran 1n 6u 0 2n
 linearize

@@ -19,7 +19,13 @@ xtail_n tail_n nbias vss vss sky130_fd_pr__nfet_01v8 w={5*load} l=1 nf={floor(lo
 * sense pairs, so the replica is diode-connected through a follower. It
 * carries both reference halves, one unit per load.
 xreplica sum_drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w={3.2*load} l=0.5 nf={floor(load+0.5)} ad={0.928*load} as={0.928*load} pd={2*(3.2*load+0.58)} ps={2*(3.2*load+0.58)}  $ one load finger per unit
-xcomp sum_drive vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={8*load}  $ damps the replica-follower loop
+
+* COMPENSATION
+* The MIM sets the dominant pole of the replica-follower loop, and the resistor in series
+* puts a zero near 110 MHz, about twice the crossover. Without the zero, the lag of the
+* output node's common-mode path and of the follower left node 1 at 42 to 43 degrees.
+xcomp comp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={8*load}
+xrcomp sum_drive comp vss sky130_fd_pr__res_high_po_0p69 l={20/load}  $ 3.7 kOhm at load 3
 
 * LEVEL SHIFT
 * The follower gate is a port of its own (sum_load) so that a bench can open
