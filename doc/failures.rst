@@ -233,7 +233,6 @@ before the cause was seen. The case's folder is now ``model_record``, and the pr
 folders refuses to work in the project's root, so a run without ``-tmpdir`` fails instead.
 ``tests/all.tcl`` always passes ``-tmpdir build/tests``.
 
-<<<<<<< HEAD
 Replica-follower loop of the output node under 45 degrees
 ----------------------------------------------------------
 The stability bench now opens each cmfb's replica-follower loop at its follower gate
@@ -260,6 +259,13 @@ its loop gain starts at -27 dB, rises to +11.5 dB near 30 MHz and crosses the ne
 at -4.8, so it encircles -1 although the closed circuit is stable. The reference drains
 therefore stay on sum_drive, and the phase margin procedure gives no margin for a loop gain that
 starts below 0 dB.
+
+A res_high_po resistor in series with the compensation MIM now puts a zero near 110 MHz, about
+twice the replica loop's crossover. With the resized biquad (node-1 cmfb at load 5) the loop
+reads 76.2, 78.0 and 73.9 degrees at tt, ss_cold and ff_hot and at least 70.4 degrees at the
+crossings, and the output node's common-mode loop keeps 70.5 degrees or more (``signoff sim
+signoff/cutwater_image.toml stability --corner tt,ss_cold,ff_hot --samples 0`` and the same bench
+of ``corners/crossings.toml``, extracted core with schematic biquad and bias).
 
 The model's IM3 read 2 dB better than the transistors
 -----------------------------------------------------
@@ -291,7 +297,7 @@ The generator read only the figures of a run, so a failed row was printed like a
 the run was named by whatever the command line said. It now reads each row's status from the
 run's report.json and the commit that make signoff leaves in the run folder, and stops when
 either is missing or the status and the figures disagree.
-=======
+
 Noise referred to the quadrature gain read sqrt(2) low
 ------------------------------------------------------
 The noise bench divided the .noise output density by the gain with both channels driven in
@@ -302,7 +308,25 @@ bench now takes the gain of each channel alone from its own .ac run, with the ot
 at zero, and divides the output density by ``sqrt(|H_I|^2 + |H_Q|^2)``. On this reference the
 section reads 54.1, 47.8 and 59.4 nV/rtHz at tt, ss_cold and ff_hot on the extracted core, and
 50.2, 44.3 and 55.1 on the schematic (``signoff sim signoff/cutwater_image.toml noise --corner
-tt,ss_cold,ff_hot --samples 0``, with and without ``--schematic``). The noise row is missed and
-stands in ``signoff/pending``. The test ``post-noise-source`` holds a noiseless network behind
+tt,ss_cold,ff_hot --samples 0``, with and without ``--schematic``). The test ``post-noise-source`` holds a noiseless network behind
 the mixer source to 11.516 nV/rtHz.
->>>>>>> redraw
+
+Noise closed by current, not by impedance
+-----------------------------------------
+On the per-channel reference the third release missed the noise row by 9 to 14 nV/rtHz. The
+polyphase impedance could not help, because the 4 kOhm mixer source takes the gain down with the
+noise. Three changes closed it:
+
+- The polyphase stages were swapped, so the 5.625 MHz zero sits on 12 kOhm with 2.36 pF and the
+  2.575 MHz zero on 36 kOhm with 1.72 pF. Rejection is unchanged and about 3 nV/rtHz is gained.
+- The summer runs 80 uA a pair on 5 kOhm loads with 18 um pair halves, the same load drop at twice
+  the current, and the replica follows on four 5 kOhm units.
+- The biquad's loop cells, capacitors and damping are scaled by 1.4, and the input cell runs at
+  scale 4.2 with less degeneration, so its tails carry less current for the same Gm. Their noise
+  reaches the output in full.
+
+The section now reads 38.4, 33.9 and 42.0 nV/rtHz at tt, ss_cold and ff_hot, and 42.4 at worst
+over the five crossings (ff_rc_high), at 0.651 mA at tt (``signoff sim
+signoff/cutwater_image.toml noise idd --corner tt,ss_cold,ff_hot --samples 0`` and the noise bench
+of ``corners/crossings.toml``, extracted core with schematic biquad and bias). The worst
+crossing stays 0.4 nV/rtHz above the 42 that we aimed for to leave room for the drawn biquad.
