@@ -82,7 +82,7 @@ define table
 	exit $$status
 endef
 
-crossings: layout
+crossings: layout model
 	@rm -rf build/corners/crossings && mkdir -p build/corners/crossings doc/corners
 	@$(foreach case,$(CROSSINGS),$(call run,build/corners/crossings/$(case),signoff sim $(CROSSING_CONFIG) $(SECTION_BENCHES) --corner $(case) --samples 0 -j $(JOBS) --out build/corners/crossings/$(case));)
 	@$(call table,doc/corners/crossings.rst,crossings $(CROSSING_CONFIG) build/corners/crossings "function_tt" $(CROSSINGS))

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit work by readers who had no part in it, each given only
 the requirements and the plan. They worked concrete cases by hand against the kit's model files.
-A second reading of the plan added case 12, a review of the first release added cases 13 to
-15, and a review of the third release added case 16. The table keeps each finding, the fix as it is built, and the bench, row, run or test that
-covers it.
+A second reading of the plan added case 12, and a review of the first release added cases 13 to
+15. The table keeps each finding, the fix as it is built, and the bench, row, run or test that
+covers it. The review of the third release has a table of its own below.
 
 .. list-table::
    :header-rows: 1
@@ -135,20 +135,134 @@ covers it.
      - minor
      - Each test removes what it writes in its cleanup.
      - ``tclsh tests/all.tcl`` leaves ``build/tests`` empty.
-   * - 16
-     - The fix of case 4 divides the output density by the quadrature gain. The I and Q inputs
-       carry uncorrelated noise, which adds in power at the output, so that figure is the input
-       noise of one channel over sqrt(2). The 8 kOhm source of one channel (11.5 nV/rtHz) read
-       8.15 nV/rtHz. Referred per channel, the section reads 54.1, 47.8 and 59.4 nV/rtHz at tt,
-       ss_cold and ff_hot on the extracted core, against 45.
+
+Review of the third release
+---------------------------
+The landed third release was read and run again, and the revised plan checked against the cells
+on a nodal model. These cases keep the numbers that the plan's review record gives them, so they
+start again at 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 13
+     - The fix of case 4 was wrong. It divided the output density by the quadrature gain, but the
+       I and Q inputs carry uncorrelated noise, which adds in power at the output, so that figure
+       is the input noise of one channel over sqrt(2). The 8 kOhm source of one channel
+       (11.5 nV/rtHz) read 8.15 nV/rtHz, and the section read 54.1, 47.8 and 59.4 nV/rtHz at tt,
+       ss_cold and ff_hot against 45.
      - blocks noise at every corner
-     - ``vn_nv`` is the .noise output density over ``sqrt(|H_I|^2 + |H_Q|^2)``, each gain
-       from its own .ac run in the same deck with the other source's ac at zero. The bench prints both
-       gains and the output density, and noise_shares refers every block the same way. The
-       design is changed until the row holds.
-     - noise row at three corners; tests ``post-noise-source`` (a noiseless network behind the
-       mixer source reads 11.516 nV/rtHz with unequal gains in both orders),
-       ``post-noise-passive``, ``post-noise-unequal-gains`` and ``input_noise-equal-gains``.
+     - ``vn_nv`` is the .noise output density over ``sqrt(|H_I|^2 + |H_Q|^2)``, each gain from its
+       own .ac run in the same deck with the other source's ac at zero, and noise_shares refers
+       every block the same way. The design was changed by cases 23 and 24 until the row held.
+     - noise row at three corners (38.4, 33.9 and 42.0 nV/rtHz extracted core); 42.4 at worst
+       over the crossings; tests ``post-noise-source`` (11.516 nV/rtHz behind a noiseless
+       network, unequal gains in both orders), ``post-noise-passive``,
+       ``post-noise-unequal-gains``, ``input_noise-equal-gains``.
+   * - 14
+     - The worst-point agreement of model and transistors followed a stage-2 resistor 25% long
+       (30.23 against 30.38 dB), because the fit takes both image nulls from the same core run.
+     - weak row
+     - The model bench prints the largest difference over the whole 3 to 5 MHz curve, both
+       curves clipped at 50 dB. The documents call the worst-point figure a fit residual.
+     - row model_curve_agreement (at most 1.5 dB); the resistor case reads 3.13 dB on it.
+   * - 15
+     - Comparing the model with itself, multiplying instead of dividing by the core gain in the
+       k3_summer fit, or flipping the sign of c_input passed every test.
+     - false pass
+     - End-to-end tests of the fit and of the bench's main procedure on a stored tt run
+       (``tests/cases/model_run/``). The model's IM3 against the transistors' is a row, and a
+       cubic conductance on the biquad's output node, fitted from the complex products, brought
+       it from 1.8 to 2.6 dB apart to 0.3 dB or less on the third release's circuits.
+     - ``tests/planted.test`` applies each slip to a copy and requires a failure; row
+       model_im3_agreement (at most 3 dB).
+   * - 16
+     - Two card parameters, g_cm and enable_width, took their Verilog-A defaults without a word.
+     - documents wrong
+     - The bench reads back the card that it writes and stops on a parameter of the .va that is
+       missing, unknown or repeated. g_cm and enable_width are named as held fixed, with the
+       reason, in the card writer and the model notes.
+     - test of a card with one parameter removed (``tests/model.test``).
+   * - 17
+     - The results tables marked no failed row and named the run by free text.
+     - false pass in documents
+     - The generator prints each row's status from the run's report.json and the commit that
+       ``make signoff`` writes into the run folder, and refuses a folder with no commit or a
+       dirty one.
+     - ``tests/datasheet.test`` with a missed, a pending and a stretch row in its input.
+   * - 18
+     - ``make`` failed on a fresh clone, because no bench target drew the core, and labelled
+       its runs schematic.
+     - newcomer blocked
+     - The bench targets depend on ``layout``, and the label names the extracted core.
+     - ``make`` in a fresh clone ran every bench at tt and exited 0.
+   * - 19
+     - The cmfb's replica-follower loops and the constant-gm loop had no stability row. Opened at
+       the follower gate, where both the replica path and the common-mode path are open, the
+       node-1 loop read 42 to 43 degrees. The review's 52 to 53 degrees came from a break at the
+       replica drain alone, which leaves an unstable loop closed and is no margin.
+     - check missing, then blocks a row
+     - The stability bench opens both loops at the follower gate and the bias loop at its mirror
+       gates. A res_high_po resistor in series with the cmfb's compensation MIM puts a zero near
+       110 MHz. The margin procedure gives no margin to a loop gain that starts below 0 dB.
+     - rows replica_stability_1, replica_stability_2 and bias_loop_stability (10 samples, three
+       corners, at least 45 degrees); 73.9 degrees or more nominal on rep1; tests of the five
+       loops in ``tests/post.test``.
+   * - 20
+     - The polyphase wire and via resistance was never extracted. On the third release's core it
+       cost 0.6 dB at the hot res-high crossing.
+     - risks irr stretch at a crossing
+     - ``make passives`` (part of ``make findings``) runs irr with 20 samples at both passives
+       crossings on an rc extraction (``corners/passives_rc.toml``) beside the capacitance-only
+       one. The unit length was re-centred on the rc result (24.47 um). CI stays capacitance
+       only.
+     - the rc record in the Corners notes.
+   * - 21
+     - About 150 single via cuts carried the polyphase, and one open C1 tab left 25.1 dB.
+     - yield
+     - Every signal via of the redrawn core is an array of at least two cuts.
+     - ``make layout`` prints the count of single cuts on signal nets (0 of 226) and fails if it
+       is not zero.
+   * - 22
+     - The biquad's middle node carries a DC offset of sigma 57 mV under mismatch, and IM3 was
+       judged on nominal devices alone.
+     - margin unknown
+     - IM3 runs with 10 mismatch samples at three corners as a row of its own.
+     - row im3_mismatch (at most -36 dBc).
+   * - 23
+     - Halving the polyphase impedance lowers its gain into the 4 kOhm source as much as its
+       noise, so the plan's lever made the total worse (55.0 to 66.4 nV/rtHz).
+     - wrong lever
+     - Impedance kept and stages swapped: the 5.625 MHz zero first on 12 kOhm with 2.36 pF, the
+       2.575 MHz zero second on 36 kOhm with 1.72 pF.
+     - irr at three corners and at the passives crossings; noise shares.
+   * - 24
+     - The budget's summer and biquad shares did not follow from the levers listed.
+     - budget unreachable as written
+     - Paid in current: the summer at 80 uA a pair on 5 kOhm loads with 18 um pair halves, the
+       biquad's loop cells, capacitors and damping scaled by 1.4, and the input cell at scale
+       4.2 with less degeneration. Supply current is 0.651 mA at tt.
+     - noise row at three corners and five crossings; supply_current row.
+   * - 25
+     - A drawn block's flat extraction has no inner node at which to open its loops.
+     - check cannot run once drawn
+     - Each loop that a bench opens is broken at a port pair that the parent joins: pg1 and pg2,
+       each cmfb's sum_drive and sum_load, and bias_core's loop_drive and loop_load beside
+       inject. The schematic benches already open them there.
+     - the loop rows of the fifth release, on the extracted biquad and bias.
+   * - 26
+     - With the drawn macro as the only leaf, the loop benches would fall back to schematic
+       copies of biquad_loop and bias_core without an error.
+     - false pass once the macro is drawn
+     - No fix yet. The loop benches must keep the drawn leaves when the section is drawn as one
+       macro.
+     - the note of signoff's run naming the netlist of each loop row, from the sixth release.
 
 Status after the third release
 ------------------------------
