@@ -330,3 +330,22 @@ over the five crossings (ff_rc_high), at 0.651 mA at tt (``signoff sim
 signoff/cutwater_image.toml noise idd --corner tt,ss_cold,ff_hot --samples 0`` and the noise bench
 of ``corners/crossings.toml``, extracted core with schematic biquad and bias). The worst
 crossing stays 0.4 nV/rtHz above the 42 that we aimed for to leave room for the drawn biquad.
+
+The redrawn core's null floor parted the model's curve by 2.5 dB
+-----------------------------------------------------------------
+After the redraw the fourth release's CI failed model_curve_agreement at ff_hot with 2.50 dB
+against 1.5 (the curves clipped at 50 dB). There the stage-2 null falls at 3.32 MHz, inside the
+band. The extracted core's null stops at 51 dB, while the schematic core's passes 65 dB and the
+model's has no floor, so near the null the two curves parted by up to 2.5 dB (49.9 against 47.4
+dB at 3.26 MHz). Removing the extraction's capacitors class by class in the core run showed the
+cause: those to ground alone leave the floor (51.9 dB), those between nets alone do not (63.3
+dB). The capacitance that matters lies on the resistor strings' inner nodes, 8 to 23 fF on each,
+which makes each resistor an RC line whose through admittance is no longer real, so the stage
+cannot cancel the image exactly. The model now draws each resistor as two halves with a body
+capacitance at the middle (cb1, cb2), each set from the depth of its null in the core run, 10 and
+94 fF at ff_hot. The curve agreement reads 0.064, 0.007 and 0.014 dB at ff_hot, tt and ss_cold,
+and the gain agreement 0.045 dB or less (``signoff sim signoff/cutwater_image.toml model --corner
+ff_hot,tt,ss_cold --samples 0``, extracted core with schematic biquad and bias). A first cut
+that fitted the stages again with the bodies moved 0.19 pF from the output node into the second
+body and put the model's gain 0.56 dB above the transistors' at ff_hot, so the stages keep their
+body-free values.

@@ -22,7 +22,10 @@ Phases are numbered I+, Q+, I-, Q-. For the wanted sequence each phase lags the 
   pin, each first-stage output and each second-stage output to vss. The last of them holds the
   summer's gate capacitance and the MIM bottom plates. For a pure sequence with rotation
   ρ (-j wanted, +j image) a stage gives U/V = (G + ρ jωC) / (G + jωC + Y_load), so the image
-  vanishes at ωRC = 1 whatever the stage drives.
+  vanishes at ωRC = 1 whatever the stage drives. Each resistor is drawn as two halves with its
+  body capacitance to vss (cb1, cb2) at the middle. The body leaves each null a finite depth,
+  about cb/(8C) of the wanted output, as the drawn resistors' do: the extracted core's nulls
+  are some 51 dB deep at ff_hot, where the schematic's pass 65 dB.
 - Summer: the pairs turn v_I and v_Q into gm_i f_s(v_I) + gm_q f_s(v_Q) and steer it, with the
   tail current i_summer, between the two loads r_load. Each pair compresses as
   f_s(v) = v - k3_summer v³. c_sum holds each summer output to vss and includes the biquad's
@@ -69,6 +72,13 @@ biquad, gm_cell, cmfb and bias are schematics. It runs two block decks and fits 
        because the stages may come in either order. Both choices give the same network at the
        pins and the output, but only the right one leaves c_pin, c_mid and c_poly at zero or
        above, so the fit tries the lower null first and keeps the first choice that does.
+   * - cb1, cb2
+     - same run
+     - Each body is set so that the model's image over wanted output at its stage's null has
+       the run's magnitude, in three rounds of one body after the other. The stages keep the
+       values fitted without bodies: fitted again with them, the wanted admittance moves
+       capacitance from the output node into the second body, and the gain at 4 MHz rose
+       0.5 dB above the transistors' at ff_hot.
    * - c_poly
      - same deck, wanted sequence
      - Both stages are peeled off the pin admittance at every point from 3 to 5 MHz, and the

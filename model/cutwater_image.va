@@ -7,6 +7,9 @@ module cutwater_image(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss);
     // polyphase stage outputs, phases I+ Q+ I- Q-
     electrical mid_ip, mid_qp, mid_in, mid_qn;
     electrical poly_ip, poly_qp, poly_in, poly_qn;
+    // middle of each stage resistor, where its body capacitance is lumped
+    electrical body1_ip, body1_qp, body1_in, body1_qn;
+    electrical body2_ip, body2_qp, body2_in, body2_qn;
     // summer outputs and second integrator node
     electrical sum_p, sum_n, int_p, int_n;
 
@@ -18,6 +21,8 @@ module cutwater_image(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss);
     parameter real c_pin = 0 from [0:inf);          // each input pin to vss
     parameter real c_mid = 0 from [0:inf);          // each stage 1 output to vss
     parameter real c_poly = 0 from [0:inf);         // each stage 2 output, summer gates included
+    parameter real cb1 = 0 from [0:inf);            // body of each stage 1 resistor to vss, at its middle
+    parameter real cb2 = 0 from [0:inf);            // body of each stage 2 resistor to vss, at its middle
 
     // SUMMER
     parameter real r_load = 10e3 from (0:inf);      // each shared load
@@ -56,20 +61,38 @@ module cutwater_image(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss);
 
         // POLYPHASE STAGE 1
         // Each output takes its capacitor from the input that lags it for the wanted sequence.
-        I(inp_i, mid_ip) <+ V(inp_i, mid_ip) / r1;
-        I(inp_q, mid_qp) <+ V(inp_q, mid_qp) / r1;
-        I(inn_i, mid_in) <+ V(inn_i, mid_in) / r1;
-        I(inn_q, mid_qn) <+ V(inn_q, mid_qn) / r1;
+        // Each resistor is two halves with its body capacitance at the middle, which leaves each
+        // null a finite depth as the drawn resistor's does.
+        I(inp_i, body1_ip) <+ V(inp_i, body1_ip) / (0.5 * r1);
+        I(inp_q, body1_qp) <+ V(inp_q, body1_qp) / (0.5 * r1);
+        I(inn_i, body1_in) <+ V(inn_i, body1_in) / (0.5 * r1);
+        I(inn_q, body1_qn) <+ V(inn_q, body1_qn) / (0.5 * r1);
+        I(body1_ip, mid_ip) <+ V(body1_ip, mid_ip) / (0.5 * r1);
+        I(body1_qp, mid_qp) <+ V(body1_qp, mid_qp) / (0.5 * r1);
+        I(body1_in, mid_in) <+ V(body1_in, mid_in) / (0.5 * r1);
+        I(body1_qn, mid_qn) <+ V(body1_qn, mid_qn) / (0.5 * r1);
+        I(body1_ip, vss) <+ cb1 * ddt(V(body1_ip, vss));
+        I(body1_qp, vss) <+ cb1 * ddt(V(body1_qp, vss));
+        I(body1_in, vss) <+ cb1 * ddt(V(body1_in, vss));
+        I(body1_qn, vss) <+ cb1 * ddt(V(body1_qn, vss));
         I(inp_q, mid_ip) <+ c1 * ddt(V(inp_q, mid_ip));
         I(inn_i, mid_qp) <+ c1 * ddt(V(inn_i, mid_qp));
         I(inn_q, mid_in) <+ c1 * ddt(V(inn_q, mid_in));
         I(inp_i, mid_qn) <+ c1 * ddt(V(inp_i, mid_qn));
 
         // POLYPHASE STAGE 2
-        I(mid_ip, poly_ip) <+ V(mid_ip, poly_ip) / r2;
-        I(mid_qp, poly_qp) <+ V(mid_qp, poly_qp) / r2;
-        I(mid_in, poly_in) <+ V(mid_in, poly_in) / r2;
-        I(mid_qn, poly_qn) <+ V(mid_qn, poly_qn) / r2;
+        I(mid_ip, body2_ip) <+ V(mid_ip, body2_ip) / (0.5 * r2);
+        I(mid_qp, body2_qp) <+ V(mid_qp, body2_qp) / (0.5 * r2);
+        I(mid_in, body2_in) <+ V(mid_in, body2_in) / (0.5 * r2);
+        I(mid_qn, body2_qn) <+ V(mid_qn, body2_qn) / (0.5 * r2);
+        I(body2_ip, poly_ip) <+ V(body2_ip, poly_ip) / (0.5 * r2);
+        I(body2_qp, poly_qp) <+ V(body2_qp, poly_qp) / (0.5 * r2);
+        I(body2_in, poly_in) <+ V(body2_in, poly_in) / (0.5 * r2);
+        I(body2_qn, poly_qn) <+ V(body2_qn, poly_qn) / (0.5 * r2);
+        I(body2_ip, vss) <+ cb2 * ddt(V(body2_ip, vss));
+        I(body2_qp, vss) <+ cb2 * ddt(V(body2_qp, vss));
+        I(body2_in, vss) <+ cb2 * ddt(V(body2_in, vss));
+        I(body2_qn, vss) <+ cb2 * ddt(V(body2_qn, vss));
         I(mid_qp, poly_ip) <+ c2 * ddt(V(mid_qp, poly_ip));
         I(mid_in, poly_qp) <+ c2 * ddt(V(mid_in, poly_qp));
         I(mid_qn, poly_in) <+ c2 * ddt(V(mid_qn, poly_in));

@@ -115,24 +115,34 @@ proc ::fit::nulls {frequencies responses count} {
 # POLYPHASE STAGE
 # One stage in the sequence domain: conductance G to its own input, C to the next phase's
 # input, c_input from its input to ground. Given the load on its output it returns the
-# transfer and the input admittance.
-proc ::fit::stage {omega conductance capacitance c_input load rotation} {
-    set g [list $conductance 0.0]
+# transfer and the input admittance. The resistor's body capacitance to ground, drawn as a T
+# (two halves of the resistor with the body at the middle), makes the resistor a two-port:
+# y_self at either end, y_through across. With no body both are G.
+proc ::fit::resistor {omega conductance body} {
+    set g [list [expr {2.0 * $conductance}] 0.0]
+    set yb [jw $omega $body]
+    set y_self [div [mul $g [add $yb $g]] [add $yb [scale $g 2.0]]]
+    set y_through [div [mul $g $g] [add $yb [scale $g 2.0]]]
+    return [list $y_self $y_through]
+}
+
+proc ::fit::stage {omega conductance capacitance c_input load rotation {body 0.0}} {
+    lassign [resistor $omega $conductance $body] y_self y_through
     set wc [jw $omega $capacitance]
-    set transfer [div [add $g [mul $rotation $wc]] [add [add $g $wc] $load]]
-    set through [mul $g [sub {1.0 0.0} $transfer]]
+    set transfer [div [add $y_through [mul $rotation $wc]] [add [add $y_self $wc] $load]]
+    set through [sub $y_self [mul $y_through $transfer]]
     set across [mul $wc [sub {1.0 0.0} [div $transfer $rotation]]]
     set admittance [add [add $through $across] [jw $omega $c_input]]
     return [list $transfer $admittance]
 }
 
 # The inverse: the load that gives a measured input admittance.
-proc ::fit::peel {omega admittance conductance capacitance c_input rotation} {
-    set g [list $conductance 0.0]
+proc ::fit::peel {omega admittance conductance capacitance c_input rotation {body 0.0}} {
+    lassign [resistor $omega $conductance $body] y_self y_through
     set wc [jw $omega $capacitance]
-    set numerator [sub [add [add $g $wc] [jw $omega $c_input]] $admittance]
-    set transfer [div $numerator [add $g [div $wc $rotation]]]
-    set load [sub [div [add $g [mul $rotation $wc]] $transfer] [add $g $wc]]
+    set numerator [sub [add [add $y_self $wc] [jw $omega $c_input]] $admittance]
+    set transfer [div $numerator [add $y_through [div $wc $rotation]]]
+    set load [sub [div [add $y_through [mul $rotation $wc]] $transfer] [add $y_self $wc]]
     return [list $transfer $load]
 }
 
@@ -141,16 +151,19 @@ proc ::fit::peel {omega admittance conductance capacitance c_input rotation} {
 # of the stage at the pins the input admittance shows that stage alone. The stages may come in
 # either order, and both choices give networks that are the same at the pins and the output,
 # but only the right one has no negative capacitance to ground. The lower null is tried first.
+# A resistor's body capacitance leaves each null a finite depth, so each body is then set to
+# give its null the depth of the runs.
 proc ::fit::polyphase {image wanted band_start band_stop} {
     lassign [nulls [dict get $image frequency] [dict get $image output] 2] zero_low zero_high
     set reasons {}
     foreach {first second} [list $zero_low $zero_high $zero_high $zero_low] {
-        if {[catch {polyphase_stages $image $wanted $first $second $band_start $band_stop} network]} {
+        if {[catch {polyphase_stages $image $wanted $first $second $band_start $band_stop 0.0 0.0} network]} {
             lappend reasons $network
             continue
         }
         set negative [lmap name {c_pin c_mid c_poly} {expr {[dict get $network $name] < 0 ? $name : [continue]}}]
         if {[llength $negative] == 0} {
+            set network [polyphase_bodies $network $image $wanted $first $second $band_start $band_stop]
             return [dict merge $network [dict create zero_low $zero_low zero_high $zero_high]]
         }
         lappend reasons "with the stage at the pins nulling at [format %.4g $first] Hz,\
@@ -159,8 +172,61 @@ proc ::fit::polyphase {image wanted band_start band_stop} {
     error "fit: no order of the polyphase stages fits ([join $reasons {; }])"
 }
 
-# The network with the stage at the pins nulling at first and the other at second.
-proc ::fit::polyphase_stages {image wanted first second band_start band_stop} {
+# Image over wanted at the output, complex, as measured and as the network gives it.
+proc ::fit::residual_measured {image wanted f} {
+    set frequencies [dict get $image frequency]
+    div [interpolate $frequencies [dict get $image output] $f] \
+        [interpolate [dict get $wanted frequency] [dict get $wanted output] $f]
+}
+
+proc ::fit::residual_model {network f} {
+    div [polyphase_output $network $f image] [polyphase_output $network $f wanted]
+}
+
+# Each body in turn so that the network's residual at its stage's null has the measured
+# magnitude. The residual is near linear in the body, r0 + b x, so x comes from a quadratic;
+# where no x reaches the depth, the one nearest it. Three rounds. The stages keep the values
+# fitted without bodies: fitted again with them, the wanted admittance moves capacitance from
+# the output node into the second body and the gain at 4 MHz rises 0.5 dB above the runs'.
+proc ::fit::polyphase_bodies {network image wanted first second band_start band_stop} {
+    set bodies {cb1 0.0 cb2 0.0}
+    for {set round 0} {$round < 3} {incr round} {
+        foreach name {cb1 cb2} f [list $first $second] capacitance {c1 c2} {
+            set target [magnitude [residual_measured $image $wanted $f]]
+            set trial [dict merge $network $bodies]
+            set r0 [residual_model $trial $f]
+            set probe [expr {0.01 * [dict get $network $capacitance]}]
+            dict set trial $name [expr {[dict get $bodies $name] + $probe}]
+            set slope [scale [sub [residual_model $trial $f] $r0] [expr {1.0 / $probe}]]
+            set bb [expr {pow([magnitude $slope], 2)}]
+            set half [lindex [mul $r0 [conjugate $slope]] 0]
+            set constant [expr {pow([magnitude $r0], 2) - $target * $target}]
+            set discriminant [expr {$half * $half - $bb * $constant}]
+            if {$discriminant >= 0} {
+                set step [expr {(-$half + sqrt($discriminant)) / $bb}]
+            } else {
+                set step [expr {-$half / $bb}]
+            }
+            dict set bodies $name [expr {max(0.0, [dict get $bodies $name] + $step)}]
+        }
+    }
+    return [dict merge $network $bodies]
+}
+
+# The conductance whose resistor, with its body, shows a given real admittance at one end.
+proc ::fit::conductance_for {omega real body} {
+    set g $real
+    for {set k 0} {$k < 20} {incr k} {
+        set y_self [lindex [resistor $omega $g $body] 0]
+        set g [expr {$g * $real / [lindex $y_self 0]}]
+    }
+    return $g
+}
+
+# The network with the stage at the pins nulling at first and the other at second, each
+# resistor with its body capacitance. At a null the real parts of the through admittance and
+# of the rotating capacitor's cancel.
+proc ::fit::polyphase_stages {image wanted first second band_start band_stop body1 body2} {
     variable pi
     variable rotation
     set image_rotation [dict get $rotation image]
@@ -169,16 +235,18 @@ proc ::fit::polyphase_stages {image wanted first second band_start band_stop} {
 
     set omega [expr {2.0 * $pi * $first}]
     set y [interpolate $frequencies [dict get $image admittance] $first]
-    set g1 [lindex $y 0]
-    set c1 [expr {$g1 / $omega}]
-    set c_pin [expr {[lindex $y 1] / $omega - $c1}]
+    set g1 [conductance_for $omega [lindex $y 0] $body1]
+    lassign [resistor $omega $g1 $body1] y_self y_through
+    set c1 [expr {[lindex $y_through 0] / $omega}]
+    set c_pin [expr {([lindex $y 1] - [lindex $y_self 1]) / $omega - $c1}]
 
     set omega [expr {2.0 * $pi * $second}]
     set y [interpolate $frequencies [dict get $image admittance] $second]
-    set load [lindex [peel $omega $y $g1 $c1 $c_pin $image_rotation] 1]
-    set g2 [lindex $load 0]
-    set c2 [expr {$g2 / $omega}]
-    set c_mid [expr {[lindex $load 1] / $omega - $c2}]
+    set load [lindex [peel $omega $y $g1 $c1 $c_pin $image_rotation $body1] 1]
+    set g2 [conductance_for $omega [lindex $load 0] $body2]
+    lassign [resistor $omega $g2 $body2] y_self y_through
+    set c2 [expr {[lindex $y_through 0] / $omega}]
+    set c_mid [expr {([lindex $load 1] - [lindex $y_self 1]) / $omega - $c2}]
 
     set sum 0.0
     set count 0
@@ -187,8 +255,8 @@ proc ::fit::polyphase_stages {image wanted first second band_start band_stop} {
             continue
         }
         set omega [expr {2.0 * $pi * $f}]
-        set load [lindex [peel $omega $y $g1 $c1 $c_pin $wanted_rotation] 1]
-        set load [lindex [peel $omega $load $g2 $c2 $c_mid $wanted_rotation] 1]
+        set load [lindex [peel $omega $y $g1 $c1 $c_pin $wanted_rotation $body1] 1]
+        set load [lindex [peel $omega $load $g2 $c2 $c_mid $wanted_rotation $body2] 1]
         set sum [expr {$sum + [lindex $load 1] / $omega}]
         incr count
     }
@@ -199,19 +267,21 @@ proc ::fit::polyphase_stages {image wanted first second band_start band_stop} {
         error "fit: a stage conductance is not positive ($g1, $g2)"
     }
     return [dict create r1 [expr {1.0 / $g1}] c1 $c1 r2 [expr {1.0 / $g2}] c2 $c2 \
-        c_pin $c_pin c_mid $c_mid c_poly [expr {$sum / $count}]]
+        c_pin $c_pin c_mid $c_mid c_poly [expr {$sum / $count}] cb1 $body1 cb2 $body2]
 }
 
 # Differential output of the polyphase for one sequence, pins driven at unit difference.
+# A network without bodies has cb1 and cb2 at zero.
 proc ::fit::polyphase_output {parameters frequency sequence} {
     variable pi
     variable rotation
     set rho [dict get $rotation $sequence]
     set omega [expr {2.0 * $pi * $frequency}]
+    set parameters [dict merge {cb1 0.0 cb2 0.0} $parameters]
     dict with parameters {}
     set load [jw $omega $c_poly]
-    lassign [stage $omega [expr {1.0 / $r2}] $c2 $c_mid $load $rho] second input
-    lassign [stage $omega [expr {1.0 / $r1}] $c1 $c_pin $input $rho] first
+    lassign [stage $omega [expr {1.0 / $r2}] $c2 $c_mid $load $rho $cb2] second input
+    lassign [stage $omega [expr {1.0 / $r1}] $c1 $c_pin $input $rho $cb1] first
     return [mul $first $second]
 }
 

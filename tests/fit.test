@@ -29,8 +29,10 @@ proc synthetic_core {parameters sequence frequencies gain} {
     foreach f $frequencies {
         set omega [expr {2.0 * $fit::pi * $f}]
         set rho [dict get $fit::rotation $sequence]
-        lassign [fit::stage $omega [expr {1.0 / $r2}] $c2 $c_mid [fit::jw $omega $c_poly] $rho] - input
-        lassign [fit::stage $omega [expr {1.0 / $r1}] $c1 $c_pin $input $rho] - admittance
+        set bodies [dict merge {cb1 0.0 cb2 0.0} $parameters]
+        lassign [fit::stage $omega [expr {1.0 / $r2}] $c2 $c_mid [fit::jw $omega $c_poly] $rho \
+            [dict get $bodies cb2]] - input
+        lassign [fit::stage $omega [expr {1.0 / $r1}] $c1 $c_pin $input $rho [dict get $bodies cb1]] - admittance
         lappend outputs [fit::scale [fit::polyphase_output $parameters $f $sequence] $gain]
         lappend admittances $admittance
     }
@@ -157,6 +159,32 @@ test polyphase-no-order {a network that no order fits without negative capacitan
     set odd {r1 12e3 c1 5.2e-12 r2 24e3 c2 1.2e-12 c_pin -0.4e-12 c_mid 0.5e-12 c_poly 0.17e-12}
     fit::polyphase [synthetic_core $odd image $frequencies 1.0] [synthetic_core $odd wanted $frequencies 1.0] 3e6 5e6
 } -returnCodes error -match glob -result {fit: no order of the polyphase stages fits*c_pin*}
+
+test polyphase-bodies {resistor bodies are found from the depth of the nulls} -body {
+    set frequencies [log_grid 1e6 1e7 400]
+    set bodied [dict merge $network {cb1 12e-15 cb2 95e-15}]
+    set fitted [fit::polyphase [synthetic_core $bodied image $frequencies 2.8] \
+        [synthetic_core $bodied wanted $frequencies 2.8] 3e6 5e6]
+    set result {}
+    foreach name {cb1 cb2} {
+        lappend result $name [near [dict get $fitted $name] [dict get $bodied $name] 0.05]
+    }
+    set result
+} -result {cb1 1 cb2 1}
+
+test polyphase-no-bodies {a network without bodies is fitted with bodies near zero} -body {
+    set frequencies [log_grid 1e6 1e7 400]
+    set fitted [fit::polyphase [synthetic_core $network image $frequencies 2.8] \
+        [synthetic_core $network wanted $frequencies 2.8] 3e6 5e6]
+    expr {[dict get $fitted cb1] < 1e-3 * [dict get $network c1] && [dict get $fitted cb2] < 1e-3 * [dict get $network c2]}
+} -result 1
+
+test stage-body-depth {a body leaves the null about cb / 8 C deep} -body {
+    set omega [expr {1.0 / (1e4 * 4e-12)}]
+    set transfer [lindex [fit::stage $omega 1e-4 4e-12 0 {1e-5 7e-5} {0.0 1.0} 0.4e-12] 0]
+    set open [lindex [fit::stage $omega 1e-4 4e-12 0 {1e-5 7e-5} {0.0 -1.0} 0.4e-12] 0]
+    expr {[fit::magnitude $transfer] > 1e-3 && [fit::magnitude $transfer] < 0.1 * [fit::magnitude $open]}
+} -result 1
 
 test polyphase-rejection {model rejection of the fitted network, about 28.6 dB at 4 MHz} -body {
     set wanted [fit::magnitude [fit::polyphase_output $network 4e6 wanted]]

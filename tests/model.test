@@ -124,10 +124,10 @@ test va-parameters-known {declarations of either type, comments left out} -body 
     file delete [file join [temporaryDirectory] small.va]
 } -result {r1 steps k3}
 
-test va-parameters-model {the section's model declares its 24 parameters} -body {
+test va-parameters-model {the section's model declares its 26 parameters} -body {
     set names [va_parameters $va]
     list [llength $names] [lindex $names 0] [lindex $names end] [expr {"g3_out" in $names}] [expr {"g_cm" in $names}]
-} -result {24 r1 enable_width 1 1}
+} -result {26 r1 enable_width 1 1}
 
 test va-parameters-none {a file without parameters fails} -body {
     va_parameters [write_text [file join [temporaryDirectory] none.va] "module none(a);\nendmodule\n"]
@@ -152,7 +152,7 @@ test check_card-complete {a card with every parameter passes} -body {
     check_card [full_card [file join [temporaryDirectory] card.spice]] $va
 } -cleanup {
     file delete [file join [temporaryDirectory] card.spice]
-} -result 24
+} -result 26
 
 test check_card-one-missing {a card with one parameter removed fails and names it} -body {
     check_card [full_card [file join [temporaryDirectory] card.spice] g_cm] $va
@@ -296,7 +296,7 @@ test fit-stored-complete {the fitted card with the held parameters is the model'
     list $complete [catch {check_card $path $va} message] $message
 } -cleanup {
     file delete [file join [temporaryDirectory] card.spice]
-} -match glob -result {24 1 {*has no g_cm, enable_width, which*}}
+} -match glob -result {26 1 {*has no g_cm, enable_width, which*}}
 
 # The summer's measured tones, taken back to each pair's input through the card's
 # transconductances and loads, must give the measured core IM3 as (3/4) k3_summer a b.
