@@ -11,21 +11,27 @@ Floor plan
 ----------
 
 The capacitor array fills the upper part of the cell. The resistor rows, their tracks and the
-summer sit below it, and the two summer loads stand at the lower right.
+summer sit below it, and the two summer loads stand at the lower right. The fourth release swapped
+the stages for noise: the 5.625 MHz zero is now first, on 12 kOhm with 2.36 pF, and the 2.575 MHz
+zero second, on 36 kOhm with 1.72 pF.
 
-- C1 is a 4 by 4 Latin square of 25.22 um units. Every phase has one unit in each row and each
-  column, and its four units are symmetric about the centre of the array. Every two phases sit
-  side by side twice along the rows and twice along the columns.
-- The four C2 units (24.14 um) form a row under C1 with each differential pair mirrored about
-  the centre line.
+- C1 is a 4 by 4 Latin square of 17 um units (0.59 pF, four a phase). Every phase has one unit in
+  each row and each column, and its four units are symmetric about the centre of the array. Every
+  two phases sit side by side twice along the rows and twice along the columns.
+- The eight C2 units (20.55 um, 0.86 pF, two a phase) form two rows under C1. Each row mirrors
+  every differential pair about the centre line, and the second row is the first turned over, so
+  each phase's two units are symmetric about the centre of the C2 rows.
 - Narrow dummy MIMs close all four sides of the array. Their plates are shorted and tied to vss.
 - Every top plate (c0) faces the input side and every bottom plate the middle or output node,
   in all four phases. Each top plate is contacted by a strip a tenth of the unit wide, so little
   m4 lies over the bottom plate.
-- Stage 1 (8 units) and stage 2 (16 units) are rows of res_high_po_1p41 interleaved ABCD DCBA,
-  with a shorted dummy at each end and the kit's guard ring around each row.
-- The summer pairs are split into halves placed ABBA between their two tails (8 fingers of
-  5 um each). The loads are side by side between dummies.
+- Stage 1 (8 units, two a phase) and stage 2 (24 units, six a phase) are rows of
+  res_high_po_1p41 at l = 24.47 um interleaved ABCD DCBA, with a shorted dummy at each end and the
+  kit's guard ring around each row. The unit length was re-centred on the rc extraction.
+- The summer pairs are split into 18 um halves placed ABBA between their two tails (8 fingers of
+  5 um each, 80 uA a pair). The two 5 kOhm loads are side by side between dummies.
+- Every via in the signal path has two cuts or more. ``make layout`` counts the signal vias of
+  the polyphase and the summer and prints the single cuts among them: 0 of 226.
 
 Phase symmetry
 --------------
@@ -50,16 +56,17 @@ The m5 lines over the four C1 rows carry the inputs and are not shielded, becaus
 room for them. Their order turns by one place from row to row, so every input lies beside each
 of its two neighbours in the sequence three times.
 
-The extracted coupling between the phase nodes of each stage is below, in fF, in the first
-drawing without shields and as drawn now (``signoff extract signoff/core.toml core``, build/extracted/core.spice). A, B, C
-and D are I+, Q+, I- and Q-. The total is every capacitance at the node, spread over the four
-phases.
+The extracted coupling between the phase nodes of each stage is below, in fF, as drawn in the
+fourth release (the core's extraction of ``signoff sim signoff/cutwater_image.toml model --corner
+ff_hot --samples 0``, summed per pair of nets). A, B, C and D are I+, Q+, I- and Q-. The total is
+every capacitance at the node, spread over the four phases. The first drawing of the third
+release, without shields, coupled neighbouring inputs by 72 to 82 fF and neighbouring middle nodes
+by 48 to 68 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - Layout
      - A-B
      - B-C
      - C-D
@@ -68,145 +75,94 @@ phases.
      - B-D
      - Total per phase
    * - input
-     - first drawing
-     - 82.2
-     - 80.6
-     - 82.4
-     - 71.9
-     - 58.1
-     - 58.3
-     - 530.0 to 530.4
-   * -
-     - as drawn
-     - 27.3
-     - 27.4
-     - 27.3
-     - 27.1
-     - 9.8
-     - 9.8
-     - 212.1 to 212.5
+     - 24.71
+     - 24.82
+     - 24.81
+     - 24.50
+     - 7.82
+     - 7.92
+     - 181.5 to 181.8
    * - stage 1 inner node
-     - first drawing
-     - 2.23
-     - 2.23
-     - 2.17
-     - 0.38
-     - 0.43
-     - 0.38
-     - 5.9 to 6.9
-   * -
-     - as drawn
-     - 0.66
-     - 0.66
+     - 0.67
+     - 0.67
      - 0.64
      - 0.28
      - 0.31
      - 0.28
-     - 9.5 to 9.9
+     - 9.6 to 10.0
    * - middle node
-     - first drawing
-     - 66.9
-     - 68.0
-     - 67.0
-     - 47.7
-     - 44.4
-     - 44.4
-     - 600.4 to 600.7
-   * -
-     - as drawn
-     - 31.0
-     - 31.0
-     - 31.0
-     - 30.6
-     - 30.6
-     - 30.6
-     - 467.1 to 467.6
-   * - stage 2 first inner node
-     - first drawing
-     - 2.86
-     - 2.86
-     - 2.81
-     - 0.38
-     - 0.43
-     - 0.38
-     - 8.2 to 9.3
-   * -
-     - as drawn
-     - 0.66
-     - 0.66
+     - 21.48
+     - 21.83
+     - 21.47
+     - 20.50
+     - 20.93
+     - 20.92
+     - 353.2 to 356.6
+   * - stage 2 inner node 1
+     - 0.67
+     - 0.67
      - 0.64
      - 0.28
      - 0.31
      - 0.28
-     - 13.1 to 13.6
-   * - stage 2 second inner node
-     - first drawing
-     - 2.93
-     - 2.93
-     - 2.88
-     - 0.38
-     - 0.43
-     - 0.38
-     - 8.5 to 9.5
-   * -
-     - as drawn
-     - 0.66
-     - 0.66
+     - 17.3 to 17.8
+   * - stage 2 inner node 2
+     - 0.67
+     - 0.67
      - 0.64
      - 0.28
      - 0.31
      - 0.28
-     - 13.5 to 13.8
-   * - stage 2 third inner node
-     - first drawing
-     - 3.19
-     - 3.18
-     - 3.13
-     - 0.38
-     - 0.43
-     - 0.38
-     - 9.4 to 10.7
-   * -
-     - as drawn
-     - 0.66
-     - 0.66
+     - 17.7 to 18.0
+   * - stage 2 inner node 3
+     - 0.67
+     - 0.67
      - 0.64
      - 0.28
      - 0.31
      - 0.28
-     - 15.6 to 16.0
+     - 19.8 to 20.2
+   * - stage 2 inner node 4
+     - 0.67
+     - 0.67
+     - 0.64
+     - 0.28
+     - 0.31
+     - 0.28
+     - 25.7 to 26.2
+   * - stage 2 inner node 5
+     - 0.67
+     - 0.67
+     - 0.64
+     - 0.28
+     - 0.31
+     - 0.28
+     - 22.3 to 22.7
    * - output
-     - first drawing
-     - 17.9
-     - 17.0
-     - 17.4
-     - 7.1
-     - 8.5
-     - 8.0
-     - 136.0 to 137.0
-   * -
-     - as drawn
-     - 6.94
-     - 6.86
-     - 6.91
-     - 6.61
-     - 6.77
-     - 6.63
-     - 130.5 to 130.8
+     - 11.02
+     - 11.41
+     - 10.96
+     - 9.90
+     - 11.52
+     - 11.27
+     - 183.3 to 184.8
 
-The middle nodes now couple by 30.6 to 31.0 fF in every pair and the outputs by 6.6 to 6.9 fF.
-The totals of the input, middle and output nodes also fell when the top-plate contacts became
-strips, because the m4 over each bottom plate had counted as capacitance across the capacitor.
-On the small inner nodes, neighbours in the sequence still couple by 0.66 fF against 0.28 fF for
-D-A. That comes from the heads of neighbouring resistor units in the ABCD DCBA rows, whose li
-and poly leave no room for a shield, and it leaves one phase of each inner node 0.3 to 0.4 fF
-lower in total. The shields add about 100 fF to every middle node and 25 fF to every output, in
-all four phases alike.
+The inputs couple by 24.5 to 24.8 fF in every neighbouring pair and the outputs by 9.9 to 11.5
+fF. The middle and output nodes' D-A pairs are about 1 fF lower than the others, where the ring
+of four closes across the array. On the small inner nodes of the resistor strings, neighbours in
+the sequence couple by 0.66 fF against 0.28 fF for D-A. That comes from the heads of neighbouring
+resistor units in the ABCD DCBA rows, whose li and poly leave no room for a shield. These inner
+nodes carry 10 to 26 fF to ground each, the body of each resistor string. That body makes every
+resistor an RC line whose through admittance is not real, so a stage cannot null the image
+exactly: the extracted core's nulls stop near 51 dB, where the schematic's pass 65 dB (the model
+carries the body as cb1 and cb2, Verilog-A model notes). Rejection from 3 to 5 MHz is set at the
+band's edges, far from the nulls, and does not move.
 
 Results
 -------
 
-Figures of the drawn core. Extracted figures use ``parasitics = "c"``.
+Figures of the drawn core. Extracted figures use ``parasitics = "c"``. None of these runs has
+mismatch samples, apart from the configuration's own run.
 
 .. list-table::
    :header-rows: 1
@@ -216,47 +172,43 @@ Figures of the drawn core. Extracted figures use ``parasitics = "c"``.
      - Schematic
      - Run
    * - size (width x height)
-     - 179.1 x 208.5 um (37,349 um2)
+     - 173.3 x 218.7 um (37,900 um2)
      - about 200 x 150 um planned
-     - ``signoff run signoff/core.toml``
-   * - image rejection, worst of 20 samples at three corners
-     - 28.47 dB (ff_hot)
-     -
-     - ``signoff run signoff/core.toml``
+     - ``signoff run signoff/core.toml`` (core.area_um2)
    * - image rejection at tt, ss_cold, ff_hot, no mismatch
-     - 28.61, 28.62, 28.61 dB
-     - 28.61, 28.62, 28.61 dB
-     - ``signoff sim signoff/cutwater_image.toml irr --corner C --samples 0`` with and without ``--schematic``
+     - 28.58, 28.62, 28.54 dB
+     - 28.58, 28.62, 28.54 dB
+     - ``signoff sim signoff/cutwater_image.toml irr gain --corner tt,ss_cold,ff_hot --samples 0`` with and without ``--schematic``
    * - image rejection at the hot res-high crossing (ff_rc_high), no mismatch
-     - 28.22 dB
-     - 28.59 dB
+     - 28.72 dB
+     - 28.69 dB
      - ``signoff sim corners/crossings.toml irr --corner ff_rc_high --samples 0`` with and without ``--schematic``
-   * - gain at 4 MHz, tt
-     - 16.70 dB
-     - 17.53 dB
-     - ``signoff sim signoff/cutwater_image.toml gain --corner tt --samples 0`` with and without ``--schematic``
-   * - core supply current (both tails) at tt, ss_cold, ff_hot
-     - 78.63, 55.96, 107.74 uA
-     - 78.63, 55.96, 107.74 uA
-     - ``signoff sim signoff/core.toml core_current --corner C`` with and without ``--schematic``
+   * - gain at 4 MHz, tt, ss_cold, ff_hot
+     - 20.70, 19.92, 20.49 dB
+     - 21.85, 21.06, 21.63 dB
+     - the same runs as the rejection
+   * - core supply current (both tails and the replica) at tt, ss_cold, ff_hot
+     - 0.159, 0.113, 0.218 mA
+     - not run
+     - ``signoff sim signoff/core.toml core_current --corner tt,ss_cold,ff_hot --samples 0``
 
-The core is 25% larger than planned. The array with its dummies spans 131 by 141 um, and the
-spines at its sides and the resistor rows, tracks and summer below it make up the rest. The
-shields fit in the existing pitches, so the size did not change.
+The worst image rejection of the configuration's 20 samples at three corners is in the results
+tables of the README and the datasheet, and the 200-sample record in the corner records.
 
-The shields cost 0.19 dB of extracted gain, from the extra capacitance to vss on the middle and
-output nodes, and the strip contacts gave 0.05 dB back. At the CI corners the rejection is within
-0.01 dB of the schematic. At the hot res-high crossing the 0.9% that still stands across each
-capacitor costs 0.4 dB.
+The core is about as large as the third release's (37,349 um2) and 26% larger than planned. The
+array with its dummies and the spines at its sides take the upper part, and the resistor rows,
+tracks and summer below it the rest.
 
-The supply current of schematic and extraction agrees at all three corners, because the summer
-schematic draws each tail as the eight 5 um units that are drawn.
+The extracted core gives 1.15 dB less gain at tt than the schematic, from the capacitance that the
+shields, spines and array add to the middle and output nodes, against 0.83 dB in the third
+release, whose middle nodes carried less. At the CI corners and at ff_rc_high the rejection is
+within 0.04 dB of the schematic.
 
-The planted fault (``tests/faults/stage2_load_length.patch``) draws the stage-2 row with the
-load unit's length. ``signoff run signoff/core.toml`` reports it twice: LVS sees the merged
-string lengths, and the extracted irr row falls to 18.18 dB at ss_cold.
+The planted layout fault (``tests/faults/polyphase_load_length.patch``) types the polyphase unit
+at the summer load's length in the layout script alone. ``signoff run signoff/core.toml`` reports
+it twice: LVS sees the string lengths, and the extracted irr row falls at ff_hot.
 
-A second fault was tried and not kept: the four Q+ units of C1 turned over, with the bottom
+An earlier fault was tried and not kept: the four Q+ units of C1 turned over, with the bottom
 plate on the input. LVS sees it, because a MIM's top plate comes first, and reports that inn_i
 lacks a top plate and has a bottom plate instead. ``signoff extract signoff/core.toml core``
 then writes no netlist, so the extracted irr row cannot be run on it. Magic's flat extraction

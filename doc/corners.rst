@@ -69,26 +69,32 @@ The irr, stability and startup rows run only with mismatch samples, so the cross
 configuration repeats them for nominal devices with the same limits (``irr_nominal``,
 ``cm_stability_1_nominal``, ``cm_stability_2_nominal``, ``replica_stability_1_nominal``,
 ``replica_stability_2_nominal``, ``bias_loop_stability_nominal``, ``startup_nominal``). The
-three loops of the replica followers and the bias were opened after the table below was recorded,
-so it does not hold them yet. The function_tt row
-repeats the function row and is left out of the table. The specification states the supply current
-at 1.8 V and 27 C only, so its figure at a crossing is a record rather than a row that must hold.
+function_tt row repeats the function row and is left out of the table. The specification states
+the supply current at 1.8 V and 27 C only, so its figure at a crossing is a record rather than a
+row that must hold, and the table prints it against the same limit.
 
 ``make crossings`` runs every bench of the section once at each crossing, with no mismatch samples,
 and judges each row with signoff.
 
 .. include:: corners/crossings.rst
 
-Every row is met at every crossing, and no block stopped working there, so no case needed a mended
-block or a row of its own beyond the nominal rows above. The closest figures are the input noise at
-ss_85c_1v62 (42.3 against 45 nV/rtHz), IM3 at ss_rc_low_1v98 (-44.8 against -36 dBc) and the
-function rejection at ff_85c_1v62 (28.6 against 25 dB). The common-mode overshoot at wake reaches
-10.9% at ff_85c_1v62 and stays under 3% at the other crossings (limit 20%).
+Every row of the specification is met at every crossing, and no block stopped working there, so
+no case needed a mended block or a row of its own beyond the nominal rows above. The one figure
+over its limit is the supply current at ff_85c_1v62, 0.864 mA against the 0.8 mA that the
+specification states at 1.8 V and 27 C. The constant-gm reference sets its current as 1/R², and
+there the poly resistors are at their low end. At ff_rc_high, the same transistors with high
+resistors, the section draws 0.607 mA. The closest figures of the rows that must hold are the input noise at ff_rc_high
+(42.4 against 45 nV/rtHz, and above the design's own goal of 42 by 0.4), IM3 at ss_rc_low_1v98
+(-46.6 against -36 dBc) and the function rejection at ff_85c_1v62 (28.8 against 25 dB). The
+common-mode overshoot at wake reaches 13.9% at ff_85c_1v62 and 12.8% at ss_85c_1v62 and stays
+under 3% at the other crossings (limit 20%). The replica-follower loops keep at least 70.4 and
+76.9 degrees and the bias loop 97.2 degrees.
 
 Review cases
 ------------
 ``make findings`` covers the cases of the design review that need corners (cases 2, 5 and 6 of the
-Design review).
+Design review, and finding 20). It runs ``make passives`` first, which writes the two tables of
+rejection at the passives crossings.
 
 Image rejection at the passives crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -97,10 +103,23 @@ dB at both passives crossings. The irr bench runs there with 20 mismatch samples
 
 .. include:: corners/passives_irr.rst
 
-The worst sample at ff_rc_high is 28.12 dB, 0.5 dB under the ideal figure, and at ss_rc_low
-28.54 dB. With the full m4 cover that the kit's generator gives each top plate, extraction put 4.4%
-of every capacitor again in parallel with it and ff_rc_high read 26.5 dB (a note in the design
-failures). The top plates are now contacted by a narrow strip, which leaves 0.9% in parallel.
+The worst sample at ff_rc_high is 28.63 dB and at ss_rc_low 28.05 dB. With the full m4 cover
+that the kit's generator gives each top plate, extraction put 4.4% of every capacitor again in
+parallel with it and ff_rc_high read 26.5 dB (a note in the design failures). The top plates are
+now contacted by a narrow strip, which leaves 0.9% in parallel.
+
+The same bench on an extraction with wire resistance (``corners/passives_rc.toml``, the core's
+configuration with ``parasitics = "rc"``, between the schematic bias and biquad) shows what the joints and wires add. CI stays with capacitance
+only. In the third release's drawing, about 150 single via cuts in the signal path took the hot
+res-high crossing from 28.12 to 27.51 dB. The redrawn core has two cuts or more at every signal
+via (``make layout`` prints the count of single cuts, zero of 226), and the resistor unit length
+was re-centred on the rc result.
+
+.. include:: corners/passives_irr_rc.rst
+
+With wire resistance the worst samples read 28.33 dB at ff_rc_high and 28.29 dB at ss_rc_low,
+0.3 dB under and 0.24 dB over the capacitance-only figures, so the zeros sit where the
+capacitance-only runs put them to within the spread of the two crossings.
 
 Noise shares
 ~~~~~~~~~~~~
@@ -118,13 +137,16 @@ one group. The same bench with ``--schematic`` splits it into the polyphase and 
 
 .. include:: corners/noise_shares_split.rst
 
-At the hot res-high crossing the total is 42.0 nV/rtHz extracted (38.9 on the schematic), against
-a limit of 45. The three biquad cells and the damping resistor add up to 26.8 nV/rtHz there, more
-than twice the 12 nV/rtHz of the plan's budget. The input cell alone gives 22 nV/rtHz, a quarter of
-the noise power. On the schematic the summer gives 17.7 nV/rtHz against a budget of 13, and the
-sources and the polyphase 24.7 against 28. The extracted core loses 0.8 dB of gain ahead of the
-biquad, which raises the biquad's input-referred share by the same ratio. The common-mode loops
-and the bias add nothing that shows, since their noise reaches the output as common mode.
+Every figure is referred per channel, the output density over the root sum of squares of the two
+single-channel gains. At the hot res-high crossing the total is 42.4 nV/rtHz extracted (39.2 on
+the schematic), against a limit of 45 and the plan's budget of 39.9 on the schematic. On the
+schematic there the source gives 12.6 nV/rtHz (budget 12.6), the polyphase 28.8 (budget 30), the
+summer 14.7 (budget 13) and the three biquad cells with the damping resistor 18.5 (budget 19).
+The summer is over its share by 1.7 nV/rtHz and the polyphase and biquad under theirs. At ff_hot
+the polyphase is the largest share, 30.1 nV/rtHz and 59% of the noise power. The extracted core
+lumps the polyphase and summer into one group (34.6 nV/rtHz at ff_rc_high) and raises the biquad's
+input-referred share by the core's extracted gain loss. The common-mode loops and the bias add
+nothing that shows, since their noise reaches the output as common mode.
 
 Headroom over the IM3 waveform
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -139,11 +161,11 @@ corners.
 .. include:: corners/headroom.rst
 
 With signal, no tail or load enters triode at any corner or crossing. The least margins are the pfet
-load of gm_2 (73 mV at ss_rc_low_1v98, 78 mV at ss_rc_low), the bias cascode (79 mV at ss_rc_low)
-and the K devices of the bias (87 mV at ff_rc_high). The summer tails keep at least 124 mV, the
-gm_cell tails 302 mV and the cmfb tails 286 mV. The start-up sense device is in triode by design,
-because it holds the start-up gate low once the loop runs. Gain is at least 15.4 dB and IM3 at most
--44.8 dBc at these corners.
+load of gm_2 (79 mV at ss_rc_low_1v98, 83 mV at ss_rc_low), the bias cascode (79 mV at ss_rc_low)
+and the K devices of the bias (87 mV at ff_rc_high). The summer tails keep at least 182 mV, the
+gm_cell tails 298 mV and the cmfb tails 282 mV. The start-up sense device is in triode by design,
+because it holds the start-up gate low once the loop runs. Gain is at least 19.7 dB and IM3 at most
+-46.6 dBc at these corners.
 
 Long mismatch run
 -----------------
@@ -156,7 +178,7 @@ there is recorded as such, counted under every threshold, and makes the target f
 
 .. include:: corners/montecarlo.rst
 
-No sample of the 600 falls under 28 dB. The worst is 28.47 dB at ff_hot (seed 11), and the
-standard deviation is near 0.05 dB at every corner, well inside the 0.2 dB that the budget gives to
+No sample of the 600 falls under 28 dB. The worst is 28.44 dB at ff_hot (seed 137), and the
+standard deviation is near 0.04 dB at every corner, well inside the 0.2 dB that the budget gives to
 mismatch. signoff gives sample N the seed N at every corner and so draws the same mismatch at each,
 which is why one seed can be the worst at two corners. No sample failed.

@@ -19,7 +19,7 @@ mismatch sample, untrimmed, with the core extracted from its layout.
     inp_q inn_q ──┴──►│ polyphase  ├────►│ summer  ├────►│ biquad          ├──► outp outn
                       │ 2 RC stages│     │ 2 lvt   │     │ 2 integrators   │
                       │ zeros 2.575│     │ pairs,  │     │ f0 4 MHz, Q 0.7 │
-                      │ 5.625 MHz  │     │ gain 3  │     │ peak +6 dB      │
+                      │ 5.625 MHz  │     │ gain 3.6│     │ peak +8 dB      │
                       └────────────┘     └────▲────┘     └──▲──────────▲───┘
                       └─────────── core ──────┘             │ nbias    │ vcm_ref
     enable ──────────────────────────►┌─────────────────────┴──────────┴───┐
@@ -28,8 +28,8 @@ mismatch sample, untrimmed, with the core extracted from its layout.
                                       │ summer drop                         │
                                       └─────────────────────────────────────┘
 
-The core holds the polyphase network and the summer as a common-centroid array of 179.1 by
-208.5 um. The core layout notes give its floor plan and the extracted coupling between phases.
+The core holds the polyphase network and the summer as a common-centroid array of 173.3 by
+218.7 um. The core layout notes give its floor plan and the extracted coupling between phases.
 
 .. image:: core_layout.png
    :width: 320
@@ -243,7 +243,9 @@ the schematic biquad and bias.
 
 The rejection has its floor near 28.5 dB at every corner and peaks where a polyphase zero falls in
 the band. The zeros move with the RC product, so at ss_cold the 5.625 MHz zero comes down to about
-4.5 MHz and at ff_hot the 2.575 MHz zero rises to about 3.25 MHz.
+4.59 MHz and at ff_hot the 2.575 MHz zero rises to about 3.32 MHz. The second stage's null stops
+near 51 dB, because its long resistor strings carry about 95 fF of body capacitance, and the first
+stage's, on short strings, passes 70 dB.
 
 .. figure:: plots/gain_vs_frequency.png
 
@@ -265,11 +267,11 @@ the band. The zeros move with the RC product, so at ss_cold the 5.625 MHz zero c
    ``doc/sweeps/mixer_gain.csv`` and ``doc/sweeps/mixer_phase.csv`` of ``make sweeps``).
 
 The section's rejection adds to the mixer's own I/Q error. On the model, every corner holds the
-specification's 25 dB from -0.7 to +0.7 dB of gain error and from -2.0 to +4.0 degrees of phase
+specification's 25 dB from -0.6 to +0.7 dB of gain error and from -2.0 to +4.0 degrees of phase
 error (a positive error moves the wanted tone's Q from -90 toward 0 degrees). A positive phase
 error first cancels the polyphase's own residual, which is mostly a phase error, so the curve is
 not symmetric. At +1 dB, -1 dB, +5 and -5 degrees the transistor section at tt reads within
-0.05 dB of the model. The model-sweep notes hold the tables and their runs.
+0.01 dB of the model. The model-sweep notes hold the tables and their runs.
 
 Moving the technique to SKY130
 ------------------------------
@@ -288,11 +290,14 @@ and cap_mim_m3_1, whose RC product moves from 0.726 to 1.332 times nominal over 
 process, supply and temperature (ss with res and cap low at -40 C up to ff with res and cap high
 at 85 C). That range is wider than ±25% and lopsided about nominal (-27% and +33%).
 
-We place the two zeros at 2.575 and 5.625 MHz (R1 = 12 kOhm, C1 = 5.15 pF, R2 = 24 kOhm,
-C2 = 1.18 pF) for that whole range. The ideal worst case from 3 to 5 MHz is then 28.6 dB at every
+We place the two zeros at 5.625 and 2.575 MHz (R1 = 12 kOhm, C1 = 2.36 pF in the first stage,
+R2 = 36 kOhm, C2 = 1.72 pF in the second) for that whole range. The ideal worst case from 3 to 5 MHz is then 28.6 dB at every
 corner and crossing. Zeros placed for ±25% would give 30.1 dB at the three corners but 26.5 dB at
-the hot crossing with slow passives. R2 is twice R1 so that the second stage loads the first
-lightly. The image rejection curve above shows the zeros moving with RC while the floor holds.
+the hot crossing with slow passives. The higher zero comes first, on the lower resistance, and R2
+is three times R1 so that the second stage loads the first lightly. In that order the polyphase
+gives about 3 nV/rtHz less input noise than with the lower zero first, the rejection is the same
+at every RC, and 9 pF of MIM are saved (Design failures notes). The image rejection curve above
+shows the zeros moving with RC while the floor holds.
 
 Low-Q gm-C biquad after the summer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,13 +308,14 @@ within -1.7 and +1.2 dB of its 4 MHz value by calculation, against the specifica
 gain_flatness row holds this at every corner. The damping is a res_high_po resistor across the
 output node, so it costs no current and tracks the transconductors.
 
-The biquad carries 6 dB of peak gain and the summer a gain of 3 (9.5 dB). The 6 dB sits in the
-biquad rather than the summer because it halves the summer's swing, which the summer's IM3 needs
-at ss_cold, where the constant-gm bias lowers the summer current. With the gain split of the plan's
-first draft, IM3 reached -36.1 dBc there (Design review, case 3). The summer's gain ahead of the
-biquad divides the biquad's noise when it is referred to the input. Even so, the biquad gives 26.8
-of the 42.0 nV/rtHz at the hot res-high crossing (about 40% of the noise power), more than twice
-its budget (Corners notes).
+The biquad carries about 8 dB of peak gain (8.2 dB at tt, fitted from its block run) and the
+summer a gain of 3.6 (11.1 dB). The peak gain sits in the biquad rather than the summer because it
+halves the summer's swing, which the summer's IM3 needs at ss_cold, where the constant-gm bias
+lowers the summer current. With the gain split of the plan's first draft, IM3 reached -36.1 dBc
+there (Design review, case 3). The summer's gain ahead of the biquad divides the biquad's noise
+when it is referred to the input. The biquad's cells and damping give 21.0 of the 42.4 nV/rtHz at
+the hot res-high crossing on the extracted core (about a quarter of the noise power), and 18.5
+nV/rtHz on the schematic against a budget of 19 (Corners notes).
 
 Transconductors biased from the polyphase resistor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -375,43 +381,44 @@ notes give the equations and the fitting rules.
      - ss_cold
      - ff_hot
    * - image rejection, 3 to 5 MHz, model
+     - 28.58 dB
      - 28.62 dB
-     - 28.62 dB
-     - 28.61 dB
+     - 28.53 dB
    * - image rejection, 3 to 5 MHz, transistors
-     - 28.61 dB
+     - 28.58 dB
      - 28.62 dB
-     - 28.61 dB
+     - 28.54 dB
    * - largest difference between the rejection curves, both clipped at 50 dB
-     - 0.024 dB
-     - 0.728 dB
-     - 0.028 dB
+     - 0.007 dB
+     - 0.014 dB
+     - 0.064 dB
    * - gain at 4 MHz, model
-     - 16.68 dB
-     - 16.27 dB
-     - 16.19 dB
+     - 20.66 dB
+     - 19.89 dB
+     - 20.45 dB
    * - gain at 4 MHz, transistors
-     - 16.70 dB
-     - 16.27 dB
-     - 16.22 dB
+     - 20.70 dB
+     - 19.92 dB
+     - 20.49 dB
    * - IM3 with two tones of 100 mV at the output, model
-     - -51.03 dBc
-     - -46.10 dBc
-     - -52.83 dBc
+     - -52.79 dBc
+     - -48.19 dBc
+     - -54.32 dBc
    * - IM3 with two tones of 100 mV at the output, transistors
-     - -51.25 dBc
-     - -46.10 dBc
-     - -53.16 dBc
+     - -53.02 dBc
+     - -48.19 dBc
+     - -54.70 dBc
 
 The worst-point agreement of the specification (model_agreement) is a fit residual. The fit
 takes both image zeros from the same core run that the irr deck sees, so the two worst points
 agree to a few thousandths of a dB by construction, and a polyphase fault that the model cannot
 take in moves both alike. We therefore hold the whole curve too (model_curve_agreement, at most
-1.5 dB at every point of the 201-point grid). It reads 0.73 dB at worst, at ss_cold, where a null
-of the polyphase falls inside the band. With one phase's stage-2 resistor 25% long in the
-schematic, model_agreement reads 0.15 dB and passes, while the curves part by 3.13 dB. The model's
-IM3 at 100 mV per tone is within 0.33 dB of the transistors' (model_im3_agreement, at most 3 dB),
-and the gain within 0.04 dB. Every one of these is a row of each CI run, with two more of our own
+1.5 dB at every point of the 201-point grid). It reads 0.064 dB at worst, at ff_hot, where a
+null of the polyphase falls inside the band; the model draws each polyphase resistor with its body
+capacitance, which gives its nulls the extracted core's finite depth. With one phase's stage-2
+resistor 25% long in the schematic, model_agreement reads 0.15 dB and passes, while the curves
+part by 3.13 dB. The model's IM3 at 100 mV per tone is within 0.39 dB of the transistors'
+(model_im3_agreement, at most 3 dB), and the gain within 0.05 dB. Every one of these is a row of each CI run, with two more of our own
 that hold the model itself to the specification's rejection and gain limits. Note the limits of
 the model:
 
@@ -428,22 +435,28 @@ the model:
 Corner closure
 --------------
 
-The second release closed the corners outside CI, and the Corners notes keep the records with
-the commands that made them. The runs simulate the extracted core with the schematic biquad and
-bias, except the headroom run, which needs the schematic's device names.
+The corners are closed outside CI, and the Corners notes keep the records with the commands that
+made them. The fourth release ran them again on its circuits. The runs simulate the extracted
+core with the schematic biquad and bias, except the headroom run, which needs the schematic's
+device names.
 
 - Every bench ran once at five crossings of process, supply, temperature and passives
-  (ss_85c_1v62, ff_85c_1v62, ff_rc_high, ss_rc_low, ss_rc_low_1v98). Every row was met at every
-  crossing. The closest figures were the input noise at ss_85c_1v62 (42.3 against 45 nV/rtHz), IM3
-  at ss_rc_low_1v98 (-44.8 against -36 dBc) and the function rejection at ff_85c_1v62 (28.6
-  against 25 dB). The common-mode overshoot at wake reached 10.9% at ff_85c_1v62 (limit 20%).
-- At the two passives crossings the worst of 20 mismatch samples was 28.12 dB (ff_rc_high) and
-  28.54 dB (ss_rc_low), against an ideal 28.6 dB.
+  (ss_85c_1v62, ff_85c_1v62, ff_rc_high, ss_rc_low, ss_rc_low_1v98). Every row of the
+  specification was met at every crossing. The closest figures were the input noise at ff_rc_high
+  (42.4 against 45 nV/rtHz), IM3 at ss_rc_low_1v98 (-46.6 against -36 dBc) and the function
+  rejection at ff_85c_1v62 (28.8 against 25 dB). The common-mode overshoot at wake reached 13.9%
+  at ff_85c_1v62 (limit 20%). The supply current, which the specification states at 1.8 V and
+  27 C only, reached 0.864 mA at ff_85c_1v62, where the constant-gm reference runs on low
+  resistors.
+- At the two passives crossings the worst of 20 mismatch samples was 28.63 dB (ff_rc_high) and
+  28.05 dB (ss_rc_low) with capacitance extracted, and 28.33 and 28.29 dB with wire resistance as
+  well.
 - The irr bench ran 200 mismatch samples of the extracted core at each of tt, ss_cold and ff_hot.
-  No sample of the 600 fell under 28 dB. The worst was 28.47 dB at ff_hot (seed 11), and the
-  standard deviation was near 0.05 dB at every corner.
+  No sample of the 600 fell under 28 dB. The worst was 28.44 dB at ff_hot (seed 137), and the
+  standard deviation was near 0.04 dB at every corner.
 - Over the IM3 waveform, no tail or load left saturation at any corner or crossing (schematic
-  run). The least margin was 73 mV, on a pfet load of gm_2 at ss_rc_low_1v98.
+  run). The least margin was 79 mV, on a pfet load of gm_2 at ss_rc_low_1v98, and on the bias
+  cascode at ss_rc_low.
 
 What was not run
 ----------------
@@ -452,7 +465,8 @@ What was not run
 - ngspice has no periodic noise analysis. The section has no clock, so the noise row comes from
   .noise at the operating point. Noise with a large signal or a blocker present was not simulated.
 - The biquad and the bias are not laid out. They are simulated from their schematics with
-  estimated wire loads, and only the core is extracted. Extraction is of capacitance only.
+  estimated wire loads, and only the core is extracted. CI extracts capacitance only; wire
+  resistance was extracted for the rejection at the two passives crossings alone.
 - Supply rejection, input common-mode range and loads other than 1 pF were not simulated. Every
   bench drives the inputs at 0.9 V common mode.
 - Mismatch samples are run only for image rejection, the common-mode phase margins and the

@@ -14,7 +14,7 @@ it within a microsecond, for a tracker that sleeps between short position fixes.
  inp_q inn_q ──┴──►│ polyphase  ├────►│ summer  ├────►│ biquad          ├──► outp outn
                    │ 2 RC stages│     │ 2 lvt   │     │ 2 integrators   │
                    │ zeros 2.575│     │ pairs,  │     │ f0 4 MHz, Q 0.7 │
-                   │ 5.625 MHz  │     │ gain 3  │     │ peak +6 dB      │
+                   │ 5.625 MHz  │     │ gain 3.6│     │ peak +8 dB      │
                    └────────────┘     └────▲────┘     └──▲──────────▲───┘
                    └─────────── core ──────┘             │ nbias    │ vcm_ref
  enable ──────────────────────────►┌─────────────────────┴──────────┴───┐
@@ -78,32 +78,38 @@ caught by the startup, wake_cm_overshoot and model_gain rows.
 
 The drawn core has a configuration of its own, `signoff/core.toml`, which holds it to the image
 rejection row on the extracted netlist between the schematic bias and biquad. It is DRC clean in
-the kit's KLayout deck and in Magic's full rules, LVS matched, its worst extracted sample is
-28.47 dB over three corners and 20 samples, and its planted layout fault (stage-2 resistor row
-drawn at the load length) is caught by LVS and by that row (18.18 dB).
+the kit's KLayout deck and in Magic's full rules, LVS matched, and its planted layout fault (the
+polyphase unit typed at the summer load's length) is caught by LVS and by that row.
 
-`signoff run --release` ran once on each configuration, at commit 7f1c1ca, whose circuits,
-benches, model and configurations are those of this release. Later commits changed the datasheet
-generator, tests and documents, and moved shared code of the model bench's scripts into one place
-without changing a figure. Both runs ended `SIGNOFF PASS`.
+The fourth release refers the input noise to each channel (the output density over the root sum
+of squares of the two single-channel gains), which the third release had referred to the
+quadrature gain and so read sqrt(2) low. On that reference the third release's circuit read 54
+to 59 nV/rtHz. The polyphase stages are now swapped, the summer runs twice its current on half
+its load, and the biquad is scaled for noise, so the row is met at every corner and crossing. The
+core was redrawn for the new sizes with two via cuts or more on every signal connection.
+`signoff run --release` was not run for this release; the figures are those of CI.
 
-Outside CI, `make crossings`, `make findings` and `make montecarlo` run every bench at the five
-crossings of process, supply, temperature and passives, the review's corner cases, and 200
-mismatch samples of the extracted core at each corner. Every row holds at every crossing, and no
-sample of the 600 falls under 28 dB (worst 28.47 dB). The records are in `doc/corners.rst`.
+Outside CI, `make crossings`, `make passives`, `make findings` and `make montecarlo` run every
+bench at the five crossings of process, supply, temperature and passives, the rejection at the
+passives crossings with and without wire resistance, the review's corner cases, and 200 mismatch
+samples of the extracted core at each corner. Every row of the specification holds at every
+crossing (the supply current, which the specification states at 1.8 V and 27 C only, reaches
+0.864 mA at the fast hot low-supply crossing), and no sample of the 600 falls under 28 dB (worst
+28.44 dB). The records are in `doc/corners.rst`.
 `make fit` and `make sweeps` record the model at the three corners and its rejection against
-mixer gain and phase error: every corner holds 25 dB from -0.7 to +0.7 dB and from -2 to +4
+mixer gain and phase error: every corner holds 25 dB from -0.6 to +0.7 dB and from -2 to +4
 degrees of mixer error (`doc/model.rst`, `doc/sweeps.rst`).
 
 ## Core layout
 
 ![core layout](doc/core_layout.png)
 
-The core is 179.1 by 208.5 um (37,349 um2, `signoff run signoff/core.toml`). Sixteen C1 units form
-a Latin square with every phase's units symmetric about the centre, the four C2 units are
-mirrored in a row beneath, dummies close the array, and the resistor rows are interleaved ABCD
+The core is 173.3 by 218.7 um (37,900 um2, `signoff run signoff/core.toml`). Sixteen C1 units form
+a Latin square with every phase's units symmetric about the centre, the eight C2 units are
+mirrored in two rows beneath, dummies close the array, and the resistor rows are interleaved ABCD
 DCBA. Every group of phase wires has a vss shield between each two wires. The summer pairs are
-split ABBA between their tails. `doc/core_layout.rst` gives the floor plan and the extracted
+split ABBA between their tails. Every signal via has two cuts or more (`make layout` prints the
+count of single cuts, zero). `doc/core_layout.rst` gives the floor plan and the extracted
 coupling between phases.
 
 ## Ports
@@ -142,7 +148,8 @@ with tcllib, the SKY130 kit under `PDK_ROOT` and `signoff`):
 | `make model` | compiles the Verilog-A model into `build/cutwater_image.osdi` |
 | `make picture` | redraws `doc/core_layout.png` from that GDS |
 | `make crossings` | every bench once at each crossing, table in `doc/corners/` |
-| `make findings` | the review's corner cases (rejection at the passives crossings, noise shares, headroom) |
+| `make passives` | image rejection at the two passives crossings with 20 samples, capacitance only and with wire resistance |
+| `make findings` | the review's corner cases (runs `make passives`, then noise shares and headroom) |
 | `make montecarlo` | 200 mismatch samples of irr on the extracted core at each corner |
 | `make fit` | the model bench at the three corners, figures and cards in `doc/model/fit.rst` |
 | `make sweeps` | the model's mixer-error and IM3 records with their transistor checks, in `doc/sweeps.rst` and `doc/sweeps/` |
@@ -157,9 +164,9 @@ at the three corners with their mismatch samples, holds each figure to the locke
 `signoff/cutwater_image.limits.toml` and `signoff/core.limits.toml`, checks the drawn core's DRC,
 LVS and extraction, and plants the faults listed in the configurations. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
-listed in `signoff/pending`, which `make test` prints first. It now holds the replica-follower
-loop of the output node's cmfb (replica_stability_1), which reads 41.9 degrees against 45 on its
-worst sample (Design failures notes).
+listed in `signoff/pending`, which `make test` prints first. It holds no row of the section or the
+core. It lists the two blocks of the specification that are not drawn yet, the biquad and the
+bias (keys `biquad_layout` and `bias_layout`), which the fifth release draws.
 
 ## Layout of the repository
 
