@@ -171,7 +171,9 @@ start again at 13.
      - weak row
      - The model bench prints the largest difference over the whole 3 to 5 MHz curve, both
        curves clipped at 50 dB. The documents call the worst-point figure a fit residual.
-     - row model_curve_agreement (at most 1.5 dB); the resistor case reads 3.13 dB on it.
+     - row model_curve_agreement (at most 1.5 dB); the resistor case reads 3.13 dB on it. On the
+       redrawn core the row first read 2.50 dB at ff_hot, from the resistor strings' body
+       capacitance, and reads 0.064 dB since the model carries it (Design failures).
    * - 15
      - Comparing the model with itself, multiplying instead of dividing by the core gain in the
        k3_summer fit, or flipping the sign of c_input passed every test.
