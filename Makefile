@@ -51,7 +51,7 @@ model:
 
 # Picture of the drawn core for the documentation, not part of make test
 picture: layout
-	$(PYTHON_EXE) layout/core_picture.py build/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/core.gds doc/core_layout.png
 
 # CORNERS CLOSED
 # Long runs outside CI. Each target reruns its simulations and rewrites its tables in

@@ -1,7 +1,10 @@
 core_current: supply current of the core alone (both summer tails) with the section's bias, inputs at 0.9 V
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 
 vdd vdd 0 {vdd}
 venable enable 0 {vdd}

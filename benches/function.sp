@@ -1,7 +1,10 @@
 function: wanted tone at 3.5 MHz and image tone at 4.5 MHz through the whole section
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 * 10 mV per tone on each channel, Q lagging for the wanted tone and leading for the image

@@ -1,7 +1,10 @@
 headroom: VDS - VDSAT of every biased device over the two-tone IM3 waveform
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 * The stimulus and the level setting are those of the im3 bench, so the devices see the

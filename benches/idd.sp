@@ -1,7 +1,10 @@
 idd: supply current with enable high and the inputs at 0.9 V
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,10 @@
 irr: image rejection from 3 to 5 MHz, wanted and image sequences
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 * Q lags I for the wanted sequence and leads it for the image

@@ -1,5 +1,8 @@
 model_biquad: biquad driven at its inputs, at two output loads and with two tones
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 
 .param input_cm=1.4 load=1p tone_low=0 tone_high=0
 

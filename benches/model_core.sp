@@ -1,5 +1,7 @@
 model_core: core driven at its pins by both sequences, single channels and an output current
 .include cells/core.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 
 .param amplitude_i=0.5 amplitude_q=0.5 q_phase=-90 probe=0 tone_low=0 tone_high=0
 

@@ -1,7 +1,10 @@
 model_im3: two tones at 3.8 and 4.2 MHz near 100 mV each at the output, one short transient
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 .param amplitude_low=10m amplitude_high=10m

@@ -1,7 +1,10 @@
 noise: input noise at 4 MHz referred to each channel's own source
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 * KLU gives wrong .noise results

@@ -1,7 +1,10 @@
 noise_shares: output noise of every device at 4 MHz, for the share of each block
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 * KLU gives wrong .noise results

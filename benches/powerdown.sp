@@ -1,7 +1,10 @@
 powerdown: supply current with enable low and the inputs at 0.9 V
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 vdd vdd 0 {vdd}

@@ -1,8 +1,9 @@
 stability: loop gain of the biquad's common-mode and replica-follower loops and of the constant-gm loop, by Tian's method
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
-.include cells/bias.spice
+.include cells/bias_core.spice
 
 * Every loop is opened at a port pair that the wrappers join: int1 and int2 between each cmfb
 * output and the pfet-load gates, rep1 and rep2 at each cmfb's follower gate, bias at the

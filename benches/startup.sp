@@ -1,8 +1,9 @@
 startup: constant-gm reference from the all-off state, four ways in, against a reference with the start-up cut off
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
-.include cells/bias.spice
+.include cells/bias_core.spice
 
 * vdd ramps from supply_start*vdd over ramp, enable from enable_start*vdd over enable_rise,
 * and enable dips to glitch_level*vdd for 20 ns at glitch_at

@@ -1,7 +1,10 @@
 sweep_im3: two tones at 3.8 and 4.2 MHz at a set output level per tone
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 .param level=0.1 amplitude_low=10m amplitude_high=10m

@@ -1,7 +1,10 @@
 sweep_mixer: image rejection from 3 to 5 MHz with mixer gain and phase error on the Q channel
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 * Q lags I for the wanted sequence (-1) and leads it for the image (+1). The mixer's Q LO error

@@ -1,7 +1,10 @@
 wake: 4 MHz tone through the section as enable rises at 1 us
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 .param enable_start={vdd} amplitude=10m

@@ -287,7 +287,7 @@ proc section_im3 {name} {
 proc run_section {deck wrapper transistors cells outputs} {
     set name [file rootname [file tail $deck]]
     foreach {folder prologue dropped} [list model $wrapper \
-            {core polyphase summer biquad cutwater_image gm_cell cmfb bias} transistors $transistors $cells] {
+            {core polyphase summer biquad biquad_loop cutwater_image gm_cell cmfb bias bias_core} transistors $transistors $cells] {
         file mkdir $folder
         prepare $deck [file join $folder $name.sp] $prologue $dropped
         file copy -force .spiceinit [file join $folder .spiceinit]

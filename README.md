@@ -179,8 +179,8 @@ bias (keys `biquad_layout` and `bias_layout`), which the fifth release draws.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: polyphase, summer, core, gm_cell, cmfb, biquad, bias, cutwater_image |
-| `layout/` | `core.tcl`, the Magic script that draws the core, and the picture generator |
+| `cells/` | one block a file: polyphase, summer, core, gm_cell, cmfb, biquad_loop, biquad (the wrapper that joins its split loop pins), bias_core, bias (its wrapper), cutwater_image |
+| `layout/` | `core.tcl`, the Magic script that draws the core, `draw.tcl` with the procedures that every drawn block shares, and the picture generator |
 | `model/` | the Verilog-A model |
 | `benches/` | ngspice decks, one per bench, the mixer and load fixture they share, the model's block runs and the sweep decks |
 | `scripts/` | Tcl: `measure.tcl` (curves, tones, settling, phase margin, overshoot, headroom, noise shares), `post.tcl` (figures of each bench), `model.tcl` and `fit.tcl` (the model bench and its fitting), `sweeps.tcl` (the model records), `ngspice.tcl` (running ngspice and placing the model), `corners.tcl` (tables of the long runs), `datasheet.tcl` (the results tables) and `plots/` (curves) |
