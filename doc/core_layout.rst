@@ -158,6 +158,20 @@ exactly: the extracted core's nulls stop near 51 dB, where the schematic's pass 
 carries the body as cb1 and cb2, Verilog-A model notes). Rejection from 3 to 5 MHz is set at the
 band's edges, far from the nulls, and does not move.
 
+Metal fill
+----------
+
+The core must be kept free of a chip's metal fill. Over the capacitor array m3 covers about 86%
+of the area, and there is no poly, li or m1, so a density fill would place its shapes in the
+gaps between the phase lines and the shields. Each shape would add capacitance to the phases
+near it and not to the others. The top level must draw a fill-blocking marker over the whole
+cell, or a keep-out of its outline, for every layer from poly to m5.
+
+The marker is not drawn inside the cell. Painted there (Magic's fillblock, written as the kit's
+fill-obstruction layers), it also took Magic's extraction of the cell from 2,809 to 608 fF in
+total, because the extractor then dropped most of the capacitance to substrate, and the
+extracted netlist no longer described the core.
+
 Results
 -------
 
