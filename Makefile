@@ -33,7 +33,7 @@ signoff:
 	    if [ -n "$$commit" ] && [ -d $$folder ]; then echo $$commit > $$folder/commit; fi; \
 	done; exit $$status
 
-# Drawn core, rebuilt from its script every time
+# Drawn core and biquad, rebuilt from their scripts every time
 layout:
 	@mkdir -p build
 	@rm -f build/core.gds
@@ -43,6 +43,13 @@ layout:
 	@test -s build/core.gds || { echo "layout: build/core.gds was not written"; exit 1; }
 	@grep "single via cuts" build/core_layout.log || { echo "layout: no count of single via cuts"; exit 1; }
 	@grep -q "^core: 0 single via cuts" build/core_layout.log || { echo "layout: signal vias with a single cut"; exit 1; }
+	@rm -f build/biquad_loop.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad.tcl > build/biquad_layout.log 2>&1 \
+	    || { tail -20 build/biquad_layout.log; exit 1; }
+	@if grep -q "Error parsing" build/biquad_layout.log; then grep -A3 "Error parsing" build/biquad_layout.log; exit 1; fi
+	@test -s build/biquad_loop.gds || { echo "layout: build/biquad_loop.gds was not written"; exit 1; }
+	@grep "single via cuts" build/biquad_layout.log || { echo "layout: no count of single via cuts"; exit 1; }
+	@grep -q "^biquad_loop: 0 single via cuts" build/biquad_layout.log || { echo "layout: signal vias with a single cut"; exit 1; }
 
 # Verilog-A model of the section, compiled for ngspice
 model:

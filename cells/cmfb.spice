@@ -24,7 +24,8 @@ xreplica sum_drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w={3.2*load} l=0.5 nf={
 * The MIM sets the dominant pole of the replica-follower loop, and the resistor in series
 * puts a zero near 110 MHz, about twice the crossover. Without the zero, the lag of the
 * output node's common-mode path and of the follower left node 1 at 42 to 43 degrees.
-xcomp comp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={8*load}
+xcomp_a comp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={4*load}  $ two units, because the kit draws no side over 30 um
+xcomp_b comp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={4*load}
 xrcomp sum_drive comp vss sky130_fd_pr__res_high_po_0p69 l={20/load}  $ 3.7 kOhm at load 3
 
 * LEVEL SHIFT
