@@ -307,6 +307,20 @@ proc gm_cell {name x0 scale degeneration nets load_y} {
     riser [dict get $nets pgate] $x0 $pgate_y
 }
 
+# Power-down switch on the vdd row: the drain leaves through a jog across the
+# ring, because a via pad on the strip would reach the source strip
+proc switch_device {name x vdd_y en_y} {
+    set switch_y [expr {$vdd_y - 1.155}]
+    set drain_y [expr {$vdd_y - 1.1}]
+    mos $name p $x $switch_y 1 0.15 1
+    strip_to_ring $name 0
+    rect m1 [expr {$x + 0.105}] [expr {$drain_y - 0.2}] [expr {$x + 1.64}] [expr {$drain_y + 0.2}]
+    via [expr {$x + 1.45}] $drain_y m1 m2 v
+    rect m1 [expr {$x - 0.19}] [expr {$en_y - 0.35}] [expr {$x + 0.19}] [expr {$switch_y - 0.6}]
+    via $x $en_y m1 m2 v
+    return $drain_y
+}
+
 # COMMON-MODE FEEDBACK
 # The sense and reference devices form a cross-coupled quad: sense_p and
 # ref_n on top with their gates up, ref_p and sense_n below with their gates
@@ -520,22 +534,13 @@ proc cmfb {name x0 load nets vdd_y} {
     label_at [dict get $nets pgate] m3 $pgate_x [expr {$vdd_y - 1.5}]
 
     set en_y [expr {$vdd_y - 3.0}]
-    set switch_y [expr {$vdd_y - 1.155}]
-    set drain_y [expr {$vdd_y - 1.1}]
     set en_x [expr {$column + 2.0}]
     set preset_x [expr {$x0 + 7.6}]
     set off_x [expr {$x0 + 11.2}]
-    foreach switch {preset off} x [list $preset_x $off_x] {
-        set device ${name}_$switch
-        mos $device p $x $switch_y 1 0.15 1
-        strip_to_ring $device 0
-        rect m1 [expr {$x + 0.105}] [expr {$drain_y - 0.2}] [expr {$x + 1.64}] [expr {$drain_y + 0.2}]
-        via [expr {$x + 1.45}] $drain_y m1 m2 v
-        rect m1 [expr {$x - 0.19}] [expr {$en_y - 0.35}] [expr {$x + 0.19}] [expr {$switch_y - 0.6}]
-        via $x $en_y m1 m2 v
-    }
+    set drain_y [switch_device ${name}_off $off_x $vdd_y $en_y]
     hwire m2 $drain_y [expr {$off_x + 1.45}] $pgate_x 0.4
     via $pgate_x $drain_y m2 m3 v
+    switch_device ${name}_preset $preset_x $vdd_y $en_y
     vwire m2 [expr {$preset_x + 1.45}] $replica_y $drain_y 0.4
     bus en $en_y $preset_x $en_x
     via $en_x $en_y m2 m3 v
