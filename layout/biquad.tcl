@@ -569,7 +569,8 @@ set gap 1.5
 set cmfb_left 10.6
 set cmfb_right 23.0
 set loop_width [gm_width $loop_scale]
-set input_width [gm_width $input_scale]
+# The input cell's slot also holds the damping pair, 12 um right of its axis
+set input_width [expr {max([gm_width $input_scale], 29.0)}]
 set cmfb_2_x [expr {$cmfb_left + 1.5}]
 set gm_2_x [expr {$cmfb_2_x + $cmfb_right + $gap + $loop_width / 2.0}]
 set gm_in_x [expr {$gm_2_x + ($loop_width + $input_width) / 2.0 + $gap}]
