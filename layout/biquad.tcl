@@ -54,9 +54,8 @@ proc mos {name type x y w l nf} {
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
     }
-    set ring_half [expr {$nf * $pitch / 2.0 + 0.655}]
-    dict set devices $name [dict create type $type x $x y $y w $w l $l nf $nf strips $strips \
-        low $strip_low high [expr {$strip_low + $w}] gate $gate_y ring $ring_y ring_half $ring_half]
+    dict set devices $name [dict create type $type x $x y $y w $w strips $strips \
+        low $strip_low high [expr {$strip_low + $w}] gate $gate_y ring $ring_y]
 }
 
 proc info_of {name key} {
@@ -119,8 +118,8 @@ proc gate_column_below {name bottom} {
     rect m1 [expr {$x - 0.23}] $bottom [expr {$x + 0.23}] [expr {$y - 0.005}]
 }
 
-# Resistor units of the 0p69 generator side by side, 1.17 um apart. The pads
-# are the m1 ends of each unit, the ring bars its guard ring's m1 sides.
+# Resistor units of the 0p69 generator side by side, 1.17 um apart. Top and
+# bottom are the centres of the m1 pads at the ends of each unit.
 proc resistors {name x y length count} {
     global devices
     device $name $x $y sky130_fd_pr__res_high_po_0p69 l $length nx $count viagb 100 viagt 100
@@ -129,15 +128,14 @@ proc resistors {name x y length count} {
         lappend units [expr {$x + ($k - ($count - 1) / 2.0) * 1.17}]
     }
     set reach [expr {$length / 2.0 + 0.9975}]
-    dict set devices $name [dict create x $x y $y units $units top [expr {$y + $reach}] \
-        bottom [expr {$y - $reach}] half [expr {$length / 2.0 + 2.76}] ring_half [expr {($count - 1) * 0.585 + 1.0}]]
+    dict set devices $name [dict create x $x units $units top [expr {$y + $reach}] bottom [expr {$y - $reach}]]
 }
 
 proc unit_x {name k} {
     return [lindex [info_of $name units] $k]
 }
 
-# CHANNEL
+# RISERS
 # Every net that leaves a block rises in m3 to its own m2 track in the channel
 # above the loads. Risers are collected here and drawn once the channel is placed.
 set risers {}
@@ -146,12 +144,12 @@ proc riser {net x y} {
     lappend risers [list $net $x $y]
 }
 
-# Long m2 lines collected by net, so that each is drawn once over its full span
+# An m2 line between two points, named by its net
 proc bus {name y x1 x2 {width 0.4}} {
     hwire m2 $y [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}] $width
 }
 
-# RAILS
+# ROWS
 set nbias_y 8.0
 set vss_y 2.2
 
@@ -177,9 +175,6 @@ proc gm_width {scale} {
     return [expr {2 * max($fingers * 1.29 + 0.7, 6.5)}]
 }
 
-# Local nets of gm_cell, from left to right on the riser columns
-set gm_columns {-6.0 -3.6 -1.2 0.0 1.2 3.6 6.0}
-
 proc gm_cell {name x0 scale degeneration nets load_y} {
     global nbias_y
     set fingers [gm_fingers $scale]
@@ -196,7 +191,7 @@ proc gm_cell {name x0 scale degeneration nets load_y} {
     set out_p [expr {$x0 + 3.6}]
     set in_n [expr {$x0 + 6.0}]
 
-    # tail: even strips are drains, alternately p and n; odd strips are sources
+    # tail, even strips are drains of p and n in turn, odd strips sources
     set tail ${name}_tail
     mos $tail n $x0 [expr {$nbias_y - $tail_width / 2.0 - 0.17}] $tail_width 1 [expr {2 * $fingers}]
     set centre [expr {([info_of $tail low] + [info_of $tail high]) / 2.0}]
@@ -262,7 +257,7 @@ proc gm_cell {name x0 scale degeneration nets load_y} {
     bus in_p $gate_p_y $in_p [expr {$x0 + 4.8}]
     bus in_n $gate_n_y [expr {$x0 - 2.4}] $in_n
 
-    # load: even strips are drains, alternately p and n; odd strips are sources
+    # load, strips as in the tail
     set load ${name}_load
     mos $load p $x0 $load_y $load_width 0.5 [expr {2 * $fingers}]
     set centre [expr {([info_of $load low] + [info_of $load high]) / 2.0}]
@@ -307,7 +302,7 @@ proc gm_cell {name x0 scale degeneration nets load_y} {
     riser [dict get $nets pgate] $x0 $pgate_y
 }
 
-# Power-down switch on the vdd row: the drain leaves through a jog across the
+# Power-down switch on the vdd row. Its drain leaves through a jog across the
 # ring, because a via pad on the strip would reach the source strip
 proc switch_device {name x vdd_y en_y} {
     set switch_y [expr {$vdd_y - 1.155}]
@@ -322,7 +317,7 @@ proc switch_device {name x vdd_y en_y} {
 }
 
 # COMMON-MODE FEEDBACK
-# The sense and reference devices form a cross-coupled quad: sense_p and
+# The sense and reference devices form a cross-coupled quad. sense_p and
 # ref_n on top with their gates up, ref_p and sense_n below with their gates
 # down, so the two sense devices share a centroid with the two references.
 # Each pair's degeneration resistors stand beside it, and their tops lie level
@@ -700,7 +695,7 @@ foreach x [list 0.6 [expr {$right_edge - 0.6}]] {
     vwire m3 $x $vss_y $sheet_low 0.8
 }
 
-# RISERS AND TRACKS
+# TRACKS
 array set span {}
 foreach entry $risers {
     lassign $entry net x y
