@@ -12,15 +12,17 @@ xrd_p outp damp vss sky130_fd_pr__res_high_po_0p69 l=24.55  $ 24 kOhm differenti
 xrd_n damp outn vss sky130_fd_pr__res_high_po_0p69 l=24.55
 
 * INTEGRATING CAPACITORS
-* Units stay under the 30 um side of the kit's generator.
-xc1_p_a outp vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9  $ 2.13 pF a side beside the 1 pF output load
-xc1_p_b outp vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
-xc1_n_a outn vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
-xc1_n_b outn vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
-xc2_p_a mid_p vss sky130_fd_pr__cap_mim_m3_1 w=28.55 l=28.55  $ 3.3 pF a side
-xc2_p_b mid_p vss sky130_fd_pr__cap_mim_m3_1 w=28.55 l=28.55
-xc2_n_a mid_n vss sky130_fd_pr__cap_mim_m3_1 w=28.55 l=28.55
-xc2_n_b mid_n vss sky130_fd_pr__cap_mim_m3_1 w=28.55 l=28.55
+* Units stay under the 30 um side of the kit's generator. Each node's MIMs give up the
+* wiring that the drawn block adds to it (about 0.19 pF on node 1 and 0.21 pF on node 2 a
+* side), so the extracted centre stays at 4 MHz.
+xc1_p_a outp vss sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84  $ 1.91 pF a side beside the 1 pF output load
+xc1_p_b outp vss sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
+xc1_n_a outn vss sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
+xc1_n_b outn vss sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
+xc2_p_a mid_p vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6  $ 3.05 pF a side
+xc2_p_b mid_p vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6
+xc2_n_a mid_n vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6
+xc2_n_b mid_n vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6
 
 * COMMON-MODE FEEDBACK
 xcmfb_1 outp outn vcm_ref pg1_drive sum1_drive sum1_load nbias en vdd vss cmfb load=5  $ node 1 carries four times the load current of node 2

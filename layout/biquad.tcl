@@ -14,8 +14,8 @@ set loop_scale 1.4
 set node1_load 5
 set node2_load 1
 set damping_length 24.55
-set c1_side 22.9
-set c2_side 28.55
+set c1_side 21.84
+set c2_side 27.6
 
 # DEVICES
 # Offsets from a generated transistor's origin, in um. With the gate contacts on
