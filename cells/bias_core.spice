@@ -16,7 +16,15 @@ xk1 fold nbias source vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.
 xk2 fold nbias source vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16
 xk3 fold nbias source vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16
 xk4 fold nbias source vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16
-xrb source vss vss sky130_fd_pr__res_high_po_1p41 l=45.4  $ 10.7 kOhm, 5 uA at tt
+
+* Rb is drawn as four series units in one row between dummies. Every unit
+* brings its own end resistance and its voltage coefficient, so a unit is
+* 10.445 um rather than a quarter of 45.4 um. The string then stays within
+* 0.1% of the single 45.4 um device at tt, ss_cold and ff_hot.
+xrb_1 source rb_1 vss sky130_fd_pr__res_high_po_1p41 l=10.445  $ 10.7 kOhm in all, 5 uA at tt
+xrb_2 rb_1 rb_2 vss sky130_fd_pr__res_high_po_1p41 l=10.445
+xrb_3 rb_2 rb_3 vss sky130_fd_pr__res_high_po_1p41 l=10.445
+xrb_4 rb_3 vss vss sky130_fd_pr__res_high_po_1p41 l=10.445
 
 * The K devices see only 56 mV across Rb, so their DIBL moves the current
 * with vdd. The cascode holds their drains still.
@@ -25,11 +33,20 @@ xcascode loop_drive vcn fold vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 
 * PMOS MIRROR
 * The mirror gates (loop_load) are a port apart from the diode drain (loop_drive)
 * so that a bench can open the constant-gm loop. The parent must join both with inject.
-xmirror_a nbias loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=81.16 ps=81.16  $ wide for VSG at ss_cold
-xmirror_b loop_drive loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* Both sides are four 10 um fingers, interdigitated with the cascode feed in
+* one row as drawn, so that the schematic and the layout use the same model bin.
+xmirror_a_1 nbias loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16  $ 40 um a side, wide for VSG at ss_cold
+xmirror_a_2 nbias loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmirror_a_3 nbias loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmirror_a_4 nbias loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmirror_b_1 loop_drive loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmirror_b_2 loop_drive loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmirror_b_3 loop_drive loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmirror_b_4 loop_drive loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * CASCODE BIAS
-xcn_feed vcn loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ half unit
+xcn_feed_1 vcn loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16  $ half a mirror side, two fingers at the centre of its row
+xcn_feed_2 vcn loop_load vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xcn_diode vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=2 ps=2  $ about 0.9 V
 
 * START-UP
