@@ -33,7 +33,7 @@ signoff:
 	    if [ -n "$$commit" ] && [ -d $$folder ]; then echo $$commit > $$folder/commit; fi; \
 	done; exit $$status
 
-# Drawn core, rebuilt from its script every time
+# Drawn core and bias, rebuilt from their scripts every time
 layout:
 	@mkdir -p build
 	@rm -f build/core.gds
@@ -43,6 +43,13 @@ layout:
 	@test -s build/core.gds || { echo "layout: build/core.gds was not written"; exit 1; }
 	@grep "single via cuts" build/core_layout.log || { echo "layout: no count of single via cuts"; exit 1; }
 	@grep -q "^core: 0 single via cuts" build/core_layout.log || { echo "layout: signal vias with a single cut"; exit 1; }
+	@rm -f build/bias_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl > build/bias_layout.log 2>&1 \
+	    || { tail -20 build/bias_layout.log; exit 1; }
+	@if grep -q "Error parsing" build/bias_layout.log; then grep -A3 "Error parsing" build/bias_layout.log; exit 1; fi
+	@test -s build/bias_core.gds || { echo "layout: build/bias_core.gds was not written"; exit 1; }
+	@grep "single via cuts" build/bias_layout.log || { echo "layout: no count of single via cuts in the bias"; exit 1; }
+	@grep -q "^bias_core: 0 single via cuts" build/bias_layout.log || { echo "layout: bias signal vias with a single cut"; exit 1; }
 
 # Verilog-A model of the section, compiled for ngspice
 model:

@@ -19,12 +19,12 @@ xk4 fold nbias source vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.
 
 * Rb is drawn as four series units in one row between dummies. Every unit
 * brings its own end resistance and its voltage coefficient, so a unit is
-* 10.445 um rather than a quarter of 45.4 um. The string then stays within
-* 0.1% of the single 45.4 um device at tt, ss_cold and ff_hot.
-xrb_1 source rb_1 vss sky130_fd_pr__res_high_po_1p41 l=10.445  $ 10.7 kOhm in all, 5 uA at tt
-xrb_2 rb_1 rb_2 vss sky130_fd_pr__res_high_po_1p41 l=10.445
-xrb_3 rb_2 rb_3 vss sky130_fd_pr__res_high_po_1p41 l=10.445
-xrb_4 rb_3 vss vss sky130_fd_pr__res_high_po_1p41 l=10.445
+* 10.45 um rather than a quarter of 45.4 um. The string then stays within
+* 0.2% of the single 45.4 um device at tt, ss_cold and ff_hot.
+xrb_1 source rb_1 vss sky130_fd_pr__res_high_po_1p41 l=10.45  $ 10.7 kOhm in all, 5 uA at tt
+xrb_2 rb_1 rb_2 vss sky130_fd_pr__res_high_po_1p41 l=10.45
+xrb_3 rb_2 rb_3 vss sky130_fd_pr__res_high_po_1p41 l=10.45
+xrb_4 rb_3 vss vss sky130_fd_pr__res_high_po_1p41 l=10.45
 
 * The K devices see only 56 mV across Rb, so their DIBL moves the current
 * with vdd. The cascode holds their drains still.
