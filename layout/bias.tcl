@@ -137,8 +137,9 @@ set pullup_x 26.0
 # Resistor rows
 set resistor_pitch 1.89
 set rb_x 32.995
-set rb_y 7.8
+# The Rb row hangs from its top heads on the source track
 set rb_length 10.45
+set rb_y [expr {15.075 - $rb_length / 2.0 - 2.05}]
 set replica_x 46.195
 set replica_y 13.0
 set replica_length 20.5
