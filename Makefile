@@ -56,9 +56,10 @@ model:
 	@mkdir -p build
 	openvaf model/cutwater_image.va -o build/cutwater_image.osdi
 
-# Picture of the drawn core for the documentation, not part of make test
+# Pictures of the drawn core and bias for the documentation, not part of make test
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/bias_core.gds doc/bias_layout.png
 
 # CORNERS CLOSED
 # Long runs outside CI. Each target reruns its simulations and rewrites its tables in

@@ -201,7 +201,7 @@ hwire m2 $kick_y [expr {$ref_x + 0.445}] 10.55 0.3
 hwire m2 $row1_vss_y [lindex $nfet_ring 0] $row_end 0.3
 hwire m2 $row2_vss_y [lindex $nfet_ring 0] $row_end 0.3
 foreach y [list $row1_vss_y $row2_vss_y] {
-    tie [lindex $nfet_ring 0] $y m1 m2
+    via [lindex $nfet_ring 0] $y m1 m2 v
 }
 
 # CASCODE
@@ -330,7 +330,7 @@ set rb_ring [list [expr {$rb_x - 5.995}] [expr {$rb_x + 5.995}]]
 set replica_ring [list [expr {$replica_x - 5.995}] [expr {$replica_x + 5.995}]]
 hwire m2 $strap_y [lindex $nfet_ring 2] [lindex $replica_ring 1] 0.4
 foreach x [concat [lindex $nfet_ring 2] $rb_ring $replica_ring] {
-    tie $x $strap_y m1 m2
+    via $x $strap_y m1 m2 v
 }
 
 # SMALL PFETS
@@ -369,7 +369,7 @@ foreach y [list $mirror_a_y $mirror_b_y $mirror_c_y] {
 }
 hwire m2 $mirror_vdd_y [lindex $nwell_ring 0] [lindex $nwell_ring 2] 0.3
 foreach x [list [lindex $nwell_ring 0] [lindex $nwell_ring 2]] {
-    tie $x $mirror_vdd_y m1 m2
+    via $x $mirror_vdd_y m1 m2 v
 }
 
 # Gates of the ten active fingers in one m1 bar along their upper contacts;
