@@ -111,6 +111,12 @@ set small_p_y 32.0
 set small_p_gate_y 30.4
 set inverter_x {2.2 4.6 7.0}
 set inverter_drain_x {3.15 5.55 7.95}
+set off_kick_x 9.355
+set start_x 12.635
+set off_nbias_x 15.915
+set off_vcn_x 18.445
+set diode_x 21.725
+set off_loop_x 9.4
 
 # Channel tracks between the nfet ring and the well, in m2
 set vcm_ref_track 24.2
@@ -120,7 +126,6 @@ set enb_track 25.8
 # Mirror and well
 set mirror_x 27.7
 set mirror_y 39.6
-set mirror_pitch 4.29
 set nwell_ring {0.8 29.6 54.6 46.6}
 set mirror_c_y [expr {$mirror_y - 3.6}]
 set mirror_b_y [expr {$mirror_y - 1.2}]
@@ -128,21 +133,25 @@ set mirror_a_y [expr {$mirror_y + 1.2}]
 set mirror_vdd_y [expr {$mirror_y + 3.6}]
 
 # Vertical runs in m3
-set nbias_x 16.91
+set nbias_x [drain_x $off_nbias_x 0.5]
 set loop_drive_x [strip_x $cascode_x 1 1 1]
 set vcn_x 21.0
 set vcm_ref_x [strip_x $pair_x 0.5 1 1]
+set vcm_ref_via_y 17.0
 set pullup_x 26.0
 
 # Resistor rows
 set resistor_pitch 1.89
 set rb_x 32.995
+set rb_first_x [expr {$rb_x - 1.5 * $resistor_pitch}]
 # The Rb row hangs from its top heads on the source track
+set rb_head_top 15.075
 set rb_length 10.45
-set rb_y [expr {15.075 - $rb_length / 2.0 - 2.05}]
+set rb_y [expr {$rb_head_top - $rb_length / 2.0 - 2.05}]
 set replica_x 46.195
 set replica_y 13.0
 set replica_length 20.5
+set replica_vdd_y 24.9
 
 # REFERENCE ARRAY
 # The unit reference sits between the four K devices in the upper row, and the
@@ -179,7 +188,7 @@ via [expr {$ref_x - 0.645}] $row1_vss_y m1 m2 v
 via [expr {$ref_x - 0.645}] $row2_vss_y m1 m2 v
 via [expr {$ref_x + 0.645}] $kick_y m1 m2 v
 
-# Dummies: both strips and the outer gate contact on the row's vss track
+# Both strips and the outer gate contact of each dummy on the row's vss track
 foreach row {0 1} side {1 -1} vss_y [list $row1_vss_y $row2_vss_y] {
     set y [lindex $row_y $row]
     foreach column {0 6} {
@@ -194,10 +203,9 @@ foreach row {0 1} side {1 -1} vss_y [list $row1_vss_y $row2_vss_y] {
 
 set first_left [expr {[lindex $column_x 1] - 0.645}]
 set row_end [expr {[lindex $column_x 6] + 0.845}]
-hwire m2 $source_y [expr {$first_left - 0.2}] [expr {$rb_x - 2.835}] 0.3
+hwire m2 $source_y [expr {$first_left - 0.2}] $rb_first_x 0.3
 hwire m2 $fold_y [expr {$first_left + 1.09}] [expr {$cascode_x - 0.445}] 0.3
 hwire m2 $tail_y [expr {$first_left + 1.09}] [expr {$pair_x - 0.2}] 0.3
-hwire m2 $kick_y [expr {$ref_x + 0.445}] 10.55 0.3
 hwire m2 $row1_vss_y [lindex $nfet_ring 0] $row_end 0.3
 hwire m2 $row2_vss_y [lindex $nfet_ring 0] $row_end 0.3
 foreach y [list $row1_vss_y $row2_vss_y] {
@@ -216,7 +224,7 @@ via $cascode_x $cascode_gate_y m1 m2
 # it to a second contact of two cuts stacked along the finger.
 mos xrep_pair $pair_x $pair_y sky130_fd_pr__nfet_01v8_lvt 18 0.5
 via [strip_x $pair_x 0.5 1 0] $tail_y m1 m2 v
-via $vcm_ref_x 17.0 m1 m3 v
+via $vcm_ref_x $vcm_ref_via_y m1 m3 v
 set pad [gate_y $pair_y 18 1 n]
 rect poly [expr {$pair_x - 0.25}] [expr {$pad - 0.12}] [expr {$pair_x + 0.25}] [expr {$pad + 1.33}]
 rect pc [expr {$pair_x - 0.085}] [expr {$pad + 0.48}] [expr {$pair_x + 0.085}] [expr {$pad + 0.99}]
@@ -235,11 +243,6 @@ foreach name {inv1_n inv2_n inv3_n} x $inverter_x w {0.42 1 1} {
     rect m1 [expr {$right - 0.115}] [expr {$small_n_y - 0.21}] $drain [expr {$small_n_y + 0.21}]
     via $drain $small_n_y m1 m2 v
 }
-set off_kick_x 9.355
-set start_x 12.635
-set off_nbias_x 15.915
-set off_vcn_x 18.445
-set diode_x 21.725
 small xoff_kick $off_kick_x $small_n_y sky130_fd_pr__nfet_01v8 0.42 0.5 n $ring_top $small_n_gate_y
 small xstart $start_x $small_n_y sky130_fd_pr__nfet_01v8 0.42 2 n $ring_top $small_n_gate_y
 small xoff_nbias $off_nbias_x $small_n_y sky130_fd_pr__nfet_01v8 2 0.5 n $ring_top $small_n_gate_y
@@ -313,14 +316,14 @@ set rb_units [resistor_row xrb $rb_x $rb_y $rb_length]
 foreach from {1 2 3 4} end {-1 1 -1 1} {
     join_heads $rb_units $rb_y $rb_length $from $end
 }
-via [lindex $rb_units 1] $source_y m1 m2 v
+via $rb_first_x $source_y m1 m2 v
 
 set replica_units [resistor_row xrep $replica_x $replica_y $replica_length]
 foreach from {1 2 3} end {-1 1 -1} {
     join_heads $replica_units $replica_y $replica_length $from $end
 }
-via [lindex $replica_units 1] 24.9 m1 m3 v
-vwire m3 [lindex $replica_units 1] 24.9 [lindex $nwell_ring 1] 0.3
+via [lindex $replica_units 1] $replica_vdd_y m1 m3 v
+vwire m3 [lindex $replica_units 1] $replica_vdd_y [lindex $nwell_ring 1] 0.3
 via [lindex $replica_units 1] [lindex $nwell_ring 1] m1 m3
 via [lindex $replica_units 4] $vcm_ref_track m1 m2 v
 
@@ -342,7 +345,6 @@ foreach name {inv1_p inv2_p inv3_p} x $inverter_x w {0.84 2 2} {
     rect m1 [expr {$right - 0.115}] [expr {$small_p_y - 0.42}] $drain [expr {$small_p_y + 0.42}]
     via $drain $small_p_y m1 m2 v
 }
-set off_loop_x 9.4
 small xoff_loop $off_loop_x $small_p_y sky130_fd_pr__pfet_01v8 1 0.35 p $ring_bottom $small_p_gate_y
 small xpullup $pullup_x $small_p_y sky130_fd_pr__pfet_01v8 0.55 20 p $ring_bottom $small_p_gate_y
 
@@ -362,8 +364,6 @@ array set strip_track [list vdd $mirror_vdd_y a $mirror_a_y b $mirror_b_y c $mir
 for {set k 0} {$k < 13} {incr k} {
     via [strip_x $mirror_x 4 12 $k] $strip_track([lindex $strip_net $k]) m1 m2 v
 }
-set mirror_left [strip_x $mirror_x 4 12 0]
-set mirror_right [strip_x $mirror_x 4 12 12]
 foreach y [list $mirror_a_y $mirror_b_y $mirror_c_y] {
     hwire m2 $y [expr {[strip_x $mirror_x 4 12 2] - 0.2}] [expr {[strip_x $mirror_x 4 12 10] + 0.2}] 0.3
 }
@@ -372,8 +372,8 @@ foreach x [list [lindex $nwell_ring 0] [lindex $nwell_ring 2]] {
     via $x $mirror_vdd_y m1 m2 v
 }
 
-# Gates of the ten active fingers in one m1 bar along their upper contacts;
-# the dummies' lower contacts go to their outer source strips.
+# Gates of the ten active fingers meet in one m1 bar along their upper
+# contacts. The dummies' lower contacts go to their outer source strips.
 set bar_y [gate_y $mirror_y 10 1 p]
 hwire m1 $bar_y [expr {[strip_x $mirror_x 4 12 1] + 0.165}] [expr {[strip_x $mirror_x 4 12 11] - 0.165}] 0.23
 set dummy_pad [gate_y $mirror_y 10 -1 p]
@@ -442,7 +442,7 @@ vwire m3 $vcn_x $small_n_y $mirror_c_y 0.3
 
 # vcm_ref from the replica pair to the last replica unit
 via $vcm_ref_x $vcm_ref_track m2 m3 v
-vwire m3 $vcm_ref_x 17.0 $vcm_ref_track 0.3
+vwire m3 $vcm_ref_x $vcm_ref_via_y $vcm_ref_track 0.3
 hwire m2 $vcm_ref_track $vcm_ref_x [lindex $replica_units 4] 0.3
 
 # PORTS
