@@ -102,9 +102,9 @@ xbench diff_i diff_q enable outp outn vdd 0 section
 .save @m.xbench.xdut.xbias.xcore.xk3.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xk3.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xbench.xdut.xbias.xcore.xk4.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xk4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xbench.xdut.xbias.xcore.xcascode.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xbench.xdut.xbias.xcore.xmirror_a.msky130_fd_pr__pfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xmirror_a.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xbench.xdut.xbias.xcore.xmirror_b.msky130_fd_pr__pfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xmirror_b.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xbench.xdut.xbias.xcore.xcn_feed.msky130_fd_pr__pfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xcn_feed.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xbench.xdut.xbias.xcore.xmirror_a_1.msky130_fd_pr__pfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xmirror_a_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xbench.xdut.xbias.xcore.xmirror_b_1.msky130_fd_pr__pfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xmirror_b_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xbench.xdut.xbias.xcore.xcn_feed_1.msky130_fd_pr__pfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xcn_feed_1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xbench.xdut.xbias.xcore.xcn_diode.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xcn_diode.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xbench.xdut.xbias.xcore.xsense.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xsense.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xbench.xdut.xbias.xcore.xstart.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xdut.xbias.xcore.xstart.msky130_fd_pr__nfet_01v8[vdsat]
