@@ -33,23 +33,23 @@ signoff:
 	    if [ -n "$$commit" ] && [ -d $$folder ]; then echo $$commit > $$folder/commit; fi; \
 	done; exit $$status
 
-# Drawn core and biquad, rebuilt from their scripts every time
+# Drawn blocks, rebuilt from their scripts every time. Each script prints its count of
+# single via cuts on signal nets, which must be zero.
+define draw
+	@rm -f build/$(2).gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$(1).tcl > build/$(1)_layout.log 2>&1 \
+	    || { tail -20 build/$(1)_layout.log; exit 1; }
+	@if grep -q "Error parsing" build/$(1)_layout.log; then grep -A3 "Error parsing" build/$(1)_layout.log; exit 1; fi
+	@test -s build/$(2).gds || { echo "layout: build/$(2).gds was not written"; exit 1; }
+	@grep "single via cuts" build/$(1)_layout.log || { echo "layout: no count of single via cuts in $(2)"; exit 1; }
+	@grep -q "^$(2): 0 single via cuts" build/$(1)_layout.log || { echo "layout: signal vias of $(2) with a single cut"; exit 1; }
+endef
+
 layout:
 	@mkdir -p build
-	@rm -f build/core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/core_layout.log 2>&1 \
-	    || { tail -20 build/core_layout.log; exit 1; }
-	@if grep -q "Error parsing" build/core_layout.log; then grep -A3 "Error parsing" build/core_layout.log; exit 1; fi
-	@test -s build/core.gds || { echo "layout: build/core.gds was not written"; exit 1; }
-	@grep "single via cuts" build/core_layout.log || { echo "layout: no count of single via cuts"; exit 1; }
-	@grep -q "^core: 0 single via cuts" build/core_layout.log || { echo "layout: signal vias with a single cut"; exit 1; }
-	@rm -f build/biquad_loop.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad.tcl > build/biquad_layout.log 2>&1 \
-	    || { tail -20 build/biquad_layout.log; exit 1; }
-	@if grep -q "Error parsing" build/biquad_layout.log; then grep -A3 "Error parsing" build/biquad_layout.log; exit 1; fi
-	@test -s build/biquad_loop.gds || { echo "layout: build/biquad_loop.gds was not written"; exit 1; }
-	@grep "single via cuts" build/biquad_layout.log || { echo "layout: no count of single via cuts"; exit 1; }
-	@grep -q "^biquad_loop: 0 single via cuts" build/biquad_layout.log || { echo "layout: signal vias with a single cut"; exit 1; }
+	$(call draw,core,core)
+	$(call draw,biquad,biquad_loop)
+	$(call draw,bias,bias_core)
 
 # Verilog-A model of the section, compiled for ngspice
 model:
@@ -60,6 +60,7 @@ model:
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/core.gds doc/core_layout.png
 	$(PYTHON_EXE) layout/picture.py build/biquad_loop.gds doc/biquad_layout.png
+	$(PYTHON_EXE) layout/picture.py build/bias_core.gds doc/bias_layout.png
 
 # CORNERS CLOSED
 # Long runs outside CI. Each target reruns its simulations and rewrites its tables in
