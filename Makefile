@@ -75,7 +75,7 @@ PASSIVES := ff_rc_high ss_rc_low
 PASSIVES_RC_CONFIG := corners/passives_rc.toml
 NOISE_CORNERS := tt ss_cold ff_hot ff_rc_high
 HEADROOM_CORNERS := tt ss_cold ff_hot ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low ss_rc_low_1v98
-MC_CONFIG ?= signoff/core.toml
+MC_CONFIG ?= signoff/cutwater_image.toml
 MC_CORNERS := tt ss_cold ff_hot
 MC_SAMPLES := 200
 
@@ -138,6 +138,8 @@ clean:
 # and the datasheet's plots. The plots run their benches again and are not part of CI.
 RUN_FOLDER ?= build/signoff/cutwater_image
 CORE_RUN_FOLDER ?= build/signoff/core
+BIQUAD_RUN_FOLDER ?= build/signoff/biquad
+BIAS_RUN_FOLDER ?= build/signoff/bias
 PLOT_CONFIG := scripts/plots/plots.toml
 PLOT_CORNERS := tt ss_cold ff_hot
 SWEEPS := doc/sweeps/mixer_gain.csv doc/sweeps/mixer_phase.csv doc/sweeps/im3_model.csv doc/sweeps/im3_section.csv
@@ -146,6 +148,7 @@ SWEEPS := doc/sweeps/mixer_gain.csv doc/sweeps/mixer_phase.csv doc/sweeps/im3_mo
 
 datasheet:
 	tclsh scripts/datasheet.tcl -section $(CONFIG) $(RUN_FOLDER) -core signoff/core.toml $(CORE_RUN_FOLDER) \
+	    -biquad signoff/biquad.toml $(BIQUAD_RUN_FOLDER) -bias signoff/bias.toml $(BIAS_RUN_FOLDER) \
 	    -rst doc/datasheet.rst -markdown README.md
 
 plot_tool:

@@ -313,7 +313,8 @@ proc ::corners::generated {target} {
 proc ::corners::netlist_of {log} {
     variable drawn
     foreach line [read_lines $log] {
-        if {[string match "Not a sign-off. Extracted netlists;*" $line]} {
+        if {[string match "Not a sign-off. Extracted netlists;*" $line]
+                || [string match "Not a sign-off. Configured netlists;*" $line]} {
             return "extracted layout"
         }
         if {[regexp {^Not a sign-off\. Schematic of ([^;]+);} $line -> listed]} {

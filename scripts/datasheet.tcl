@@ -8,10 +8,13 @@ namespace eval ::datasheet {
         min number  max number  samples count  corners strings  stretch boolean
     }
     # What each configuration's benches simulate, and the netlist word that signoff writes for it.
-    # Both whole-section decks place the drawn core between the schematic biquad and bias.
+    # The section's decks run on the three drawn blocks. Each block's own configuration places
+    # it between the schematics of the other two.
     variable roles {
-        section {netlist schematic label {} source "extracted core, schematic biquad and bias"}
+        section {netlist layout label {} source "three extracted blocks"}
         core    {netlist layout label "core configuration" source "extracted core, schematic biquad and bias"}
+        biquad  {netlist layout label "biquad configuration" source "extracted biquad, schematic core and bias"}
+        bias    {netlist layout label "bias configuration" source "extracted bias, schematic core and biquad"}
     }
     # sources of the model bench's rows: a difference from the transistors, or the model alone
     variable model_sources {
@@ -525,13 +528,13 @@ proc ::datasheet::generate {configurations root rst markdown} {
 }
 
 proc ::datasheet::main {arguments} {
-    set usage "usage: datasheet.tcl -section CONFIG RUN -core CONFIG RUN -rst FILE -markdown FILE ?-root DIRECTORY?"
+    set usage "usage: datasheet.tcl -section CONFIG RUN ?-core CONFIG RUN? ?-biquad CONFIG RUN? ?-bias CONFIG RUN? -rst FILE -markdown FILE ?-root DIRECTORY?"
     set configurations {}
     set options [dict create root .]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            -section - -core {
+            -section - -core - -biquad - -bias {
                 if {[llength $arguments] < 2} {
                     puts stderr $usage
                     return 2

@@ -139,6 +139,12 @@ test netlist_of-extracted {a run of extracted netlists alone} -body {
     removeFile run.log
 } -result {extracted layout}
 
+test netlist_of-configured {a run with every listed block drawn is an extracted run} -body {
+    corners::netlist_of [makeFile "Not a sign-off. Configured netlists; runs in x/spec\n" run.log]
+} -cleanup {
+    removeFile run.log
+} -result {extracted layout}
+
 test netlist_of-silent {a log that does not say which netlist ran fails} -body {
     corners::netlist_of [makeFile "row irr, met: 28.5 dB\n" run.log]
 } -cleanup {

@@ -7,7 +7,8 @@ source [file join $root scripts plots prepare.tcl]
 configure {*}$argv
 
 set cases [file join $root tests cases]
-set section_source "extracted core, schematic biquad and bias"
+set section_source "three extracted blocks"
+set core_source "extracted core, schematic biquad and bias"
 
 proc write_file {path text} {
     file mkdir [file dirname $path]
@@ -202,8 +203,15 @@ test source-model {a model row names the model, another row what its bench simul
          [lindex [datasheet::row_cells [spec min 25 figure model.irr_model_db] {} section missed] 5] \
          [lindex [datasheet::row_cells [spec min 25 corners tt] [entries tt 28.5] core met] 5] \
          [lindex [datasheet::row_cells [spec min 25 corners tt] [entries tt 28.5] core met] 0]
-} -result [list "model against transistors" "Verilog-A model fitted at the corner" $section_source \
+} -result [list "model against transistors" "Verilog-A model fitted at the corner" $core_source \
     "a figure (row, core configuration)"]
+
+test source-blocks {the biquad's and the bias's own rows name their configuration and netlists} -body {
+    list [lrange [datasheet::row_cells [spec min 45 corners tt] [entries tt 68.2] biquad met] 0 0] \
+         [lindex [datasheet::row_cells [spec min 45 corners tt] [entries tt 68.2] biquad met] 5] \
+         [lrange [datasheet::row_cells [spec max 1 corners tt] [entries tt 0.57] bias met] 0 0] \
+         [lindex [datasheet::row_cells [spec max 1 corners tt] [entries tt 0.57] bias met] 5]
+} -result {{{a figure (row, biquad configuration)}} {extracted biquad, schematic core and bias} {{a figure (row, bias configuration)}} {extracted bias, schematic core and biquad}}
 
 test figure_text {four significant figures, no exponent} -body {
     list [datasheet::figure_text 28.4719 dB] [datasheet::figure_text -46.0727 dBc] \
@@ -226,9 +234,9 @@ test table_rows-known {rows of the cases, with the status that each run gave} -b
 
 test table_rows-source-run {source of each row, and its run named by the commit in its folder} -body {
     lsort -unique [lmap row [datasheet::table_rows [case_configurations] $root] {lrange $row 5 6}]
-} -result [list [list $section_source "release run of commit 7654321"] \
+} -result [lsort -unique [list [list $core_source "release run of commit 7654321"] \
                 [list $section_source "signoff run of commit 1234567"] \
-                [list "model against transistors" "signoff run of commit 1234567"]]
+                [list "model against transistors" "signoff run of commit 1234567"]]]
 
 # RUN FOLDER
 
@@ -335,7 +343,7 @@ test read_figures-missing {a missing values.csv fails} -body {
 } -returnCodes error -match glob -result {*no file*values.csv*}
 
 test read_figures-garbled {a garbled number fails} -body {
-    values_rows "row,where,value,unit,netlist\ngain,tt,16.7x,dB,schematic\n"
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7x,dB,layout\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*bad number*}
@@ -347,37 +355,39 @@ test read_figures-short-line {a line of four fields fails} -body {
 } -returnCodes error -match glob -result {*4 fields*}
 
 test read_figures-where {a place that is not a corner or a sample fails} -body {
-    values_rows "row,where,value,unit,netlist\ngain,tt sample,16.7,dB,schematic\n"
+    values_rows "row,where,value,unit,netlist\ngain,tt sample,16.7,dB,layout\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*place 'tt sample'*}
 
 test read_figures-twice {a row given twice at one place fails} -body {
-    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB,schematic\ngain,tt,16.9,dB,schematic\n"
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB,layout\ngain,tt,16.9,dB,layout\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*twice*}
 
 test read_figures-unit {a unit other than the row's fails} -body {
-    values_rows "row,where,value,unit,netlist\nnoise,tt,38.3,uV/rtHz,schematic\n"
+    values_rows "row,where,value,unit,netlist\nnoise,tt,38.3,uV/rtHz,layout\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*uV/rtHz*nV/rtHz*}
 
 test read_figures-netlist {a section figure from another netlist fails, since the source would be wrong} -body {
-    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB,layout\n"
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB,schematic\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
-} -returnCodes error -match glob -result {*netlist 'layout'*}
+} -returnCodes error -match glob -result {*netlist 'schematic'*}
 
+# Both configurations run on extracted layout, so the swap shows in the rows that the core's
+# values lack and the run calls met.
 test read_figures-swapped {values of another configuration fail} -body {
     values_rows [read_file [file join $cases datasheet_core_run spec values.csv]]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
-} -returnCodes error -match glob -result {*netlist 'layout'*}
+} -returnCodes error -match glob -result {*figures say otherwise*}
 
 test read_figures-no-row {values that share no row with the configuration fail} -body {
-    values_rows "row,where,value,unit,netlist\nfunction,tt,31.1,dB,schematic\n"
+    values_rows "row,where,value,unit,netlist\nfunction,tt,31.1,dB,layout\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*no row of its configuration*}
