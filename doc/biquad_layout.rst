@@ -23,7 +23,7 @@ capacitors fill the upper part of the cell.
   the bottom: pg2_load, pg1_load, en, vcm_ref, mid_n, mid_p, outn, outp.
 - The damping pair (two res_high_po_0p69 units of 24.55 um) stands in the input cell's slot
   under its load, with the units joined at the bottom (damp) and each top on one output.
-- C1 (22.9 um units) and C2 (28.55 um units) form two rows of four above the channel. Every
+- C1 (21.84 um units) and C2 (27.6 um units) form two rows of four above the channel. Every
   top plate drops to its track in m4, and the C2 drops pass between the C1 units.
 
 The band is as tall as cmfb_2's degeneration units (60 um) and cmfb_1's right column (sink,
@@ -95,15 +95,20 @@ separate, and the parent (``biquad``) joins them.
 Schematic changes for LVS
 -------------------------
 
-Two changes keep the schematic in step with the drawing.
+Two changes keep the schematic in step with the drawing, and a third re-centres the biquad on
+its extraction.
 
 - Each transconductor side (xpair_p, xpair_n) has nf=2, because it is drawn as two separate
   halves. The model then sees the halves' finger width.
 - Each cmfb's compensation MIM is split into xcomp_a and xcomp_b (w = 8 um, l = 4*load um),
   because the kit's generator draws no side over 30 um.
+- The integrating MIMs give up the wiring that the drawn block adds, about 0.19 pF a side on the
+  output node and 0.21 pF on the middle node (units of 21.84 and 27.6 um for 22.9 and 28.55 um).
+  With the first drawing the extracted centre fell from 4.03 to 3.80 MHz at tt; it now reads
+  4.04 MHz (the model bench's fit of the extracted biquad).
 
 We ran ``signoff sim signoff/cutwater_image.toml stability noise gain --corner tt --samples 0``
-before and after the change, on the schematic biquad.
+before and after the first two changes, on the schematic biquad.
 
 .. list-table::
    :header-rows: 1

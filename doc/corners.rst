@@ -8,10 +8,9 @@ Each target simulates again and rewrites its own tables in ``doc/corners/``, whi
 below. Each table names the commands that made it and the netlist that they simulated, so a table
 always shows the last run of the circuit as it then stood.
 
-The runs recorded here simulate the drawn core as extracted (capacitance only) with the schematic
-biquad and bias around it, as every whole-section bench of CI does. ``make montecarlo`` runs the
-core's own configuration, which holds the extracted core between the schematic bias and biquad.
-Each target builds the layout first.
+The runs recorded here simulate the three drawn blocks (core, biquad and bias) as extracted
+(capacitance only), as every whole-section bench of CI does, with estimated wire loads on the
+routes between them. Each target builds the layout first.
 
 Crossings
 ---------
@@ -80,15 +79,58 @@ and judges each row with signoff.
 
 Every row of the specification is met at every crossing, and no block stopped working there, so
 no case needed a mended block or a row of its own beyond the nominal rows above. The one figure
-over its limit is the supply current at ff_85c_1v62, 0.864 mA against the 0.8 mA that the
+over its limit is the supply current at ff_85c_1v62, 0.869 mA against the 0.8 mA that the
 specification states at 1.8 V and 27 C. The constant-gm reference sets its current as 1/R², and
 there the poly resistors are at their low end. At ff_rc_high, the same transistors with high
-resistors, the section draws 0.607 mA. The closest figures of the rows that must hold are the input noise at ff_rc_high
-(42.4 against 45 nV/rtHz, and above the design's own goal of 42 by 0.4), IM3 at ss_rc_low_1v98
-(-46.6 against -36 dBc) and the function rejection at ff_85c_1v62 (28.8 against 25 dB). The
-common-mode overshoot at wake reaches 13.9% at ff_85c_1v62 and 12.8% at ss_85c_1v62 and stays
-under 3% at the other crossings (limit 20%). The replica-follower loops keep at least 70.4 and
-76.9 degrees and the bias loop 97.2 degrees.
+resistors, the section draws 0.612 mA. The closest figures of the rows that must hold are the
+input noise at ff_rc_high (42.4 against 45 nV/rtHz, and above the design's own goal of 42 by
+0.4), IM3 at ss_rc_low_1v98 (-46.6 against -36 dBc) and the function rejection at ff_85c_1v62
+(28.8 against 25 dB). The common-mode overshoot at wake reaches 16.5% at ff_85c_1v62, 12.4% at
+ss_85c_1v62 and 10.9% at ss_rc_low, and stays under 4% at the other crossings (limit 20%). The
+replica-follower loops keep at least 67.0 and 73.3 degrees and the bias loop 96.7 degrees.
+
+Drawn biquad and bias
+---------------------
+The fifth release draws the biquad and the bias. The table holds the figures that their wiring
+can move, at the three corners without mismatch, before (the extracted core with the schematic
+biquad and bias, ``signoff sim signoff/cutwater_image.toml stability noise im3 --corner
+tt,ss_cold,ff_hot --samples 0`` at commit 6ff72e5) and after (the three extracted blocks, the same
+command at commit 99303b1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic biquad and bias, tt, ss_cold, ff_hot
+     - Three extracted blocks, tt, ss_cold, ff_hot
+   * - input noise (nV/rtHz, at most 45)
+     - 38.36, 33.85, 42.00
+     - 38.36, 33.79, 42.03
+   * - IM3 (dBc, at most -36)
+     - -53.01, -48.17, -54.70
+     - -52.96, -48.21, -54.65
+   * - output node cm loop, pm_int1 (deg, at least 45)
+     - 70.83, 71.49, 70.51
+     - 68.03, 68.64, 67.65
+   * - middle node cm loop, pm_int2 (deg)
+     - 86.41, 86.64, 86.36
+     - 84.96, 85.30, 84.76
+   * - replica loop of cmfb_1, pm_rep1 (deg)
+     - 76.22, 78.00, 73.91
+     - 72.88, 74.06, 70.93
+   * - replica loop of cmfb_2, pm_rep2 (deg)
+     - 83.29, 84.24, 81.42
+     - 79.21, 80.39, 77.19
+   * - constant-gm loop, pm_bias (deg)
+     - 97.75, 97.16, 98.18
+     - 97.27, 96.71, 97.67
+
+Noise and IM3 moved by less than 0.06 of their units, and the loops lost 0.5 to 4 degrees, the
+replica loops the most, from the wiring on their follower nodes. Every move is far inside the
+margin to its limit. The drawn biquad's wiring first lowered its centre by 6%, which the
+integrating capacitors were re-centred for before these runs (Design failures). At the crossings
+the common-mode overshoot at wake rose to 16.5% at ff_85c_1v62 and 10.9% at ss_rc_low (13.9% and
+2.7% before), against the 20% limit. That is the closest figure of the drawn blocks.
 
 Review cases
 ------------
@@ -103,7 +145,7 @@ dB at both passives crossings. The irr bench runs there with 20 mismatch samples
 
 .. include:: corners/passives_irr.rst
 
-The worst sample at ff_rc_high is 28.63 dB and at ss_rc_low 28.05 dB. With the full m4 cover
+The worst sample at ff_rc_high is 28.60 dB and at ss_rc_low 28.06 dB. With the full m4 cover
 that the kit's generator gives each top plate, extraction put 4.4% of every capacitor again in
 parallel with it and ff_rc_high read 26.5 dB (a note in the design failures). The top plates are
 now contacted by a narrow strip, which leaves 0.9% in parallel.
@@ -117,8 +159,8 @@ was re-centred on the rc result.
 
 .. include:: corners/passives_irr_rc.rst
 
-With wire resistance the worst samples read 28.33 dB at ff_rc_high and 28.29 dB at ss_rc_low,
-0.3 dB under and 0.24 dB over the capacitance-only figures, so the zeros sit where the
+With wire resistance the worst samples read 28.32 dB at ff_rc_high and 28.35 dB at ss_rc_low,
+0.28 dB under and 0.29 dB over the capacitance-only figures, so the zeros sit where the
 capacitance-only runs put them to within the spread of the two crossings.
 
 Noise shares
@@ -138,15 +180,16 @@ one group. The same bench with ``--schematic`` splits it into the polyphase and 
 .. include:: corners/noise_shares_split.rst
 
 Every figure is referred per channel, the output density over the root sum of squares of the two
-single-channel gains. At the hot res-high crossing the total is 42.4 nV/rtHz extracted (39.2 on
+single-channel gains. At the hot res-high crossing the total is 42.4 nV/rtHz extracted (39.3 on
 the schematic), against a limit of 45 and the plan's budget of 39.9 on the schematic. On the
 schematic there the source gives 12.6 nV/rtHz (budget 12.6), the polyphase 28.8 (budget 30), the
 summer 14.7 (budget 13) and the three biquad cells with the damping resistor 18.5 (budget 19).
 The summer is over its share by 1.7 nV/rtHz and the polyphase and biquad under theirs. At ff_hot
-the polyphase is the largest share, 30.1 nV/rtHz and 59% of the noise power. The extracted core
-lumps the polyphase and summer into one group (34.6 nV/rtHz at ff_rc_high) and raises the biquad's
-input-referred share by the core's extracted gain loss. The common-mode loops and the bias add
-nothing that shows, since their noise reaches the output as common mode.
+the polyphase is the largest share, 30.1 nV/rtHz and 59% of the noise power. The extracted blocks
+keep no block names inside, so the first table lumps the polyphase and summer into the core
+(34.6 nV/rtHz at ff_rc_high) and the biquad's cells into one group (21.1 nV/rtHz, a quarter of
+the noise power). The common-mode loops and the bias add nothing that shows, since their noise
+reaches the output as common mode.
 
 Headroom over the IM3 waveform
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -161,24 +204,26 @@ corners.
 .. include:: corners/headroom.rst
 
 With signal, no tail or load enters triode at any corner or crossing. The least margins are the pfet
-load of gm_2 (79 mV at ss_rc_low_1v98, 83 mV at ss_rc_low), the bias cascode (79 mV at ss_rc_low)
-and the K devices of the bias (87 mV at ff_rc_high). The summer tails keep at least 182 mV, the
-gm_cell tails 298 mV and the cmfb tails 282 mV. The start-up sense device is in triode by design,
+load of gm_2 (69 mV at ss_rc_low_1v98, 73 mV at ss_rc_low), the K devices of the bias (85 mV at
+ff_rc_high) and the bias cascode (86 mV at ss_rc_low). The summer tails keep at least 183 mV, the
+gm_cell tails 293 mV and the cmfb tails 280 mV. The bench runs on the schematic, whose biquad now
+carries the capacitors re-centred for the drawn block's wiring, so its centre sits about 6% high
+there and the gm_2 loads see a little more swing than in the fourth release (79 mV). The start-up sense device is in triode by design,
 because it holds the start-up gate low once the loop runs. Gain is at least 19.7 dB and IM3 at most
 -46.6 dBc at these corners.
 
 Long mismatch run
 -----------------
 ``make montecarlo`` runs irr with 200 mismatch samples at tt, ss_cold and ff_hot. The configuration
-is the make variable ``MC_CONFIG``, which defaults to ``signoff/core.toml`` (the extracted core
-between the schematic bias and biquad). signoff draws sample N with
+is the make variable ``MC_CONFIG``, which defaults to the section's configuration
+(``signoff/cutwater_image.toml``, the three extracted blocks). signoff draws sample N with
 seed N, so a rerun repeats the draw, and the table names the worst sample with its seed. The figure
 of every sample is read from ``spec/values.csv`` of the run. A sample whose run left no figure
 there is recorded as such, counted under every threshold, and makes the target fail.
 
 .. include:: corners/montecarlo.rst
 
-No sample of the 600 falls under 28 dB. The worst is 28.44 dB at ff_hot (seed 137), and the
+No sample of the 600 falls under 28 dB. The worst is 28.40 dB at ff_hot (seed 136), and the
 standard deviation is near 0.04 dB at every corner, well inside the 0.2 dB that the budget gives to
 mismatch. signoff gives sample N the seed N at every corner and so draws the same mismatch at each,
 which is why one seed can be the worst at two corners. No sample failed.

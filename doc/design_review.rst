@@ -256,8 +256,12 @@ start again at 13.
      - check cannot run once drawn
      - Each loop that a bench opens is broken at a port pair that the parent joins: pg1 and pg2,
        each cmfb's sum_drive and sum_load, and bias_core's loop_drive and loop_load beside
-       inject. The schematic benches already open them there.
-     - the loop rows of the fifth release, on the extracted biquad and bias.
+       inject. The drawn biquad_loop and bias_core keep these pins as separate labelled ports,
+       and the wrappers biquad and bias join them.
+     - rows cm_stability_1 and cm_stability_2, replica_stability_1 and replica_stability_2,
+       bias_loop_stability and startup of the section on the three extracted blocks, and the
+       locked rows of ``signoff/biquad.toml`` (cm_stability_1) and ``signoff/bias.toml``
+       (startup) on each extracted block; signoff's notes name the netlist of each row.
    * - 26
      - With the drawn macro as the only leaf, the loop benches would fall back to schematic
        copies of biquad_loop and bias_core without an error.
@@ -265,6 +269,15 @@ start again at 13.
      - No fix yet. The loop benches must keep the drawn leaves when the section is drawn as one
        macro.
      - the note of signoff's run naming the netlist of each loop row, from the sixth release.
+
+Status after the fifth release
+------------------------------
+The fifth release draws the biquad and the bias, so every bench of the section runs on three
+extracted blocks (the CI run that the README's results table names). Every case keeps its cover,
+now on extracted netlists. Noise, IM3 and the loop margins moved by less than their margins
+allow, and the drawn biquad was re-centred for its wiring (Corners notes, Drawn biquad and
+bias). Each drawn block has its own configuration with a locked row, DRC, LVS and a planted
+layout fault, and the circuit faults patch the schematic and the layout script alike.
 
 Status after the third release
 ------------------------------

@@ -349,3 +349,32 @@ ff_hot,tt,ss_cold --samples 0``, extracted core with schematic biquad and bias).
 that fitted the stages again with the bodies moved 0.19 pF from the output node into the second
 body and put the model's gain 0.56 dB above the transistors' at ff_hot, so the stages keep their
 body-free values.
+
+The drawn biquad's wiring lowered its centre by 6%
+--------------------------------------------------
+The first extraction of the drawn biquad put about 0.19 pF on each side of the output node and
+0.21 pF on each side of the middle node, beside integrating MIMs of 2.1 and 3.3 pF. The centre
+fell from 4.03 to 3.80 MHz at tt, and the flatness at ss_cold from 1.58 to 1.73 dB, where the
+centre was already low (``signoff sim signoff/cutwater_image.toml gain model --corner
+tt,ss_cold,ff_hot --samples 0`` with the drawn biquad). Each node's MIMs now give up that wiring
+(units of 21.84 and 27.6 um for 22.9 and 28.55 um), and the extracted centre reads 4.04 MHz at
+tt, with the flatness at 0.99, 1.56 and 0.72 dB at tt, ss_cold and ff_hot. The schematic biquad
+alone now centres about 6% high, which is expected: the drawn block is the reference.
+
+A fill marker inside a block emptied its extraction
+---------------------------------------------------
+Magic's fillblock layer, painted over the whole core so that a chip's fill would keep out,
+took the extracted core from 2,809 to 608 fF of capacitance in total, because the extractor
+then dropped most of the capacitance to substrate. Image rejection moved by only 0.005 dB at tt,
+so the rows would not have shown it. The cells carry no fill marker. Each layout note says how
+the chip's fill must treat the block instead.
+
+No layout slip of a resistor length escapes LVS
+-----------------------------------------------
+The planted layout faults were meant to be slips that LVS cannot see, caught by an extracted row.
+signoff's LVS compares the merged length of every resistor and series string within 1%, so a
+resistor drawn at another length is always reported. In the biquad no other slip moves the
+output node's loop far enough: with a third of the cmfb's degeneration, pm_int1 still reads 56
+to 59 degrees extracted, so the biquad's layout fault is caught by LVS alone. In the bias, Rb's
+units typed at the whole resistor's length are caught by LVS and by the extracted startup row
+(1.08 to 1.67 us), and the fault is planted for both, as the core's is.

@@ -50,8 +50,8 @@ Fitting
 
 The ``model`` bench (``scripts/model.tcl`` with the fitting in ``scripts/fit.tcl``) is a command
 bench of ``signoff/cutwater_image.toml``. signoff runs it at each corner with the corner's models
-and the cells as the configuration simulates them, so the core is the extracted layout and the
-biquad, gm_cell, cmfb and bias are schematics. It runs two block decks and fits every parameter.
+and the cells as the configuration simulates them, so the core, the biquad and the bias are their
+extracted layouts. It runs two block decks and fits every parameter.
 
 .. list-table::
    :header-rows: 1

@@ -31,6 +31,7 @@ namespace eval ::post {
         damping   xbench.xdut.xbiquad.xloop.xrd_*
         cmfb_1    xbench.xdut.xbiquad.xloop.xcmfb_1.*
         cmfb_2    xbench.xdut.xbiquad.xloop.xcmfb_2.*
+        biquad    xbench.xdut.xbiquad.*
         bias      xbench.xdut.xbias.*
         other     *
     }

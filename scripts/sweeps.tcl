@@ -280,14 +280,13 @@ proc ::sweeps::run_record {root name} {
     return $record
 }
 
-# Transistor runs must have simulated the drawn core as extracted.
+# Transistor runs must have simulated the three drawn blocks as extracted.
 proc ::sweeps::transistor_netlist {log} {
     set kind [corners::netlist_of $log]
-    if {![regexp {^extracted core with the schematic (.+)$} $kind -> rest]
-            || [lsort [lmap cell [split $rest ,] {string trim $cell}]] ne {bias cmfb gm_cell}} {
-        error "sweeps: $log ran '$kind', not the extracted core with the schematic biquad and bias"
+    if {$kind ne "extracted layout"} {
+        error "sweeps: $log ran '$kind', not the three extracted blocks"
     }
-    return "extracted core with schematic biquad and bias"
+    return "three extracted blocks"
 }
 
 # OUTPUT
@@ -548,7 +547,7 @@ proc ::sweeps::im3_tables {root records} {
             $corner $modelled $closed $biquad $summer $transistor]
     }
     lappend text "" "The second table holds the model at 100 mV per tone against the transistors. The transistor\
-        biquad is the fit's block run of the schematic biquad, and the summer and section come from the im3\
+        biquad is the fit's block run of the extracted biquad, and the summer and section come from the im3\
         bench on the $kind:" ""
     lappend text [run_item [dict get $records im3] $kind [join $corners {, }]]
     lassign [lowest $checks] largest where

@@ -364,6 +364,14 @@ test post-noise-unequal-gains {5 nV/rtHz over channel gains of 3 and 4 is 1 nV/r
     removeDirectory noise_unequal
 } -result {0 {1.000 9.542 12.041 5.000} 0 {1.000 12.041 9.542 5.000}}
 
+test noise_block-drawn {a generator of the extracted biquad falls in its block, a schematic cell's in its own} -body {
+    list [post::noise_block onoise.m.xbench.xdut.xbiquad.xloop.xgm_in.xpair_p] \
+         [post::noise_block onoise.m.xbench.xdut.xbiquad.xloop.x41] \
+         [post::noise_block onoise_r.xbench.xdut.xbiquad.xloop.x7] \
+         [post::noise_block onoise.m.xbench.xdut.xbias.xcore.x3] \
+         [post::noise_block onoise.m.xbench.xdut.xcore.x12]
+} -result {gm_in biquad biquad bias core}
+
 test post-noise-no-gains {a noise run without its gain file prints the failing value} -body {
     set directory [fresh_directory noise_no_gains]
     noise_files $directory 5e-9 3.0 4.0

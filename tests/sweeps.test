@@ -278,13 +278,17 @@ test run_record-no-date {a run without its date fails} -setup {
     file delete -force $directory
 } -returnCodes error -match glob -result {*no file*im3.date*}
 
-test transistor_netlist-extracted {the extracted core with the schematic biquad and bias} -body {
+test transistor_netlist-extracted {the three extracted blocks} -body {
     sweeps::transistor_netlist [file join $cases sweeps_extracted.log]
-} -result {extracted core with schematic biquad and bias}
+} -result {three extracted blocks}
 
-test transistor_netlist-schematic {a run of the schematic core fails} -body {
+test transistor_netlist-schematic {a run of the schematic blocks fails} -body {
     sweeps::transistor_netlist [file join $cases sweeps_schematic.log]
 } -returnCodes error -match glob -result {*ran 'schematic'*}
+
+test transistor_netlist-core-only {a run with the biquad and bias as schematics fails} -body {
+    sweeps::transistor_netlist [file join $cases sweeps_core_only.log]
+} -returnCodes error -match glob -result {*ran 'extracted core with the schematic*'*}
 
 # OUTPUT
 

@@ -1,7 +1,10 @@
 gain_wide: gain from one channel's source voltage with quadrature drive, 1 to 10 MHz
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/biquad_loop.spice
 .include cells/biquad.spice
+.include cells/bias_core.spice
+.include cells/bias.spice
 .include cells/cutwater_image.spice
 
 vdd vdd 0 {vdd}
