@@ -109,7 +109,8 @@ Results
 -------
 
 Extracted figures use ``parasitics = "c"``. The startup row runs with the core, the biquad and
-the rest of the section as schematics around the extracted bias.
+the rest of the section as schematics around the extracted bias. The figures of
+``signoff run signoff/bias.toml`` come from the CI run of commit 5844fa1.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +125,7 @@ the rest of the section as schematics around the extracted bias.
      - clean, match
      - ``signoff run signoff/bias.toml``
    * - start-up time, worst of 10 samples, tt, ss_cold, ff_hot, extracted
-     - 0.5715, 0.6725, 0.4905 us
+     - 0.5705, 0.6725, 0.4895 us
      - ``signoff run signoff/bias.toml``
    * - start-up time, no mismatch, tt, ss_cold, ff_hot, extracted
      - 0.5495, 0.6415, 0.4745 us
@@ -140,23 +141,23 @@ The extracted bias starts 8 to 16% later than its schematic at the same corner. 
 45 fF to loop_load, 27 fF to nbias and 15 fF each to vcn and loop_drive
 (``signoff extract signoff/bias.toml bias_core``).
 
-The section with the extracted core and bias and the biquad as its schematic was run once at tt
-without mismatch, with ``signoff sim signoff/cutwater_image.toml startup idd stability --corner tt
---samples 0`` on a copy whose configuration gives bias_core its layout key. It is not part of
-CI, and the section's own configuration still simulates the bias as its schematic.
+The section's own configuration simulates all three blocks extracted. At tt without mismatch it
+reads (``signoff sim signoff/cutwater_image.toml startup idd stability --corner tt --samples 0``,
+three extracted blocks, against the same run with the biquad and bias as schematics before they
+were drawn):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt
-     - Extracted bias
-     - Schematic bias
+     - Three extracted blocks
+     - Schematic biquad and bias
    * - start-up time (startup)
-     - 0.5515 us
+     - 0.5375 us
      - 0.4995 us
    * - supply current (idd)
      - 0.650 mA
-     - 0.650 mA
+     - 0.651 mA
    * - phase margin of the constant-gm loop (stability)
-     - 98.4 deg at 4.77 MHz
-     - 97.8 deg at 4.93 MHz
+     - 97.3 deg at 4.86 MHz
+     - 97.8 deg at 4.94 MHz

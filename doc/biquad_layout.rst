@@ -136,7 +136,8 @@ table moved by less than 0.1%.
 Results
 -------
 
-Extracted figures use ``parasitics = "c"``.
+Extracted figures use ``parasitics = "c"``. The figures of ``signoff run signoff/biquad.toml``
+come from the CI run of commit 5844fa1.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +146,7 @@ Extracted figures use ``parasitics = "c"``.
      - Value
      - Run
    * - size (width x height)
-     - 170.7 x 153.3 um (26,168 um2)
+     - 170.7 x 151.3 um (25,825 um2)
      - ``signoff run signoff/biquad.toml`` (biquad_loop.area_um2)
    * - DRC
      - clean in the kit's KLayout deck and in Magic's full rules
@@ -154,13 +155,13 @@ Extracted figures use ``parasitics = "c"``.
      - match
      - the same run
    * - extracted wiring
-     - 1,237 fF
+     - 1,199 fF
      - the same run (biquad_loop.wiring_fF)
    * - signal vias with a single cut
      - 0 of 302
      - ``make layout``
    * - cm_stability_1, worst of 10 samples at tt, ss_cold, ff_hot
-     - 68.17, 68.58, 67.92 deg (at least 45)
+     - 66.91, 67.16, 66.75 deg (at least 45)
      - ``signoff run signoff/biquad.toml``, extracted
 
 The loops of the stability bench without mismatch, extracted and schematic, from ``signoff sim
@@ -186,8 +187,12 @@ signoff/biquad.toml stability --corner tt,ss_cold,ff_hot --samples 0`` with and 
      - 79.69, 80.87, 77.68
      - 83.63, 84.79, 81.54
 
-The extracted loops lose 1 to 4 degrees, and the replica loops lose the most. The section's rows on the extracted biquad were not run here, because
-signoff/cutwater_image.toml still simulates the biquad as its schematic.
+The extracted loops lose 1 to 4 degrees, and the replica loops lose the most. These runs were
+made with the first drawing's capacitors (22.9 and 28.55 um units). With the re-centred units the
+section on three extracted blocks reads pm_int1 68.03, 68.64 and 67.65 degrees at tt, ss_cold and
+ff_hot (``signoff sim signoff/cutwater_image.toml stability --corner tt,ss_cold,ff_hot
+--samples 0``), and the Corners notes compare the section's noise, IM3 and loops with the fourth
+release.
 
 Layout fault
 ------------

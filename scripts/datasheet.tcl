@@ -11,7 +11,7 @@ namespace eval ::datasheet {
     # The section's decks run on the three drawn blocks. Each block's own configuration places
     # it between the schematics of the other two.
     variable roles {
-        section {netlist layout label {} source "three extracted blocks"}
+        section {netlist configured label {} source "three extracted blocks"}
         core    {netlist layout label "core configuration" source "extracted core, schematic biquad and bias"}
         biquad  {netlist layout label "biquad configuration" source "extracted biquad, schematic core and bias"}
         bias    {netlist layout label "bias configuration" source "extracted bias, schematic core and biquad"}

@@ -343,7 +343,7 @@ test read_figures-missing {a missing values.csv fails} -body {
 } -returnCodes error -match glob -result {*no file*values.csv*}
 
 test read_figures-garbled {a garbled number fails} -body {
-    values_rows "row,where,value,unit,netlist\ngain,tt,16.7x,dB,layout\n"
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7x,dB,configured\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*bad number*}
@@ -355,19 +355,19 @@ test read_figures-short-line {a line of four fields fails} -body {
 } -returnCodes error -match glob -result {*4 fields*}
 
 test read_figures-where {a place that is not a corner or a sample fails} -body {
-    values_rows "row,where,value,unit,netlist\ngain,tt sample,16.7,dB,layout\n"
+    values_rows "row,where,value,unit,netlist\ngain,tt sample,16.7,dB,configured\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*place 'tt sample'*}
 
 test read_figures-twice {a row given twice at one place fails} -body {
-    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB,layout\ngain,tt,16.9,dB,layout\n"
+    values_rows "row,where,value,unit,netlist\ngain,tt,16.7,dB,configured\ngain,tt,16.9,dB,configured\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*twice*}
 
 test read_figures-unit {a unit other than the row's fails} -body {
-    values_rows "row,where,value,unit,netlist\nnoise,tt,38.3,uV/rtHz,layout\n"
+    values_rows "row,where,value,unit,netlist\nnoise,tt,38.3,uV/rtHz,configured\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*uV/rtHz*nV/rtHz*}
@@ -378,16 +378,14 @@ test read_figures-netlist {a section figure from another netlist fails, since th
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*netlist 'schematic'*}
 
-# Both configurations run on extracted layout, so the swap shows in the rows that the core's
-# values lack and the run calls met.
 test read_figures-swapped {values of another configuration fail} -body {
     values_rows [read_file [file join $cases datasheet_core_run spec values.csv]]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
-} -returnCodes error -match glob -result {*figures say otherwise*}
+} -returnCodes error -match glob -result {*netlist 'layout'*}
 
 test read_figures-no-row {values that share no row with the configuration fail} -body {
-    values_rows "row,where,value,unit,netlist\nfunction,tt,31.1,dB,layout\n"
+    values_rows "row,where,value,unit,netlist\nfunction,tt,31.1,dB,configured\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] datasheet_values]
 } -returnCodes error -match glob -result {*no row of its configuration*}
