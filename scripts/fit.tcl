@@ -136,13 +136,13 @@ proc ::fit::stage {omega conductance capacitance c_input load rotation {body 0.0
     return [list $transfer $admittance]
 }
 
-# The inverse: the load that gives a measured input admittance.
-proc ::fit::peel {omega admittance conductance capacitance c_input rotation {body 0.0}} {
-    lassign [resistor $omega $conductance $body] y_self y_through
+# The inverse of a stage without body: the load that gives a measured input admittance.
+proc ::fit::peel {omega admittance conductance capacitance c_input rotation} {
+    set g [list $conductance 0.0]
     set wc [jw $omega $capacitance]
-    set numerator [sub [add [add $y_self $wc] [jw $omega $c_input]] $admittance]
-    set transfer [div $numerator [add $y_through [div $wc $rotation]]]
-    set load [sub [div [add $y_through [mul $rotation $wc]] $transfer] [add $y_self $wc]]
+    set numerator [sub [add [add $g $wc] [jw $omega $c_input]] $admittance]
+    set transfer [div $numerator [add $g [div $wc $rotation]]]
+    set load [sub [div [add $g [mul $rotation $wc]] $transfer] [add $g $wc]]
     return [list $transfer $load]
 }
 
@@ -157,13 +157,13 @@ proc ::fit::polyphase {image wanted band_start band_stop} {
     lassign [nulls [dict get $image frequency] [dict get $image output] 2] zero_low zero_high
     set reasons {}
     foreach {first second} [list $zero_low $zero_high $zero_high $zero_low] {
-        if {[catch {polyphase_stages $image $wanted $first $second $band_start $band_stop 0.0 0.0} network]} {
+        if {[catch {polyphase_stages $image $wanted $first $second $band_start $band_stop} network]} {
             lappend reasons $network
             continue
         }
         set negative [lmap name {c_pin c_mid c_poly} {expr {[dict get $network $name] < 0 ? $name : [continue]}}]
         if {[llength $negative] == 0} {
-            set network [polyphase_bodies $network $image $wanted $first $second $band_start $band_stop]
+            set network [polyphase_bodies $network $image $wanted $first $second]
             return [dict merge $network [dict create zero_low $zero_low zero_high $zero_high]]
         }
         lappend reasons "with the stage at the pins nulling at [format %.4g $first] Hz,\
@@ -188,11 +188,11 @@ proc ::fit::residual_model {network f} {
 # where no x reaches the depth, the one nearest it. Three rounds. The stages keep the values
 # fitted without bodies: fitted again with them, the wanted admittance moves capacitance from
 # the output node into the second body and the gain at 4 MHz rises 0.5 dB above the runs'.
-proc ::fit::polyphase_bodies {network image wanted first second band_start band_stop} {
+proc ::fit::polyphase_bodies {network image wanted first second} {
     set bodies {cb1 0.0 cb2 0.0}
+    set targets [lmap f [list $first $second] {magnitude [residual_measured $image $wanted $f]}]
     for {set round 0} {$round < 3} {incr round} {
-        foreach name {cb1 cb2} f [list $first $second] capacitance {c1 c2} {
-            set target [magnitude [residual_measured $image $wanted $f]]
+        foreach name {cb1 cb2} f [list $first $second] capacitance {c1 c2} target $targets {
             set trial [dict merge $network $bodies]
             set r0 [residual_model $trial $f]
             set probe [expr {0.01 * [dict get $network $capacitance]}]
@@ -213,20 +213,8 @@ proc ::fit::polyphase_bodies {network image wanted first second band_start band_
     return [dict merge $network $bodies]
 }
 
-# The conductance whose resistor, with its body, shows a given real admittance at one end.
-proc ::fit::conductance_for {omega real body} {
-    set g $real
-    for {set k 0} {$k < 20} {incr k} {
-        set y_self [lindex [resistor $omega $g $body] 0]
-        set g [expr {$g * $real / [lindex $y_self 0]}]
-    }
-    return $g
-}
-
-# The network with the stage at the pins nulling at first and the other at second, each
-# resistor with its body capacitance. At a null the real parts of the through admittance and
-# of the rotating capacitor's cancel.
-proc ::fit::polyphase_stages {image wanted first second band_start band_stop body1 body2} {
+# The network with the stage at the pins nulling at first and the other at second.
+proc ::fit::polyphase_stages {image wanted first second band_start band_stop} {
     variable pi
     variable rotation
     set image_rotation [dict get $rotation image]
@@ -235,18 +223,16 @@ proc ::fit::polyphase_stages {image wanted first second band_start band_stop bod
 
     set omega [expr {2.0 * $pi * $first}]
     set y [interpolate $frequencies [dict get $image admittance] $first]
-    set g1 [conductance_for $omega [lindex $y 0] $body1]
-    lassign [resistor $omega $g1 $body1] y_self y_through
-    set c1 [expr {[lindex $y_through 0] / $omega}]
-    set c_pin [expr {([lindex $y 1] - [lindex $y_self 1]) / $omega - $c1}]
+    set g1 [lindex $y 0]
+    set c1 [expr {$g1 / $omega}]
+    set c_pin [expr {[lindex $y 1] / $omega - $c1}]
 
     set omega [expr {2.0 * $pi * $second}]
     set y [interpolate $frequencies [dict get $image admittance] $second]
-    set load [lindex [peel $omega $y $g1 $c1 $c_pin $image_rotation $body1] 1]
-    set g2 [conductance_for $omega [lindex $load 0] $body2]
-    lassign [resistor $omega $g2 $body2] y_self y_through
-    set c2 [expr {[lindex $y_through 0] / $omega}]
-    set c_mid [expr {([lindex $load 1] - [lindex $y_self 1]) / $omega - $c2}]
+    set load [lindex [peel $omega $y $g1 $c1 $c_pin $image_rotation] 1]
+    set g2 [lindex $load 0]
+    set c2 [expr {$g2 / $omega}]
+    set c_mid [expr {[lindex $load 1] / $omega - $c2}]
 
     set sum 0.0
     set count 0
@@ -255,8 +241,8 @@ proc ::fit::polyphase_stages {image wanted first second band_start band_stop bod
             continue
         }
         set omega [expr {2.0 * $pi * $f}]
-        set load [lindex [peel $omega $y $g1 $c1 $c_pin $wanted_rotation $body1] 1]
-        set load [lindex [peel $omega $load $g2 $c2 $c_mid $wanted_rotation $body2] 1]
+        set load [lindex [peel $omega $y $g1 $c1 $c_pin $wanted_rotation] 1]
+        set load [lindex [peel $omega $load $g2 $c2 $c_mid $wanted_rotation] 1]
         set sum [expr {$sum + [lindex $load 1] / $omega}]
         incr count
     }
@@ -267,7 +253,7 @@ proc ::fit::polyphase_stages {image wanted first second band_start band_stop bod
         error "fit: a stage conductance is not positive ($g1, $g2)"
     }
     return [dict create r1 [expr {1.0 / $g1}] c1 $c1 r2 [expr {1.0 / $g2}] c2 $c2 \
-        c_pin $c_pin c_mid $c_mid c_poly [expr {$sum / $count}] cb1 $body1 cb2 $body2]
+        c_pin $c_pin c_mid $c_mid c_poly [expr {$sum / $count}]]
 }
 
 # Differential output of the polyphase for one sequence, pins driven at unit difference.
