@@ -95,6 +95,37 @@ proc strip_to_ring {name k} {
     }
 }
 
+# Odd strips are sources to the ring. Even strips are drains, each on an m2 row at the
+# device's middle, returned.
+proc drains_on_row {name} {
+    set y [expr {([info_of $name low] + [info_of $name high]) / 2.0}]
+    set last [expr {[llength [info_of $name strips]] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        if {$k % 2} {
+            strip_to_ring $name $k
+        } else {
+            via [strip_x $name $k] $y m1 m2 v
+        }
+    }
+    return $y
+}
+
+# A split device: odd strips are sources to the ring, and the drains alternate between the
+# p row below the middle and the n row above it. Returns both rows.
+proc split_drains {name offset} {
+    set centre [expr {([info_of $name low] + [info_of $name high]) / 2.0}]
+    set rows [list [expr {$centre - $offset}] [expr {$centre + $offset}]]
+    set last [expr {[llength [info_of $name strips]] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        if {$k % 2} {
+            strip_to_ring $name $k
+        } else {
+            via [strip_x $name $k] [lindex $rows [expr {($k / 2) % 2}]] m1 m2 v
+        }
+    }
+    return $rows
+}
+
 # The kit's gate contact holds one cut at L = 0.5 um. The poly runs on above it
 # to a contact of two cuts stacked along the finger, and the m1 goes up to top.
 proc gate_column {name top} {
@@ -194,18 +225,7 @@ proc gm_cell {name x0 scale degeneration nets load_y} {
     # tail, even strips are drains of p and n in turn, odd strips sources
     set tail ${name}_tail
     mos $tail n $x0 [expr {$nbias_y - $tail_width / 2.0 - 0.17}] $tail_width 1 [expr {2 * $fingers}]
-    set centre [expr {([info_of $tail low] + [info_of $tail high]) / 2.0}]
-    set tail_p_y [expr {$centre - 0.8}]
-    set tail_n_y [expr {$centre + 0.8}]
-    for {set k 0} {$k <= 2 * $fingers} {incr k} {
-        if {$k % 2} {
-            strip_to_ring $tail $k
-        } elseif {($k / 2) % 2 == 0} {
-            via [strip_x $tail $k] $tail_p_y m1 m2 v
-        } else {
-            via [strip_x $tail $k] $tail_n_y m1 m2 v
-        }
-    }
+    lassign [split_drains $tail 0.8] tail_p_y tail_n_y
     set left [expr {min([strip_x $tail 0], $src_p)}]
     set right [expr {max([strip_x $tail end], $src_n)}]
     bus src_p $tail_p_y $left $right
@@ -260,18 +280,7 @@ proc gm_cell {name x0 scale degeneration nets load_y} {
     # load, strips as in the tail
     set load ${name}_load
     mos $load p $x0 $load_y $load_width 0.5 [expr {2 * $fingers}]
-    set centre [expr {([info_of $load low] + [info_of $load high]) / 2.0}]
-    set load_p_y [expr {$centre - 0.55}]
-    set load_n_y [expr {$centre + 0.55}]
-    for {set k 0} {$k <= 2 * $fingers} {incr k} {
-        if {$k % 2} {
-            strip_to_ring $load $k
-        } elseif {($k / 2) % 2 == 0} {
-            via [strip_x $load $k] $load_p_y m1 m2 v
-        } else {
-            via [strip_x $load $k] $load_n_y m1 m2 v
-        }
-    }
+    lassign [split_drains $load 0.55] load_p_y load_n_y
     set left [expr {min([strip_x $load 0], $out_n)}]
     set right [expr {max([strip_x $load end], $out_p)}]
     bus outp $load_p_y $left $right
@@ -351,18 +360,7 @@ proc cmfb {name x0 load nets vdd_y} {
     # tail: interleaved like the transconductors' tails
     set tail ${name}_tail
     mos $tail n $x0 [expr {$nbias_y - 2.67}] 5 1 [expr {2 * $load}]
-    set centre [expr {([info_of $tail low] + [info_of $tail high]) / 2.0}]
-    set tail_p_y [expr {$centre - 0.8}]
-    set tail_n_y [expr {$centre + 0.8}]
-    for {set k 0} {$k <= 2 * $load} {incr k} {
-        if {$k % 2} {
-            strip_to_ring $tail $k
-        } elseif {($k / 2) % 2 == 0} {
-            via [strip_x $tail $k] $tail_p_y m1 m2 v
-        } else {
-            via [strip_x $tail $k] $tail_n_y m1 m2 v
-        }
-    }
+    lassign [split_drains $tail 0.8] tail_p_y tail_n_y
     bus tail_p $tail_p_y $at(tail_p) [strip_x $tail end]
     bus tail_n $tail_n_y [strip_x $tail 0] $at(tail_n)
     gate_bar $tail
@@ -462,14 +460,7 @@ proc cmfb {name x0 load nets vdd_y} {
     set sink_x [expr {$column + 1.5 + $sink_half}]
     set sink ${name}_sink
     mos $sink n $sink_x [expr {$nbias_y - 2.67}] 5 1 $load
-    set sink_y [expr {([info_of $sink low] + [info_of $sink high]) / 2.0}]
-    for {set k 0} {$k <= $load} {incr k} {
-        if {$k % 2} {
-            strip_to_ring $sink $k
-        } else {
-            via [strip_x $sink $k] $sink_y m1 m2 v
-        }
-    }
+    set sink_y [drains_on_row $sink]
     bus pgate $sink_y $pgate_x [strip_x $sink end]
     gate_bar $sink
     gate_tap [expr {[strip_x $sink 0] + 0.645}] $nbias_y
@@ -513,14 +504,7 @@ proc cmfb {name x0 load nets vdd_y} {
     # the vdd row: replica in the middle, then preset and off
     set replica ${name}_replica
     mos $replica p $x0 [expr {$vdd_y - 2.255}] 3.2 0.5 $load
-    set replica_y [expr {([info_of $replica low] + [info_of $replica high]) / 2.0}]
-    for {set k 0} {$k <= $load} {incr k} {
-        if {$k % 2} {
-            strip_to_ring $replica $k
-        } else {
-            via [strip_x $replica $k] $replica_y m1 m2 v
-        }
-    }
+    set replica_y [drains_on_row $replica]
     set pgate_y [gate_bar $replica]
     gate_tap $x0 $pgate_y
     hwire m2 $pgate_y $x0 $pgate_x 0.4
