@@ -75,6 +75,18 @@ proc small {name x y generator w l type ring_y gate_via_y {drain 1}} {
     rect m1 [expr {$x - $reach}] [expr {$far - 0.115}] [expr {$x + $reach}] [expr {$far + 0.115}]
 }
 
+# One side of the three enable inverters. Each drain runs in m1 to a wider pad at its place
+# in inverter_drain_x, where the chain's m2 lands.
+proc inverter_devices {type generator widths l y ring_y gate_via_y pad_half} {
+    global inverter_x inverter_drain_x
+    foreach stage {1 2 3} x $inverter_x drain $inverter_drain_x w $widths {
+        small xinv${stage}_$type $x $y $generator $w $l $type $ring_y $gate_via_y 0
+        set right [strip_x $x $l 1 1]
+        rect m1 [expr {$right - 0.115}] [expr {$y - $pad_half}] $drain [expr {$y + $pad_half}]
+        via $drain $y m1 m2 v
+    }
+}
+
 proc drain_x {x l} {
     global small_offset
     return [expr {[strip_x $x $l 1 1] + $small_offset}]
@@ -236,13 +248,7 @@ via $pair_x $pair_gate_via_y m1 m2 v
 
 # SMALL NFETS
 set ring_top [lindex $nfet_ring 3]
-foreach name {inv1_n inv2_n inv3_n} x $inverter_x w {0.42 1 1} {
-    small x$name $x $small_n_y sky130_fd_pr__nfet_01v8 $w 0.15 n $ring_top $small_n_gate_y 0
-    set right [strip_x $x 0.15 1 1]
-    set drain [expr {$x + 0.95}]
-    rect m1 [expr {$right - 0.115}] [expr {$small_n_y - 0.21}] $drain [expr {$small_n_y + 0.21}]
-    via $drain $small_n_y m1 m2 v
-}
+inverter_devices n sky130_fd_pr__nfet_01v8 {0.42 1 1} 0.15 $small_n_y $ring_top $small_n_gate_y 0.21
 small xoff_kick $off_kick_x $small_n_y sky130_fd_pr__nfet_01v8 0.42 0.5 n $ring_top $small_n_gate_y
 small xstart $start_x $small_n_y sky130_fd_pr__nfet_01v8 0.42 2 n $ring_top $small_n_gate_y
 small xoff_nbias $off_nbias_x $small_n_y sky130_fd_pr__nfet_01v8 2 0.5 n $ring_top $small_n_gate_y
@@ -338,13 +344,7 @@ foreach x [concat [lindex $nfet_ring 2] $rb_ring $replica_ring] {
 
 # SMALL PFETS
 set ring_bottom [lindex $nwell_ring 1]
-foreach name {inv1_p inv2_p inv3_p} x $inverter_x w {0.84 2 2} {
-    small x$name $x $small_p_y sky130_fd_pr__pfet_01v8 $w 0.35 p $ring_bottom $small_p_gate_y 0
-    set right [strip_x $x 0.35 1 1]
-    set drain [expr {$x + 0.95}]
-    rect m1 [expr {$right - 0.115}] [expr {$small_p_y - 0.42}] $drain [expr {$small_p_y + 0.42}]
-    via $drain $small_p_y m1 m2 v
-}
+inverter_devices p sky130_fd_pr__pfet_01v8 {0.84 2 2} 0.35 $small_p_y $ring_bottom $small_p_gate_y 0.42
 small xoff_loop $off_loop_x $small_p_y sky130_fd_pr__pfet_01v8 1 0.35 p $ring_bottom $small_p_gate_y
 small xpullup $pullup_x $small_p_y sky130_fd_pr__pfet_01v8 0.55 20 p $ring_bottom $small_p_gate_y
 
