@@ -1,5 +1,6 @@
 CONFIG := signoff/cutwater_image.toml
-BENCHES := function irr gain noise im3 wake powerdown idd stability startup
+BENCHES := function irr gain noise im3 wake powerdown idd stability startup \
+    function_wide irr_wide gain_wide noise_wide im3_wide wake_wide idd_wide stability_wide mode_change
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
@@ -164,12 +165,12 @@ endef
 plots: plot_curves plot_sweeps
 
 plot_curves: plot_tool layout
-	@rm -rf $(addprefix build/plots/,irr irr.log gain_wide gain_wide.log wake wake.log) && mkdir -p build/plots doc/plots
+	@rm -rf $(addprefix build/plots/,irr irr.log gain_sweep gain_sweep.log wake wake.log) && mkdir -p build/plots doc/plots
 	@$(call plot_run,$(CONFIG),irr)
-	@$(call plot_run,$(PLOT_CONFIG),gain_wide)
+	@$(call plot_run,$(PLOT_CONFIG),gain_sweep)
 	@$(call plot_run,$(CONFIG),wake)
 	tclsh scripts/plots/prepare.tcl irr build/plots/irr build/plots/irr.txt $(PLOT_CORNERS)
-	tclsh scripts/plots/prepare.tcl gain build/plots/gain_wide gain_wide gain_wide.dat build/plots/gain.txt $(PLOT_CORNERS)
+	tclsh scripts/plots/prepare.tcl gain build/plots/gain_sweep gain_sweep gain_sweep.dat build/plots/gain.txt $(PLOT_CORNERS)
 	tclsh scripts/plots/prepare.tcl wake build/plots/wake build/plots/wake.txt tt
 	gnuplot -e "data='build/plots/irr.txt'; corners='$(PLOT_CORNERS)'; output='doc/plots/irr_vs_frequency.png'" scripts/plots/irr_vs_frequency.gp
 	gnuplot -e "data='build/plots/gain.txt'; corners='$(PLOT_CORNERS)'; output='doc/plots/gain_vs_frequency.png'" scripts/plots/gain_vs_frequency.gp

@@ -11,7 +11,7 @@ venable enable 0 {vdd}
 vdiff_i diff_i 0 0
 vdiff_q diff_q 0 0
 xsource diff_i diff_q inp_i inn_i inp_q inn_q 0 mixer_source
-xbias enable en enb nbias vcm_ref vdd 0 bias
+xbias enable en enb nbias vcm_ref pgate vdd 0 bias
 vsense vdd vdd_core 0
 xcore inp_i inn_i inp_q inn_q sum_p sum_n nbias vdd_core 0 core
 xbiquad sum_p sum_n outp outn nbias vcm_ref en vdd 0 biquad

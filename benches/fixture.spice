@@ -16,11 +16,13 @@ cp_q inp_q vss 1p
 cn_q inn_q vss 1p
 .ends mixer_source
 
-* The section between its mixer and a 1 pF per side load, enable through 1 kOhm.
-.subckt section diff_i diff_q enable_drive outp outn vdd vss
+* The section between its mixer and a 1 pF per side load, enable and wide through 1 kOhm.
+* The 4 MHz benches tie wide_drive to vss.
+.subckt section diff_i diff_q enable_drive wide_drive outp outn vdd vss
 xsource diff_i diff_q inp_i inn_i inp_q inn_q vss mixer_source
-xdut inp_i inn_i inp_q inn_q outp outn enable vdd vss cutwater_image
+xdut inp_i inn_i inp_q inn_q outp outn enable wide vdd vss cutwater_image
 renable enable_drive enable 1k
+rwide wide_drive wide 1k
 cload_p outp vss 1p
 cload_n outn vss 1p
 .ends section

@@ -1,11 +1,5 @@
 headroom: VDS - VDSAT of every biased device over the two-tone IM3 waveform
-.include benches/fixture.spice
-.include cells/core.spice
-.include cells/biquad_loop.spice
-.include cells/biquad.spice
-.include cells/bias_core.spice
-.include cells/bias.spice
-.include cells/cutwater_image.spice
+.include benches/section.spice
 
 * The stimulus and the level setting are those of the im3 bench, so the devices see the
 * waveform of the IM3 figure. Device names follow the schematic, so run it with --schematic
@@ -19,7 +13,7 @@ vlow_i diff_i high_i dc 0 ac 1 0 sin(0 {amplitude_low} 3.8e6 0 0 0)
 vhigh_i high_i 0 dc 0 sin(0 {amplitude_high} 4.2e6 0 0 0)
 vlow_q diff_q high_q dc 0 ac 1 -90 sin(0 {amplitude_low} 3.8e6 0 0 -90)
 vhigh_q high_q 0 dc 0 sin(0 {amplitude_high} 4.2e6 0 0 -90)
-xbench diff_i diff_q enable outp outn vdd 0 section
+xbench diff_i diff_q enable 0 outp outn vdd 0 section
 
 .save v(outp) v(outn) v(xbench.xdut.sum_p) v(xbench.xdut.sum_n)
 

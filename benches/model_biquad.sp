@@ -14,7 +14,7 @@ vlow_p inp high_p dc 0 ac 0.5 0 sin(0 {tone_low / 2} 3.8e6 0 0 0)
 vhigh_p high_p cm dc 0 sin(0 {tone_high / 2} 4.2e6 0 0 0)
 vlow_n inn high_n dc 0 ac 0.5 180 sin(0 {tone_low / 2} 3.8e6 0 0 180)
 vhigh_n high_n cm dc 0 sin(0 {tone_high / 2} 4.2e6 0 0 180)
-xbias enable en enb nbias vcm_ref vdd 0 bias
+xbias enable en enb nbias vcm_ref pgate vdd 0 bias
 xbiquad inp inn outp outn nbias vcm_ref en vdd 0 biquad
 cload_p outp 0 {load}
 cload_n outn 0 {load}

@@ -17,7 +17,7 @@ vhigh_ip high_ip 0 dc 0 sin(0 {tone_high / 2} 4.2e6 0 0 0)
 vhigh_in high_in 0 dc 0 sin(0 {tone_high / 2} 4.2e6 0 0 180)
 vhigh_qp high_qp 0 dc 0 sin(0 {tone_high / 2} 4.2e6 0 0 -90)
 vhigh_qn high_qn 0 dc 0 sin(0 {tone_high / 2} 4.2e6 0 0 90)
-xbias enable en enb nbias vcm_ref vdd 0 bias
+xbias enable en enb nbias vcm_ref pgate vdd 0 bias
 xcore inp_i inn_i inp_q inn_q sum_p sum_n nbias vdd 0 core
 iprobe sum_n sum_p dc 0 ac {probe}
 

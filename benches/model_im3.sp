@@ -1,11 +1,5 @@
 model_im3: two tones at 3.8 and 4.2 MHz near 100 mV each at the output, one short transient
-.include benches/fixture.spice
-.include cells/core.spice
-.include cells/biquad_loop.spice
-.include cells/biquad.spice
-.include cells/bias_core.spice
-.include cells/bias.spice
-.include cells/cutwater_image.spice
+.include benches/section.spice
 
 .param amplitude_low=10m amplitude_high=10m
 .option reltol=1e-5 vntol=1e-7
@@ -17,7 +11,7 @@ vlow_i diff_i high_i dc 0 ac 1 0 sin(0 {amplitude_low} 3.8e6 0 0 0)
 vhigh_i high_i 0 dc 0 sin(0 {amplitude_high} 4.2e6 0 0 0)
 vlow_q diff_q high_q dc 0 ac 1 -90 sin(0 {amplitude_low} 3.8e6 0 0 -90)
 vhigh_q high_q 0 dc 0 sin(0 {amplitude_high} 4.2e6 0 0 -90)
-xbench diff_i diff_q enable outp outn vdd 0 section
+xbench diff_i diff_q enable 0 outp outn vdd 0 section
 
 .control
 set num_threads=1

@@ -1,43 +1,4 @@
 noise: input noise at 4 MHz referred to each channel's own source
-.include benches/fixture.spice
-.include cells/core.spice
-.include cells/biquad_loop.spice
-.include cells/biquad.spice
-.include cells/bias_core.spice
-.include cells/bias.spice
-.include cells/cutwater_image.spice
-
-* KLU gives wrong .noise results
-.option sparse
-
-vdd vdd 0 {vdd}
-venable enable 0 {vdd}
-vdiff_i diff_i 0 dc 0 ac 1
-vdiff_q diff_q 0 dc 0 ac 1
-xbench diff_i diff_q enable outp outn vdd 0 section
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* EACH CHANNEL ALONE
-alter vdiff_q acmag=0
-ac lin 201 3e6 5e6
-let gain_i = abs(v(outp,outn))
-alter vdiff_q acmag=1
-alter vdiff_i acmag=0
-ac lin 201 3e6 5e6
-let gain_q = abs(v(outp,outn))
-let gain_i = ac1.gain_i
-wrdata noise_gain.dat gain_i gain_q
-alter vdiff_i acmag=1
-
-* OUTPUT DENSITY
-noise v(outp,outn) vdiff_i lin 201 3e6 5e6
-* spectra, one plot before the totals
-setplot previous
-let onoise = onoise_spectrum
-wrdata noise.dat onoise
-.endc
+.param wide_level=0 band_start=3e6 band_stop=5e6
+.include benches/bodies/noise.spice
 .end

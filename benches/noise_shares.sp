@@ -1,11 +1,5 @@
 noise_shares: output noise of every device at 4 MHz, for the share of each block
-.include benches/fixture.spice
-.include cells/core.spice
-.include cells/biquad_loop.spice
-.include cells/biquad.spice
-.include cells/bias_core.spice
-.include cells/bias.spice
-.include cells/cutwater_image.spice
+.include benches/section.spice
 
 * KLU gives wrong .noise results
 .option sparse
@@ -14,7 +8,7 @@ vdd vdd 0 {vdd}
 venable enable 0 {vdd}
 vdiff_i diff_i 0 dc 0 ac 1
 vdiff_q diff_q 0 dc 0 ac 1
-xbench diff_i diff_q enable outp outn vdd 0 section
+xbench diff_i diff_q enable 0 outp outn vdd 0 section
 
 .control
 set num_threads=1

@@ -1,17 +1,14 @@
-powerdown: supply current with enable low and the inputs at 0.9 V
-.include benches/fixture.spice
-.include cells/core.spice
-.include cells/biquad_loop.spice
-.include cells/biquad.spice
-.include cells/bias_core.spice
-.include cells/bias.spice
-.include cells/cutwater_image.spice
+powerdown: supply current with enable low and the inputs at 0.9 V, with wide low and high
+.include benches/section.spice
+
+.param wide_level=0
 
 vdd vdd 0 {vdd}
 venable enable 0 0
+vwide wide 0 {wide_level * vdd}
 vdiff_i diff_i 0 0
 vdiff_q diff_q 0 0
-xbench diff_i diff_q enable outp outn vdd 0 section
+xbench diff_i diff_q enable wide outp outn vdd 0 section
 
 .control
 set num_threads=1
@@ -21,5 +18,13 @@ tran 2n 4u
 linearize
 let idd = -i(vdd)
 wrdata idd.dat idd
+
+* The switch gates follow wide alone, so the other state drives other gates.
+alterparam wide_level=1
+reset
+tran 2n 4u
+linearize
+let idd = -i(vdd)
+wrdata idd_wide.dat idd
 .endc
 .end

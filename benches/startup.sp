@@ -1,13 +1,11 @@
-startup: constant-gm reference from the all-off state, four ways in, against a reference with the start-up cut off
-.include benches/fixture.spice
-.include cells/core.spice
-.include cells/biquad_loop.spice
-.include cells/biquad.spice
-.include cells/bias_core.spice
+startup: constant-gm reference from the all-off state, five ways in, against a reference with the start-up cut off
+.include benches/blocks.spice
+.include benches/open_loops.spice
+.include cells/cutwater_image.spice
 
 * vdd ramps from supply_start*vdd over ramp, enable from enable_start*vdd over enable_rise,
-* and enable dips to glitch_level*vdd for 20 ns at glitch_at
-.param supply_start=1 ramp=1n enable_start=0 enable_rise=1n glitch_at=50u glitch_level=1
+* and enable dips to glitch_level*vdd for 20 ns at glitch_at; wide rises at mode_at
+.param supply_start=1 ramp=1n enable_start=0 enable_rise=1n glitch_at=50u glitch_level=1 mode_at=50u
 .param cut=1m kick=0
 
 * trapezoidal integration rings on the ammeter currents, so gear is used
@@ -16,23 +14,27 @@ startup: constant-gm reference from the all-off state, four ways in, against a r
 vsupply vdd 0 pwl(0 {supply_start * vdd} 1u {supply_start * vdd} {1u + ramp} {vdd})
 venable enable_drive 0 pwl(0 {enable_start * vdd} 1u {enable_start * vdd} {1u + enable_rise} {vdd}
 + {glitch_at} {vdd} {glitch_at + 1n} {glitch_level * vdd} {glitch_at + 21n} {glitch_level * vdd} {glitch_at + 22n} {vdd})
-renable enable_drive enable 1k
+vwide wide 0 pwl(0 0 {mode_at} 0 {mode_at + 1n} {vdd})
 
 * bias with its start-up path through an ammeter, the rest of the section as its load
 vbias vdd vdd_bias 0
-vstartup loop startup_path 0
-rcut startup_path inject {cut}
-ikick loop 0 pwl(0 0 1.2u 0 1.21u {kick} 1.4u {kick} 1.41u 0)
-xbias enable en enb nbias vcm_ref inject loop loop vdd_bias 0 bias_core
-xcore inp_i inn_i inp_q inn_q sum_p sum_n nbias vdd 0 core
-xbiquad sum_p sum_n outp outn nbias vcm_ref en vdd 0 biquad
+vstartup bias_drive startup_path 0
+rcut startup_path bias_inject {cut}
+ikick bias_drive 0 pwl(0 0 1.2u 0 1.21u {kick} 1.4u {kick} 1.41u 0)
+vjoin_bias bias_load bias_drive 0
 vdiff_i diff_i 0 0
 vdiff_q diff_q 0 0
-xsource diff_i diff_q inp_i inn_i inp_q inn_q 0 mixer_source
-cload_p outp 0 1p
-cload_n outn 0 1p
-cwire_nbias nbias 0 60f
-cwire_vcm vcm_ref 0 20f
+xbench diff_i diff_q enable_drive wide outp outn vdd 0 section
+
+* LOOP JOINS
+vjoin_int1 int1_load int1_drive 0
+vjoin_int2 int2_load int2_drive 0
+vjoin_rep1 rep1_load rep1_drive 0
+vjoin_rep2 rep2_load rep2_drive 0
+vjoin_wide_int1 wide_int1_load wide_int1_drive 0
+vjoin_wide_int2 wide_int2_load wide_int2_drive 0
+vjoin_wide_rep1 wide_rep1_load wide_rep1_drive 0
+vjoin_wide_rep2 wide_rep2_load wide_rep2_drive 0
 
 .control
 set num_threads=1
@@ -58,7 +60,7 @@ tran 1n 6u 0 2n
 linearize
 let ibias = i(vbias)
 let isu = i(vstartup)
-let trigger = v(enable)
+let trigger = v(xbench.enable)
 wrdata startup_enable.dat ibias isu trigger
 
 * SUPPLY RAMPS WITH ENABLE FOLLOWING VDD
@@ -95,7 +97,20 @@ tran 1n 8u 0 2n
 linearize
 let ibias = i(vbias)
 let isu = i(vstartup)
-let trigger = v(enable)
+let trigger = v(xbench.enable)
 wrdata startup_glitch.dat ibias isu trigger
+
+* MODE TOGGLE FROM THE RUNNING STATE
+* The tail lines hang from mirror branches of their own, so the reference must ride through.
+alterparam glitch_at=50u
+alterparam glitch_level=1
+alterparam mode_at=3u
+reset
+tran 1n 8u 0 2n
+linearize
+let ibias = i(vbias)
+let isu = i(vstartup)
+let trigger = v(wide)
+wrdata startup_mode.dat ibias isu trigger
 .endc
 .end

@@ -1,11 +1,5 @@
 sweep_mixer: image rejection from 3 to 5 MHz with mixer gain and phase error on the Q channel
-.include benches/fixture.spice
-.include cells/core.spice
-.include cells/biquad_loop.spice
-.include cells/biquad.spice
-.include cells/bias_core.spice
-.include cells/bias.spice
-.include cells/cutwater_image.spice
+.include benches/section.spice
 
 * Q lags I for the wanted sequence (-1) and leads it for the image (+1). The mixer's Q LO error
 * moves Q to -90+phi for the wanted tone and to +90-phi for the image, and its gain error sets Q
@@ -16,7 +10,7 @@ vdd vdd 0 {vdd}
 venable enable 0 {vdd}
 vdiff_i diff_i 0 dc 0 ac 1 0
 vdiff_q diff_q 0 dc 0 ac {pow(10, gain_error_db / 20)} {sequence * (90 - phase_error_deg)}
-xbench diff_i diff_q enable outp outn vdd 0 section
+xbench diff_i diff_q enable 0 outp outn vdd 0 section
 
 .control
 set num_threads=1

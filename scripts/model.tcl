@@ -46,18 +46,9 @@ proc netlist_cells {path} {
 }
 
 proc prepare {deck target prologue dropped {parameters {}}} {
-    set channel [open [file join $::root $deck] r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [ngspice::expand $::root $deck $dropped]
     set body {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            if {[string match cells/*.spice $path]
-                    && [file rootname [file tail $path]] in $dropped} {
-                continue
-            }
-            set line ".include [file join $::root $path]"
-        }
         if {[string match .param* $line]} {
             dict for {name value} $parameters {
                 regsub "(\\m$name\\s*=\\s*)\\S+" $line "\\1$value" line

@@ -16,6 +16,7 @@ namespace eval ::post {
         function {rejection_db 0 gain_db 0}
         stability {pm_int1_deg -180 pm_int2_deg -180 pm_rep1_deg -180 pm_rep2_deg -180 pm_bias_deg -180}
         startup {t_start_us 1000}
+        mode_change {mode_change_us 1000}
         headroom {im3_dbc 0}
         noise_shares {vn_nv 1000}
     }
@@ -37,10 +38,28 @@ namespace eval ::post {
     }
     # loops that the stability bench opens
     variable loops {int1 int2 rep1 rep2 bias}
-    variable band_start 3e6
-    variable band_stop 5e6
     variable band_points 201
-    variable centre 4e6
+    # band, centre and tones of each channel; a bench named NAME_wide runs NAME on the wide one
+    variable channels {
+        narrow {band_start 3e6 band_stop 5e6 centre 4e6 im3_tones {3.8e6 4.2e6}
+            function_tones {3.5e6 4.5e6} loop_prefix {}}
+        wide {band_start 40e6 band_stop 60e6 centre 50e6 im3_tones {47.5e6 52.5e6}
+            function_tones {43.75e6 56.25e6} loop_prefix wide_}
+    }
+    variable band_start
+    variable band_stop
+    variable centre
+    variable im3_tones
+    variable function_tones
+    variable loop_prefix
+}
+
+proc ::post::channel {name} {
+    variable channels
+    dict for {key value} [dict get $channels $name] {
+        variable $key
+        set $key $value
+    }
 }
 
 proc ::post::emit {name value} {
@@ -157,9 +176,10 @@ proc ::post::headroom {directory} {
 # Every loop file is read before any figure is printed, so a missing one leaves only failing values.
 proc ::post::stability {directory} {
     variable loops
+    variable loop_prefix
     set results {}
     foreach loop $loops {
-        set table [table $directory $loop.dat]
+        set table [table $directory [expr {$loop eq "bias" ? "" : $loop_prefix}]$loop.dat]
         lappend results $loop [measure::phase_margin [measure::column $table frequency] \
                                    [measure::column $table loop_re] [measure::column $table loop_im]]
     }
@@ -182,11 +202,12 @@ proc ::post::span {times} {
 }
 
 proc ::post::im3 {directory} {
+    variable im3_tones
     set table [table $directory im3.dat]
     set times [measure::column $table time]
     lassign [span $times] t0 t1
-    lassign [measure::im3 $times [measure::column $table vout] 3.8e6 4.2e6 $t0 $t1] worst low high
-    lassign [measure::im3 $times [measure::column $table vsum] 3.8e6 4.2e6 $t0 $t1] summer
+    lassign [measure::im3 $times [measure::column $table vout] {*}$im3_tones $t0 $t1] worst low high
+    lassign [measure::im3 $times [measure::column $table vsum] {*}$im3_tones $t0 $t1] summer
     emit tone_low_mv [expr {1e3 * $low}]
     emit tone_high_mv [expr {1e3 * $high}]
     emit im3_summer_dbc $summer
@@ -201,15 +222,17 @@ proc ::post::im3 {directory} {
 }
 
 proc ::post::function {directory} {
+    variable function_tones
+    lassign $function_tones wanted image
     set table [table $directory function.dat]
     set times [measure::column $table time]
     lassign [span $times] t0 t1
     set output [measure::column $table vout]
     set input [measure::column $table vin]
-    set wanted_in [lindex [measure::tone $times $input 3.5e6 $t0 $t1] 0]
-    set image_in [lindex [measure::tone $times $input 4.5e6 $t0 $t1] 0]
-    set wanted_out [lindex [measure::tone $times $output 3.5e6 $t0 $t1] 0]
-    set image_out [lindex [measure::tone $times $output 4.5e6 $t0 $t1] 0]
+    set wanted_in [lindex [measure::tone $times $input $wanted $t0 $t1] 0]
+    set image_in [lindex [measure::tone $times $input $image $t0 $t1] 0]
+    set wanted_out [lindex [measure::tone $times $output $wanted $t0 $t1] 0]
+    set image_out [lindex [measure::tone $times $output $image $t0 $t1] 0]
     emit gain_db [measure::db [expr {$wanted_out / $wanted_in}]]
     emit image_gain_db [measure::db [expr {$image_out / $image_in}]]
     emit rejection_db [measure::db [expr {($wanted_out / $wanted_in) / ($image_out / $image_in)}]]
@@ -233,52 +256,52 @@ proc ::post::last_rise {times values level} {
     return $found
 }
 
-proc ::post::wake {directory} {
-    set table [table $directory wake.dat]
+# Settling of a tone and the output common mode after a trigger rises, in the wake bench's terms.
+# Prints each figure with prefix and returns the settling time in us, or 1000 where the settled
+# amplitude or common mode is off. The common-mode overshoot is taken only where asked.
+proc ::post::settling {table expected frequency prefix {with_overshoot 0}} {
     set times [measure::column $table time]
-    set enable [measure::column $table enable]
-    set edge [last_rise $times $enable [expr {0.5 * [lindex $enable end]}]]
+    set trigger [measure::column $table trigger]
+    set edge [last_rise $times $trigger [expr {0.5 * [lindex $trigger end]}]]
     set end [lindex $times end]
-    set expected [measure::value_at [measure::column [table $directory wake_ac.dat] frequency] \
-                      [measure::column [table $directory wake_ac.dat] amplitude] 4e6]
 
     # settled and long-settle references
     set vout [measure::column $table vout]
     set vcm [measure::column $table vcm]
-    set settled [lindex [measure::tone $times $vout 4e6 [expr {$edge + 3e-6}] [expr {$edge + 5e-6}]] 0]
+    set settled [lindex [measure::tone $times $vout $frequency [expr {$edge + 3e-6}] [expr {$edge + 5e-6}]] 0]
     set cm_settled [measure::average $times $vcm [expr {$edge + 3e-6}] [expr {$edge + 5e-6}]]
     set cm_long [measure::average $times $vcm [expr {$end - 2e-6}] $end]
-    emit settled_mv [expr {1e3 * $settled}]
-    emit expected_mv [expr {1e3 * $expected}]
-    emit cm_long_v $cm_long
+    emit ${prefix}settled_mv [expr {1e3 * $settled}]
+    emit ${prefix}expected_mv [expr {1e3 * $expected}]
+    emit ${prefix}cm_long_v $cm_long
 
     # common-mode overshoot
-    # The step runs from the level held over the 0.2 us before enable to the long settle. A step
-    # under 50 mV means the section never slept or never woke, and gives no ratio.
-    set cm_before [measure::average $times $vcm [expr {$edge - 0.2e-6}] $edge]
-    set awake {}
-    foreach t $times v $vcm {
-        if {$t >= $edge} {
-            lappend awake $v
+    # The step runs from the level held over the 0.2 us before the trigger to the long settle. A
+    # step under 50 mV means the section never slept or never woke, and gives no ratio.
+    if {$with_overshoot} {
+        set cm_before [measure::average $times $vcm [expr {$edge - 0.2e-6}] $edge]
+        set awake {}
+        foreach t $times v $vcm {
+            if {$t >= $edge} {
+                lappend awake $v
+            }
         }
+        lassign [measure::overshoot $awake $cm_before $cm_long 0.05] overshoot peak
+        emit ${prefix}cm_before_v $cm_before
+        emit ${prefix}cm_peak_v $peak
+        emit ${prefix}cm_overshoot_pct $overshoot
     }
-    lassign [measure::overshoot $awake $cm_before $cm_long 0.05] overshoot peak
-    emit cm_before_v $cm_before
-    emit cm_peak_v $peak
-    emit cm_overshoot_pct $overshoot
     if {abs([measure::db [expr {$settled / $expected}]]) > 0.5} {
-        puts stderr "wake: settled amplitude is more than 0.5 dB off the .ac amplitude"
-        emit wake_us 1000
-        return
+        puts stderr "${prefix}settling: settled amplitude is more than 0.5 dB off the .ac amplitude"
+        return 1000
     }
     if {abs($cm_settled - $cm_long) > 0.02} {
-        puts stderr "wake: common mode 3 us after enable is more than 20 mV off its long settle"
-        emit wake_us 1000
-        return
+        puts stderr "${prefix}settling: common mode 3 us after the trigger is more than 20 mV off its long settle"
+        return 1000
     }
 
     # last exit from each band
-    set envelope [measure::envelope $times $vout 4e6]
+    set envelope [measure::envelope $times $vout $frequency]
     set ratio [expr {pow(10.0, 1.0 / 20.0)}]
     set t_amplitude [expr {[measure::settle_time $envelope [expr {$settled / $ratio}] [expr {$settled * $ratio}]] - $edge}]
     set pairs {}
@@ -286,9 +309,35 @@ proc ::post::wake {directory} {
         lappend pairs $t $v
     }
     set t_cm [expr {[measure::settle_time $pairs [expr {$cm_long - 0.02}] [expr {$cm_long + 0.02}]] - $edge}]
-    emit t_amplitude_us [expr {1e6 * $t_amplitude}]
-    emit t_cm_us [expr {1e6 * $t_cm}]
-    emit wake_us [expr {1e6 * max($t_amplitude, $t_cm, 0.0)}]
+    emit ${prefix}t_amplitude_us [expr {1e6 * $t_amplitude}]
+    emit ${prefix}t_cm_us [expr {1e6 * $t_cm}]
+    return [expr {1e6 * max($t_amplitude, $t_cm, 0.0)}]
+}
+
+proc ::post::expected {directory name frequency} {
+    set table [table $directory $name]
+    return [measure::value_at [measure::column $table frequency] [measure::column $table amplitude] $frequency]
+}
+
+proc ::post::wake {directory} {
+    variable centre
+    set table [table $directory wake.dat]
+    dict set table trigger [measure::column $table enable]
+    emit wake_us [settling $table [expected $directory wake_ac.dat $centre] $centre {} 1]
+}
+
+# Each channel coming in after wide changes, its nodes starting at vss. The worse time is printed.
+proc ::post::mode_change {directory} {
+    variable channels
+    set worst 0.0
+    foreach name {wide narrow} {
+        set frequency [dict get $channels $name centre]
+        set time [settling [table $directory mode_$name.dat] \
+                      [expected $directory mode_${name}_ac.dat $frequency] $frequency ${name}_]
+        emit ${name}_us $time
+        set worst [expr {max($worst, $time)}]
+    }
+    emit mode_change_us $worst
 }
 
 proc ::post::supply {directory name scale} {
@@ -298,8 +347,18 @@ proc ::post::supply {directory name scale} {
     emit $name [expr {$scale * [measure::average $times [measure::column $table idd] [expr {$end - 1e-6}] $end]}]
 }
 
+# Both states of wide, since the switch gates follow it with enable low. The larger is printed.
 proc ::post::powerdown {directory} {
-    supply $directory idd_off_ua 1e6
+    set worst 0.0
+    foreach {name file} {narrow idd.dat wide idd_wide.dat} {
+        set table [table $directory $file]
+        set times [measure::column $table time]
+        set end [lindex $times end]
+        set current [expr {1e6 * [measure::average $times [measure::column $table idd] [expr {$end - 1e-6}] $end]}]
+        emit idd_off_${name}_ua $current
+        set worst [expr {max($worst, $current)}]
+    }
+    emit idd_off_ua $worst
 }
 
 proc ::post::idd {directory} {
@@ -318,7 +377,7 @@ proc ::post::startup {directory} {
     emit reference_ua [expr {1e6 * $reference}]
     set worst 0.0
     set failed 0
-    foreach case {enable ramp1 ramp20 glitch} {
+    foreach case {enable ramp1 ramp20 glitch mode} {
         set table [table $directory startup_$case.dat]
         set times [measure::column $table time]
         set end [lindex $times end]
@@ -326,7 +385,7 @@ proc ::post::startup {directory} {
         set final [measure::average $times $current [expr {$end - 1e-6}] $end]
         set leftover [measure::average $times [measure::column $table isu] [expr {$end - 1e-6}] $end]
         set trigger [measure::column $table trigger]
-        set threshold [expr {($case eq "enable" || $case eq "glitch" ? 0.5 : 0.99) * [lindex $trigger end]}]
+        set threshold [expr {($case in {ramp1 ramp20} ? 0.99 : 0.5) * [lindex $trigger end]}]
         set edge [last_rise $times $trigger $threshold]
         emit ${case}_final_ratio [expr {$final / $reference}]
         emit ${case}_startup_pct [expr {100.0 * abs($leftover) / $reference}]
@@ -358,6 +417,11 @@ proc ::post::main {arguments} {
         return 2
     }
     lassign $arguments bench directory
+    channel narrow
+    if {[regexp {^(.*)_wide$} $bench -> narrow_bench] && [dict exists $failing $narrow_bench]} {
+        channel wide
+        set bench $narrow_bench
+    }
     if {![dict exists $failing $bench]} {
         puts stderr "post: unknown bench $bench"
         return 2

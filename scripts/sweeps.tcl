@@ -178,15 +178,9 @@ proc ::sweeps::model_deck {deck target fit parameters} {
             error "sweeps: no $name in $fit"
         }
     }
-    set lines [corners::read_lines [file join $root $deck]]
+    set lines [ngspice::expand $root $deck *]
     set body {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            if {[string match cells/*.spice $path]} {
-                continue
-            }
-            set line ".include [file join $root $path]"
-        }
         if {[string trim $line] eq ".end"} {
             continue
         }

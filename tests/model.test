@@ -33,7 +33,7 @@ test netlist-cells {subcircuit names, lower case} -body {
     removeFile cells.spice
 } -result {core gm_cell}
 
-test prepare-drops {provided cells dropped, other includes made absolute, a parameter set} -body {
+test prepare-drops {provided cells dropped, bench files read in place, other includes made absolute, a parameter set} -body {
     set deck [file join [temporaryDirectory] deck.sp]
     set target [file join [temporaryDirectory] prepared.sp]
     set channel [open $deck w]
@@ -43,12 +43,12 @@ test prepare-drops {provided cells dropped, other includes made absolute, a para
     set channel [open $target r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    list [lindex $lines 0] [lindex $lines 1] [llength $lines] \
+    list [lindex $lines 0] [lindex $lines 1] \
         [expr {[lindex $lines 2] eq ".include [file join $root cells biquad.spice]"}] \
-        [expr {[lindex $lines 3] eq ".include [file join $root benches fixture.spice]"}] [lindex $lines 4]
+        [lsearch -all -inline -glob $lines .subckt*] [lsearch -glob $lines "*fixture*"] [lindex $lines end]
 } -cleanup {
     file delete [file join [temporaryDirectory] deck.sp] [file join [temporaryDirectory] prepared.sp]
-} -result {{title line} {.include header.spice} 5 1 1 {.param input_cm=1.25 load=1p}}
+} -result {{title line} {.include header.spice} 1 {{.subckt mixer_source diff_i diff_q inp_i inn_i inp_q inn_q vss} {.subckt section diff_i diff_q enable_drive wide_drive outp outn vdd vss}} -1 {.param input_cm=1.25 load=1p}}
 
 # SECTION FIGURES
 

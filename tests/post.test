@@ -99,7 +99,7 @@ proc startup_set {directory final leftover} {
         lappend rows [list [expr {$i * 1e-8}] 50e-6]
     }
     write_columns [file join $directory startup_ref.dat] {time ibias} $rows
-    foreach name {enable ramp1 ramp20 glitch} {
+    foreach name {enable ramp1 ramp20 glitch mode} {
         startup_case $directory $name $final $leftover
     }
 }
