@@ -451,4 +451,231 @@ test post-noise-passive {the polyphase alone reads sqrt(2/(1 + image^2/wanted^2)
     removeDirectory noise_passive
 } -result {0 1 1.413 1}
 
+# KNOWN ANSWERS OF THE FIGURES
+
+# A grid of 201 points from start to stop, as the benches sweep.
+proc grid {start stop} {
+    lmap i [lsearch -all [lrepeat 201 x] x] {expr {$start + $i * ($stop - $start) / 200.0}}
+}
+
+# Gain 2.5 at the centre, a peak of 4.0 at peak, falling to 2.0 at the band edges.
+proc gain_data {directory start stop centre peak} {
+    set rows {}
+    foreach f [grid $start $stop] {
+        if {$f <= $peak} {
+            set gain [expr {abs($f - $centre) < 1e-3 ? 2.5 : $f < $centre
+                            ? 2.0 + 0.5 * ($f - $start) / ($centre - $start)
+                            : 2.5 + 1.5 * ($f - $centre) / ($peak - $centre)}]
+        } else {
+            set gain [expr {4.0 - 2.0 * ($f - $peak) / ($stop - $peak)}]
+        }
+        lappend rows [list $f $gain]
+    }
+    write_columns [file join $directory gain.dat] {frequency gain} $rows
+}
+
+test post-gain-centre {the gain is read at 4 MHz, not at a grid edge or at its peak of 4.5 MHz} -body {
+    set directory [fresh_directory gain_centre]
+    gain_data $directory 3e6 5e6 4e6 4.5e6
+    lassign [run_post gain $directory] code output
+    list $code [figures $output {gain_db ripple_db}]
+} -cleanup {
+    removeDirectory gain_centre
+} -result {0 {7.959 4.082}}
+
+test post-gain-wide {gain_wide reads the 40 to 60 MHz grid at 50 MHz} -body {
+    set directory [fresh_directory gain_wide]
+    gain_data $directory 40e6 60e6 50e6 55e6
+    lassign [run_post gain_wide $directory] code output
+    list $code [figures $output {gain_db ripple_db}]
+} -cleanup {
+    removeDirectory gain_wide
+} -result {0 {7.959 4.082}}
+
+test post-gain-wrong-grid {a 3 to 5 MHz curve under gain_wide prints failing values} -body {
+    set directory [fresh_directory gain_wrong_grid]
+    gain_data $directory 3e6 5e6 4e6 4.5e6
+    run_post gain_wide $directory
+} -cleanup {
+    removeDirectory gain_wrong_grid
+} -match glob -result {1 {*sweep point 0*gain_db = 0
+ripple_db = 1000}}
+
+# Tones of 100 mV with their two products at the output, and a tenth of the tones with far smaller
+# products at the summer.
+proc im3_data {directory f1 f2 span step low high} {
+    set w [expr {2 * acos(-1)}]
+    set f3 [expr {2 * $f1 - $f2}]
+    set f4 [expr {2 * $f2 - $f1}]
+    set rows {}
+    set count [expr {round($span / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        set tones [expr {0.1 * sin($w * $f1 * $t) + 0.1 * cos($w * $f2 * $t)}]
+        set vout [expr {$tones + $low * sin($w * $f3 * $t + 0.4) + $high * sin($w * $f4 * $t + 1.1)}]
+        set vsum [expr {0.1 * $tones + 1e-6 * sin($w * $f3 * $t) + 3e-6 * sin($w * $f4 * $t)}]
+        lappend rows [list $t $vout $vsum]
+    }
+    write_columns [file join $directory im3.dat] {time vout vsum} $rows
+}
+
+test post-im3-section {the section's products at the output, not the summer's, the upper one worse} -body {
+    set directory [fresh_directory im3_upper]
+    im3_data $directory 3.8e6 4.2e6 5e-6 1e-9 1e-3 2e-3
+    lassign [run_post im3 $directory] code output
+    list $code [figures $output {tone_low_mv tone_high_mv im3_dbc im3_summer_dbc}]
+} -cleanup {
+    removeDirectory im3_upper
+} -result {0 {100.000 100.000 -33.979 -70.458}}
+
+test post-im3-lower {the lower product worse, the other order} -body {
+    set directory [fresh_directory im3_lower]
+    im3_data $directory 3.8e6 4.2e6 5e-6 1e-9 2e-3 1e-3
+    lassign [run_post im3 $directory] code output
+    list $code [figures $output {im3_dbc}]
+} -cleanup {
+    removeDirectory im3_lower
+} -result {0 -33.979}
+
+test post-im3-wide {im3_wide reads the products at 42.5 and 57.5 MHz} -body {
+    set directory [fresh_directory im3_wide]
+    im3_data $directory 47.5e6 52.5e6 0.8e-6 0.1e-9 5e-4 2.5e-3
+    lassign [run_post im3_wide $directory] code output
+    list $code [figures $output {im3_dbc}]
+} -cleanup {
+    removeDirectory im3_wide
+} -result {0 -32.041}
+
+test post-im3-off-level {a tone 0.2 dB off 100 mV prints 0} -body {
+    set directory [fresh_directory im3_level]
+    im3_data $directory 3.8e6 4.2e6 5e-6 1e-9 1e-3 2e-3
+    set path [file join $directory im3.dat]
+    set table [measure::read_table $path]
+    set rows {}
+    foreach t [dict get $table time] v [dict get $table vout] s [dict get $table vsum] {
+        lappend rows [list $t [expr {1.0233 * $v}] $s]
+    }
+    write_columns $path {time vout vsum} $rows
+    lassign [run_post im3 $directory] code output
+    list $code [figures $output {im3_dbc}]
+} -cleanup {
+    removeDirectory im3_level
+} -result {0 0.000}
+
+# Wanted tone 10 mV at the input and 100 mV out, image tone 20 mV in and 0.6 mV out.
+proc function_data {directory wanted image span step {wanted_in 0.01} {image_in 0.02}} {
+    set w [expr {2 * acos(-1)}]
+    set rows {}
+    set count [expr {round($span / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        set vin [expr {$wanted_in * sin($w * $wanted * $t) + $image_in * sin($w * $image * $t)}]
+        set vout [expr {10.0 * $wanted_in * sin($w * $wanted * $t + 1.0)
+                        + 0.03 * $image_in * sin($w * $image * $t - 0.5)}]
+        lappend rows [list $t $vout $vin]
+    }
+    write_columns [file join $directory function.dat] {time vout vin} $rows
+}
+
+test post-function {gain 20 dB, image gain -30.46 dB, rejection 50.46 dB} -body {
+    set directory [fresh_directory function_known]
+    function_data $directory 3.5e6 4.5e6 4e-6 1e-9
+    lassign [run_post function $directory] code output
+    list $code [figures $output {gain_db image_gain_db rejection_db}]
+} -cleanup {
+    removeDirectory function_known
+} -result {0 {20.000 -30.458 50.458}}
+
+test post-function-swapped-levels {the larger input tone on the wanted side reads the same} -body {
+    set directory [fresh_directory function_swapped]
+    function_data $directory 3.5e6 4.5e6 4e-6 1e-9 0.02 0.01
+    lassign [run_post function $directory] code output
+    list $code [figures $output {gain_db image_gain_db rejection_db}]
+} -cleanup {
+    removeDirectory function_swapped
+} -result {0 {20.000 -30.458 50.458}}
+
+test post-function-wide {function_wide reads 43.75 and 56.25 MHz} -body {
+    set directory [fresh_directory function_wide]
+    function_data $directory 43.75e6 56.25e6 0.96e-6 0.1e-9
+    lassign [run_post function_wide $directory] code output
+    list $code [figures $output {rejection_db}]
+} -cleanup {
+    removeDirectory function_wide
+} -result {0 50.458}
+
+# Supply current of 1 mA that falls to settle for the last microsecond.
+proc supply_data {path settled} {
+    set rows {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 1e-8}]
+        lappend rows [list $t [expr {$t < 2.9e-6 ? 1e-3 : $settled}]]
+    }
+    write_columns $path {time idd} $rows
+}
+
+test post-idd-settled {the supply current is the mean of the last microsecond} -body {
+    set directory [fresh_directory idd_settled]
+    supply_data [file join $directory idd.dat] 0.65e-3
+    lassign [run_post idd $directory] code output
+    list $code [figures $output {idd_ma}]
+} -cleanup {
+    removeDirectory idd_settled
+} -result {0 0.650}
+
+test post-powerdown-larger {the larger of both states of wide, in both orders} -body {
+    set directory [fresh_directory powerdown_states]
+    supply_data [file join $directory idd.dat] 0.3e-6
+    supply_data [file join $directory idd_wide.dat] 0.5e-6
+    lassign [run_post powerdown $directory] code first
+    supply_data [file join $directory idd.dat] 0.7e-6
+    lassign [run_post powerdown $directory] code second
+    list $code [figures $first {idd_off_ua}] [figures $second {idd_off_ua}]
+} -cleanup {
+    removeDirectory powerdown_states
+} -result {0 0.500 0.700}
+
+test post-powerdown-one-state {a power-down run without its wide state prints the failing value} -body {
+    set directory [fresh_directory powerdown_one]
+    supply_data [file join $directory idd.dat] 0.3e-6
+    run_post powerdown $directory
+} -cleanup {
+    removeDirectory powerdown_one
+} -match glob -result {1 {*no file*idd_wide.dat*idd_off_ua = 1000}}
+
+# An incoming channel whose tone rises with time constant tau after the trigger at 5 us.
+proc mode_data {directory name frequency tau} {
+    set rows {}
+    set w [expr {2 * acos(-1) * $frequency}]
+    for {set i 0} {$i <= 11000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set on [expr {$t < 5e-6 ? 0.0 : 1.0 - exp(-($t - 5e-6) / $tau)}]
+        lappend rows [list $t [expr {0.1 * $on * sin($w * $t)}] 1.4 [expr {$t < 5e-6 ? 0.0 : 1.8}]]
+    }
+    write_columns [file join $directory mode_$name.dat] {time vout vcm trigger} $rows
+    write_columns [file join $directory mode_${name}_ac.dat] {frequency amplitude} [list [list $frequency 0.1]]
+}
+
+test post-mode-change-worse {the slower incoming channel is printed, in both orders} -body {
+    set directory [fresh_directory mode_change]
+    mode_data $directory wide 50e6 1e-7
+    mode_data $directory narrow 4e6 2e-7
+    lassign [run_post mode_change $directory] code first
+    mode_data $directory wide 50e6 3e-7
+    lassign [run_post mode_change $directory] code second
+    list $code [figures $first {wide_us narrow_us mode_change_us}] [figures $second {mode_change_us}]
+} -cleanup {
+    removeDirectory mode_change
+} -result {0 {0.234 0.574 0.574} 0.675}
+
+test post-stability-wide {stability_wide reads the wide biquad's loop files beside the 4 MHz ones, and the bias loop} -body {
+    set directory [fresh_directory stability_wide]
+    stability_set $directory {int1 0 int2 0 rep1 0 rep2 0}
+    stability_set $directory {wide_int1 30e-9 wide_int2 60e-9 wide_rep1 120e-9 wide_rep2 0 bias 90e-9}
+    lassign [run_post stability_wide $directory] code output
+    list $code [margins $output]
+} -cleanup {
+    removeDirectory stability_wide
+} -result {0 {{int1 79.3} {int2 68.5} {rep1 46.9} {rep2 90.1} {bias 57.7}}}
+
 cleanupTests
