@@ -127,9 +127,13 @@ fit: layout model
 	@$(call table,doc/model/fit.rst,model build/corners/model/fit $(MC_CORNERS))
 
 montecarlo: layout
-	@rm -rf build/corners/montecarlo && mkdir -p build/corners/montecarlo doc/corners
+	@rm -rf build/corners/montecarlo build/corners/montecarlo_wide && mkdir -p build/corners/montecarlo build/corners/montecarlo_wide doc/corners
 	@$(foreach corner,$(MC_CORNERS),$(call run,build/corners/montecarlo/$(corner),signoff sim $(MC_CONFIG) irr --corner $(corner) --samples $(MC_SAMPLES) -j $(JOBS) --out build/corners/montecarlo/$(corner));)
-	@$(call table,doc/corners/montecarlo.rst,samples montecarlo build/corners/montecarlo irr $(MC_SAMPLES) "25 28" $(MC_CORNERS))
+	@$(foreach corner,$(MC_CORNERS),$(call run,build/corners/montecarlo_wide/$(corner),signoff sim $(MC_CONFIG) irr_wide --corner $(corner) --samples $(MC_SAMPLES) -j $(JOBS) --out build/corners/montecarlo_wide/$(corner));)
+	@status=0; \
+	($(call table,doc/corners/montecarlo.rst,samples montecarlo build/corners/montecarlo irr $(MC_SAMPLES) "25 28" $(MC_CORNERS))) || status=1; \
+	($(call table,doc/corners/montecarlo_wide.rst,samples montecarlo build/corners/montecarlo_wide irr_wide $(MC_SAMPLES) "25 28" $(MC_CORNERS))) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

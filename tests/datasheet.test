@@ -222,21 +222,31 @@ test figure_text {four significant figures, no exponent} -body {
 # FIGURES
 
 test table_rows-known {rows of the cases, with the status that each run gave} -body {
-    join [lmap row [datasheet::table_rows [case_configurations] $root] {lrange $row 0 4}] \n
+    join [lmap row [datasheet::table_rows [case_configurations] $root] {lrange [lindex $row 1] 0 4}] \n
 } -result {{gain at 4 MHz (gain)} {at least 6 dB} {16.70 dB} {16.22 dB (ff_hot)} met
 {input noise at 4 MHz (noise)} {at most 45 nV/rtHz} {38.30 nV/rtHz} {47.21 nV/rtHz (ff_hot)} missed
 {image rejection, worst sample (irr)} {at least 25 dB} {28.50 dB} {28.48 dB (ss_cold sample 2)} met
 {supply current (supply_current)} {at most 0.8 mA} {0.4306 mA} {0.4306 mA (tt only)} met
 {model against transistors (model_agreement)} {at most 1.5 dB} {not run} {not run} pending
 {wake time stretch goal (wake_stretch)} {at most 1 us (stretch)} {0.4635 us} {0.6625 us (ss_cold)} {met (stretch)}
-{common-mode overshoot at wake (wake_cm_overshoot)} {at most 20 %} {0.008159 %} {0.01994 % (ss_cold), not run at ff_hot} missed
+{common-mode overshoot at wake (wake_cm_overshoot)} {at most 20 % (own)} {0.008159 %} {0.01994 % (ss_cold), not run at ff_hot} missed
 {image rejection of the extracted core (irr, core configuration)} {at least 25 dB} {28.59 dB} {28.47 dB (ff_hot sample 1)} met}
 
 test table_rows-source-run {source of each row, and its run named by the commit in its folder} -body {
-    lsort -unique [lmap row [datasheet::table_rows [case_configurations] $root] {lrange $row 5 6}]
+    lsort -unique [lmap row [datasheet::table_rows [case_configurations] $root] {lrange [lindex $row 1] 5 6}]
 } -result [lsort -unique [list [list $core_source "release run of commit 7654321"] \
                 [list $section_source "signoff run of commit 1234567"] \
                 [list "model against transistors" "signoff run of commit 1234567"]]]
+
+test table_rows-channel {every row of the cases falls in the 4 MHz table} -body {
+    lsort -unique [lmap row [datasheet::table_rows [case_configurations] $root] {lindex $row 0}]
+} -result narrow
+
+test channel_of-wide {a wide bench's row and the mode-change row fall in the wide table, others not} -body {
+    lmap figure {irr_wide.irr_min_db mode_change.mode_change_us irr.irr_min_db idd.idd_ma wide.x} {
+        datasheet::channel_of [dict create figure $figure]
+    }
+} -result {wide wide narrow narrow narrow}
 
 # RUN FOLDER
 
