@@ -1,10 +1,10 @@
-.subckt gm_cell inp inn outp outn pgate nbias vdd vss scale=1 degeneration=1
+.subckt gm_cell inp inn outp outn pgate nbias vdd vss scale=1 degeneration=1 pair_scale=1 pair_length=0.5
 
 * PAIR
 * Each gate drives the opposite output, so the cell is non-inverting. Each side is drawn as two
 * separate halves about the degeneration resistor, and nf=2 gives the model their finger width.
-xpair_p outn inp src_p vss sky130_fd_pr__nfet_01v8_lvt w={10*scale} l=0.5 nf=2 ad={2.9*scale} as={2.9*scale} pd={2*(10*scale+1.16)} ps={2*(10*scale+1.16)}  $ gm 420 uS at 25 uA
-xpair_n outp inn src_n vss sky130_fd_pr__nfet_01v8_lvt w={10*scale} l=0.5 nf=2 ad={2.9*scale} as={2.9*scale} pd={2*(10*scale+1.16)} ps={2*(10*scale+1.16)}
+xpair_p outn inp src_p vss sky130_fd_pr__nfet_01v8_lvt w={10*scale*pair_scale} l={pair_length} nf=2 ad={2.9*scale*pair_scale} as={2.9*scale*pair_scale} pd={2*(10*scale*pair_scale+1.16)} ps={2*(10*scale*pair_scale+1.16)}  $ gm 420 uS at 25 uA
+xpair_n outp inn src_n vss sky130_fd_pr__nfet_01v8_lvt w={10*scale*pair_scale} l={pair_length} nf=2 ad={2.9*scale*pair_scale} as={2.9*scale*pair_scale} pd={2*(10*scale*pair_scale+1.16)} ps={2*(10*scale*pair_scale+1.16)}
 
 * DEGENERATION
 xrdeg src_p src_n vss sky130_fd_pr__res_high_po_0p69 l={58.2*degeneration/scale}  $ 28 kOhm, gm*Rdeg/2 of 5.9
