@@ -17,7 +17,7 @@ xout_narrow narrow_outp narrow_outn outp outn wide_sel vdd output_switch width=2
 xin_wide inp_i inn_i inp_q inn_q wide_ip wide_in wide_qp wide_qn wide_sel vdd vss input_switch width=72
 xwide_core wide_ip wide_in wide_qp wide_qn wide_sum_p wide_sum_n nbias_wide vdd vss wide_core
 xwide_biquad wide_sum_p wide_sum_n wide_outp wide_outn nbias_wide vcm_ref en_wide vdd vss wide_biquad
-xout_wide wide_outp wide_outn outp outn narrow_sel vdd output_switch width=160 fingers=16
+xout_wide wide_outp wide_outn outp outn narrow_sel vdd output_switch width=100 fingers=10
 
 * WIRE LOADS
 * Estimates for the routes between blocks. The summer outputs run from each core to its
