@@ -14,11 +14,12 @@ xrd_n damp outn vss sky130_fd_pr__res_high_po_0p69 l=24.55
 * INTEGRATING CAPACITORS
 * Units stay under the 30 um side of the kit's generator. Each node's MIMs give up the
 * wiring that the drawn block adds to it (about 0.19 pF on node 1 and 0.21 pF on node 2 a
-* side), so the extracted centre stays at 4 MHz.
-xc1_p_a outp vss sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84  $ 1.91 pF a side beside the 1 pF output load
-xc1_p_b outp vss sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
-xc1_n_a outn vss sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
-xc1_n_b outn vss sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
+* side), so the extracted centre stays at 4 MHz. Node 1 also gives up about 0.11 pF a side
+* for the junctions of both channels' output switches, which it sees through its own switch.
+xc1_p_a outp vss sky130_fd_pr__cap_mim_m3_1 w=21.21 l=21.21  $ 1.80 pF a side, the 1 pF pin load behind the switch
+xc1_p_b outp vss sky130_fd_pr__cap_mim_m3_1 w=21.21 l=21.21
+xc1_n_a outn vss sky130_fd_pr__cap_mim_m3_1 w=21.21 l=21.21
+xc1_n_b outn vss sky130_fd_pr__cap_mim_m3_1 w=21.21 l=21.21
 xc2_p_a mid_p vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6  $ 3.05 pF a side
 xc2_p_b mid_p vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6
 xc2_n_a mid_n vss sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6

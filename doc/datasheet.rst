@@ -29,7 +29,7 @@ mismatch sample, untrimmed, with the core extracted from its layout.
                                       └─────────────────────────────────────┘
 
 The section is drawn as three blocks, each extracted in every bench: the core (the polyphase
-network and the summer, a common-centroid array of 173.3 by 218.7 um), the biquad (170.7 by 151.3 um)
+network and the summer, a common-centroid array of 173.3 by 218.7 um), the biquad (170.7 by 153.6 um)
 and the bias (54.3 by 47.1 um). Their layout notes give the floor plans and the matching.
 
 .. image:: core_layout.png

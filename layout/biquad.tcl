@@ -14,7 +14,7 @@ set loop_scale 1.4
 set node1_load 5
 set node2_load 1
 set damping_length 24.55
-set c1_side 21.84
+set c1_side 21.21
 set c2_side 27.6
 
 # DEVICES
@@ -331,7 +331,8 @@ proc switch_device {name x vdd_y en_y} {
 # down, so the two sense devices share a centroid with the two references.
 # Each pair's degeneration resistors stand beside it, and their tops lie level
 # with the gap between the rows, where the quad's sources come out.
-set cmfb_offsets {tail_p -8.6 out_p -5.4 vdd -0.5 sum 0.5 vcm 5.4 out_n 6.6 tail_n 8.6 column 11.0}
+set cmfb_offsets {tail_p -8.6 out_p -5.4 vdd -0.5 sum 0.5 vcm 5.4 shield 6.15 out_n 6.9 tail_n 8.6 column 11.0}
+set shields {}
 
 proc cmfb_top {load} {
     global nbias_y
@@ -349,7 +350,7 @@ proc cmfb_height {load} {
 }
 
 proc cmfb {name x0 load nets vdd_y} {
-    global nbias_y cmfb_offsets
+    global nbias_y cmfb_offsets shields
     set width [expr {2.0 * $load}]
     set length [expr {60.0 / $load}]
     set column [expr {$x0 + [dict get $cmfb_offsets column]}]
@@ -429,6 +430,10 @@ proc cmfb {name x0 load nets vdd_y} {
     via $at(vcm) $gate_3 m2 m3 v
     via $at(out_n) $gate_4 m2 m3 v
     vwire m3 $at(vcm) [expr {$gate_3 - 0.45}] [expr {$gate_2 + 0.45}] 0.4
+
+    # The vcm_ref and out_n risers run side by side up to the channel, so a vss line in m3
+    # parts them. It is drawn up to the capacitors' sheet once the sheet is placed.
+    lappend shields [list vss $at(shield) [expr {$gate_4 - 0.45}]]
     riser [dict get $nets outp] $at(out_p) $gate_1
     riser [dict get $nets vcm_ref] $at(vcm) $gate_2
     riser [dict get $nets outn] $at(out_n) $gate_4
@@ -591,13 +596,16 @@ foreach k {0 1} net {outp outn} side {-1 1} {
 }
 
 # RAILS
-hwire m1 $vss_y 0.0 $right_edge 0.4
+# Each rail widens away from the devices, vss down to the cell's edge and vdd under the two
+# lowest tracks, to about 9 and 7 Ohm end to end.
+rect m1 0.0 0.0 $right_edge [expr {$vss_y + 0.2}]
 hwire m2 $nbias_y 0.0 $right_edge 0.3
-hwire m1 $vdd_y 0.0 $right_edge 0.4
+rect m1 0.0 [expr {$vdd_y - 0.2}] $right_edge [expr {$vdd_y + 2.6}]
 
 
 # CHANNEL
-set tracks {pg2_load pg1_load en vcm_ref mid_n mid_p outn outp}
+# A vss track shields vcm_ref from the signal tracks
+set tracks {pg2_load pg1_load en vcm_ref shield mid_n mid_p outn outp}
 set track_y [expr {$vdd_y + 1.5}]
 foreach net $tracks {
     set track($net) $track_y
@@ -616,14 +624,14 @@ set c2_y [expr {$c1_y + $c1_side / 2.0 + 1.8 + $c2_side / 2.0 + 0.2}]
 # A drop lands on its track with an m3 pad, so it takes the nearest place in
 # its window that keeps 1.3 um from every riser
 proc clear_of_risers {x low high} {
-    global risers
+    global risers shields
     for {set step 0} {$step < 200} {incr step} {
         set candidate [expr {$x + ($step % 2 ? 1 : -1) * 0.1 * (($step + 1) / 2)}]
         if {$candidate < $low || $candidate > $high} {
             continue
         }
         set clear 1
-        foreach entry $risers {
+        foreach entry [concat $risers $shields] {
             if {abs([lindex $entry 1] - $candidate) < 1.3} {
                 set clear 0
                 break
@@ -673,10 +681,16 @@ set sheet_low [expr {$c1_y - $c1_side / 2.0 - 0.2}]
 set sheet_high [expr {$c2_y + $c2_side / 2.0 + 0.2}]
 rect m3 0.2 $sheet_low [expr {$right_edge - 0.2}] $sheet_high
 
-# The sheet reaches the vss rail down both edges
+# The sheet reaches the vss rail down both edges, and the shields reach the sheet
 foreach x [list 0.6 [expr {$right_edge - 0.6}]] {
     tie $x $vss_y m1 m3
     vwire m3 $x $vss_y $sheet_low 0.8
+    tie $x $track(shield) m2 m3
+}
+hwire m2 $track(shield) 0.6 [expr {$right_edge - 0.6}] 0.4
+foreach entry $shields {
+    lassign $entry net x bottom
+    vwire m3 $x $bottom [expr {$sheet_low + 0.2}] 0.3
 }
 
 # TRACKS
@@ -696,7 +710,7 @@ foreach entry $risers {
 foreach {net x} $drops {
     lappend span($net) $x
 }
-foreach net $tracks {
+foreach net [lsearch -all -inline -not $tracks shield] {
     set xs [lsort -real $span($net)]
     hwire m2 $track($net) [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}] 0.4
 }

@@ -119,7 +119,7 @@ degrees of mixer error (`doc/model.rst`, `doc/sweeps.rst`).
 | Block | Size | Area | Picture | Notes |
 |---|---|---|---|---|
 | core (polyphase and summer) | 173.3 x 218.7 um | 37,900 um2 | `doc/core_layout.png` | `doc/core_layout.rst` |
-| biquad_loop | 170.7 x 151.3 um | 25,825 um2 | `doc/biquad_layout.png` | `doc/biquad_layout.rst` |
+| biquad_loop | 170.7 x 153.6 um | 26,221 um2 | `doc/biquad_layout.png` | `doc/biquad_layout.rst` |
 | bias_core | 54.3 x 47.1 um | 2,561 um2 | `doc/bias_layout.png` | `doc/bias_layout.rst` |
 
 The areas are signoff's figures (CELL.area_um2) in the CI run above.
