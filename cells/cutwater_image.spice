@@ -8,13 +8,13 @@ xmode en wide en_narrow en_wide narrow_sel wide_sel vdd vss mode
 xtails pgate en_narrow en_wide nbias_narrow nbias_wide vdd vss tail_bias
 
 * 4 MHZ CHANNEL
-xin_narrow inp_i inn_i inp_q inn_q narrow_ip narrow_in narrow_qp narrow_qn narrow_sel vdd vss input_switch width=72
+xin_narrow inp_i inn_i inp_q inn_q narrow_ip narrow_in narrow_qp narrow_qn narrow_sel vdd vss input_switch width=40
 xcore narrow_ip narrow_in narrow_qp narrow_qn sum_p sum_n nbias_narrow vdd vss core
 xbiquad sum_p sum_n narrow_outp narrow_outn nbias_narrow vcm_ref en_narrow vdd vss biquad
 xout_narrow narrow_outp narrow_outn outp outn wide_sel vdd output_switch width=20 fingers=2
 
 * 50 MHZ CHANNEL
-xin_wide inp_i inn_i inp_q inn_q wide_ip wide_in wide_qp wide_qn wide_sel vdd vss input_switch width=72
+xin_wide inp_i inn_i inp_q inn_q wide_ip wide_in wide_qp wide_qn wide_sel vdd vss input_switch width=64
 xwide_core wide_ip wide_in wide_qp wide_qn wide_sum_p wide_sum_n nbias_wide vdd vss wide_core
 xwide_biquad wide_sum_p wide_sum_n wide_outp wide_outn nbias_wide vcm_ref en_wide vdd vss wide_biquad
 xout_wide wide_outp wide_outn outp outn narrow_sel vdd output_switch width=100 fingers=10
