@@ -22,19 +22,32 @@ namespace eval ::post {
     }
     # block of each noise generator, first match wins
     variable noise_blocks {
-        source    xbench.xsource.*
-        polyphase xbench.xdut.xcore.xpolyphase.*
-        summer    xbench.xdut.xcore.xsummer.*
-        core      xbench.xdut.xcore.*
-        gm_in     xbench.xdut.xbiquad.xloop.xgm_in.*
-        gm_fb     xbench.xdut.xbiquad.xloop.xgm_fb.*
-        gm_2      xbench.xdut.xbiquad.xloop.xgm_2.*
-        damping   xbench.xdut.xbiquad.xloop.xrd_*
-        cmfb_1    xbench.xdut.xbiquad.xloop.xcmfb_1.*
-        cmfb_2    xbench.xdut.xbiquad.xloop.xcmfb_2.*
-        biquad    xbench.xdut.xbiquad.*
-        bias      xbench.xdut.xbias.*
-        other     *
+        source           xbench.xsource.*
+        switches         xbench.xdut.xin_narrow.*
+        wide_switches    xbench.xdut.xin_wide.*
+        polyphase        xbench.xdut.xcore.xpolyphase.*
+        summer           xbench.xdut.xcore.xsummer.*
+        core             xbench.xdut.xcore.*
+        wide_polyphase   xbench.xdut.xwide_core.xpolyphase.*
+        wide_summer      xbench.xdut.xwide_core.xsummer.*
+        gm_in            xbench.xdut.xbiquad.xloop.xgm_in.*
+        gm_fb            xbench.xdut.xbiquad.xloop.xgm_fb.*
+        gm_2             xbench.xdut.xbiquad.xloop.xgm_2.*
+        damping          xbench.xdut.xbiquad.xloop.xrd_*
+        cmfb_1           xbench.xdut.xbiquad.xloop.xcmfb_1.*
+        cmfb_2           xbench.xdut.xbiquad.xloop.xcmfb_2.*
+        biquad           xbench.xdut.xbiquad.*
+        wide_gm_in       xbench.xdut.xwide_biquad.xloop.xgm_in.*
+        wide_gm_fb       xbench.xdut.xwide_biquad.xloop.xgm_fb.*
+        wide_gm_2        xbench.xdut.xwide_biquad.xloop.xgm_2.*
+        wide_damping     xbench.xdut.xwide_biquad.xloop.xrd_*
+        wide_cmfb_1      xbench.xdut.xwide_biquad.xloop.xcmfb_1.*
+        wide_cmfb_2      xbench.xdut.xwide_biquad.xloop.xcmfb_2.*
+        wide_biquad      xbench.xdut.xwide_biquad.*
+        output_switches  xbench.xdut.xout_*
+        tail_lines       xbench.xdut.xtails.*
+        bias             xbench.xdut.xbias.*
+        other            *
     }
     # loops that the stability bench opens
     variable loops {int1 int2 rep1 rep2 bias}

@@ -1,7 +1,9 @@
-* Input noise over the channel's band, referred to each channel's own source
+* Input noise over the channel's band, referred to each channel's own source, and with summary
+* set, every generator's output density for the share of each block
 .include benches/section.spice
 .csparam band_start={band_start}
 .csparam band_stop={band_stop}
+.csparam summary={summary}
 
 * KLU gives wrong .noise results
 .option sparse
@@ -31,9 +33,17 @@ wrdata noise_gain.dat gain_i gain_q
 alter vdiff_i acmag=1
 
 * OUTPUT DENSITY
-noise v(outp,outn) vdiff_i lin 201 $&band_start $&band_stop
+* A summary every point makes .noise keep each generator's output density.
+if summary > 0
+  noise v(outp,outn) vdiff_i lin 201 $&band_start $&band_stop 1
+else
+  noise v(outp,outn) vdiff_i lin 201 $&band_start $&band_stop
+end
 * spectra, one plot before the totals
 setplot previous
 let onoise = onoise_spectrum
 wrdata noise.dat onoise
+if summary > 0
+  wrdata noise_devices.dat all
+end
 .endc
