@@ -169,15 +169,21 @@ endef
 plots: plot_curves plot_sweeps
 
 plot_curves: plot_tool layout
-	@rm -rf $(addprefix build/plots/,irr irr.log gain_sweep gain_sweep.log wake wake.log) && mkdir -p build/plots doc/plots
+	@rm -rf $(addprefix build/plots/,irr irr.log gain_sweep gain_sweep.log wake wake.log irr_wide irr_wide.log gain_wide gain_wide.log) && mkdir -p build/plots doc/plots
 	@$(call plot_run,$(CONFIG),irr)
 	@$(call plot_run,$(PLOT_CONFIG),gain_sweep)
 	@$(call plot_run,$(CONFIG),wake)
+	@$(call plot_run,$(CONFIG),irr_wide)
+	@$(call plot_run,$(CONFIG),gain_wide)
 	tclsh scripts/plots/prepare.tcl irr build/plots/irr build/plots/irr.txt $(PLOT_CORNERS)
 	tclsh scripts/plots/prepare.tcl gain build/plots/gain_sweep gain_sweep gain_sweep.dat build/plots/gain.txt $(PLOT_CORNERS)
 	tclsh scripts/plots/prepare.tcl wake build/plots/wake build/plots/wake.txt tt
+	tclsh scripts/plots/prepare.tcl irr_wide build/plots/irr_wide build/plots/irr_wide.txt $(PLOT_CORNERS)
+	tclsh scripts/plots/prepare.tcl gain build/plots/gain_wide gain_wide gain.dat build/plots/gain_wide.txt $(PLOT_CORNERS)
 	gnuplot -e "data='build/plots/irr.txt'; corners='$(PLOT_CORNERS)'; output='doc/plots/irr_vs_frequency.png'" scripts/plots/irr_vs_frequency.gp
 	gnuplot -e "data='build/plots/gain.txt'; corners='$(PLOT_CORNERS)'; output='doc/plots/gain_vs_frequency.png'" scripts/plots/gain_vs_frequency.gp
+	gnuplot -e "data='build/plots/irr_wide.txt'; corners='$(PLOT_CORNERS)'; band_start=40; band_stop=60; output='doc/plots/irr_wide_vs_frequency.png'" scripts/plots/irr_vs_frequency.gp
+	gnuplot -e "data='build/plots/gain_wide.txt'; corners='$(PLOT_CORNERS)'; output='doc/plots/gain_wide_vs_frequency.png'" scripts/plots/gain_wide_vs_frequency.gp
 	gnuplot -e "data='build/plots/wake.txt'; output='doc/plots/wake.png'" scripts/plots/wake.gp
 
 # The sweeps are written by make sweeps. Without them this stops rather than draw empty axes.

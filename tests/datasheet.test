@@ -518,7 +518,7 @@ proc remove_run {name} {
 
 test prepare-irr {rejection in dB against MHz, one block a corner} -body {
     set run [plot_run plot_irr irr irr.dat "frequency wanted image" {"3e6 2.0 0.1" "5e6 1.0 0.001"}]
-    prepare::blocks header {tt ss_cold} [list prepare::irr_rows $run]
+    prepare::blocks header {tt ss_cold} [list prepare::irr_rows $run irr]
 } -cleanup {
     remove_run plot_irr
 } -result "# header\n# tt\n3 26.0206\n5 60\n\n\n# ss_cold\n3 26.0206\n5 60\n\n"
@@ -546,7 +546,7 @@ test prepare-netlist {a run on the core's schematic fails} -body {
 
 test prepare-missing-corner {a corner without its data file fails} -body {
     set run [plot_run plot_corner irr irr.dat "frequency wanted image" {"3e6 2.0 0.1"}]
-    prepare::irr_rows $run ff_hot
+    prepare::irr_rows $run irr ff_hot
 } -cleanup {
     remove_run plot_corner
 } -returnCodes error -match glob -result {*no file*ff_hot*irr.dat*}

@@ -2,7 +2,10 @@ load "scripts/plots/style.gp"
 
 set xlabel "Frequency (MHz)"
 set ylabel "Image rejection (dB)"
-set xrange [3:5]
+# band edges in MHz, 3 to 5 unless given
+if (!exists("band_start")) band_start = 3
+if (!exists("band_stop")) band_stop = 5
+set xrange [band_start:band_stop]
 set yrange [20:*]
 set key top center
 

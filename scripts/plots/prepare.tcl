@@ -54,8 +54,8 @@ proc ::prepare::rows {args} {
     return $result
 }
 
-proc ::prepare::irr_rows {run corner} {
-    set table [bench_table $run irr $corner irr.dat]
+proc ::prepare::irr_rows {run bench corner} {
+    set table [bench_table $run $bench $corner irr.dat]
     set frequencies [measure::column $table frequency]
     set rejection [lmap wanted [measure::column $table wanted] image [measure::column $table image] {
         if {$wanted <= 0 || $image <= 0} {
@@ -130,9 +130,9 @@ proc ::prepare::write {path text} {
 }
 
 proc ::prepare::main {arguments} {
-    set usage "usage: prepare.tcl irr RUN OUT CORNER... | gain RUN BENCH FILE OUT CORNER... | wake RUN OUT CORNER...\
+    set usage "usage: prepare.tcl irr|irr_wide RUN OUT CORNER... | gain RUN BENCH FILE OUT CORNER... | wake RUN OUT CORNER...\
                | mixer gain|phase|im3|points CSV OUT"
-    set counts {irr 3 gain 5 wake 3 mixer 3}
+    set counts {irr 3 irr_wide 3 gain 5 wake 3 mixer 3}
     set arguments [lassign $arguments command]
     if {![dict exists $counts $command] || [llength $arguments] < [dict get $counts $command]
             || ($command eq "mixer" && [llength $arguments] != 3)} {
@@ -141,9 +141,9 @@ proc ::prepare::main {arguments} {
     }
     if {[catch {
         switch -- $command {
-            irr {
+            irr - irr_wide {
                 set corners [lassign $arguments run out]
-                set text [blocks "frequency_mhz rejection_db, [netlist $run]" $corners [list irr_rows $run]]
+                set text [blocks "frequency_mhz rejection_db, [netlist $run]" $corners [list irr_rows $run $command]]
             }
             gain {
                 set corners [lassign $arguments run bench file out]
