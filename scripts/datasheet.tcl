@@ -10,11 +10,16 @@ namespace eval ::datasheet {
     # What each configuration's benches simulate, and the netlist word that signoff writes for it.
     # The section's decks run on the three drawn blocks. Each block's own configuration places
     # it between the schematics of the other two.
+    # The wide channel's blocks are schematics in every configuration.
     variable roles {
-        section {netlist configured label {} source "three extracted blocks"}
-        core    {netlist layout label "core configuration" source "extracted core, schematic biquad and bias"}
-        biquad  {netlist layout label "biquad configuration" source "extracted biquad, schematic core and bias"}
-        bias    {netlist layout label "bias configuration" source "extracted bias, schematic core and biquad"}
+        section {netlist configured label {} source "three extracted blocks"
+            wide_source "wide channel schematic, three extracted blocks"}
+        core    {netlist layout label "core configuration" source "extracted core, schematic biquad and bias"
+            wide_source "wide channel schematic, extracted core"}
+        biquad  {netlist layout label "biquad configuration" source "extracted biquad, schematic core and bias"
+            wide_source "wide channel schematic, extracted biquad"}
+        bias    {netlist layout label "bias configuration" source "extracted bias, schematic core and biquad"
+            wide_source "wide channel schematic, extracted bias"}
     }
     # sources of the model bench's rows: a difference from the transistors, or the model alone
     variable model_sources {
@@ -517,8 +522,12 @@ proc ::datasheet::table_rows {configurations root} {
                 error "datasheet: the run in $folder gives no status for row $name"
             }
             set entries [expr {[dict exists $figures $name] ? [dict get $figures $name] : {}}]
-            lappend rows [list [channel_of $spec] [concat [row_cells $spec $entries $role \
-                [dict get $run statuses $name]] [list [dict get $run label]]]]
+            set channel [channel_of $spec]
+            set cells [row_cells $spec $entries $role [dict get $run statuses $name]]
+            if {$channel eq "wide"} {
+                lset cells 5 [dict get $roles $role wide_source]
+            }
+            lappend rows [list $channel [concat $cells [list [dict get $run label]]]]
         }
     }
     return $rows
