@@ -270,6 +270,123 @@ start again at 13.
        macro.
      - the note of signoff's run naming the netlist of each loop row, from the sixth release.
 
+Review of the fifth release and of the wide channel
+---------------------------------------------------
+The landed fifth release was read and run again in three readings, and the plan of the wide
+channel was worked through a nodal model of the pins and operating points of the switches. None
+of cases 27 to 35 is a missed row. Cases 36 to 40 changed the plan before the wide channel was
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 27
+     - The model notes stated figures of earlier releases as current (curve difference, null
+       depths, IM3, the gm_in fault's tones).
+     - documents wrong
+     - The comparison and record paragraphs of the model notes are taken from the run of
+       ``make fit`` that they name.
+     - ``doc/model.rst`` against ``doc/model/fit.rst`` and the CI run.
+   * - 28
+     - Four figure procedures had no test with a known answer. Emitting the summer's IM3 as the
+       section's, or reading the gain at the first grid point, passed every test.
+     - false pass possible
+     - Known-answer tests for the gain, IM3, function, supply and power-down figures, and for the
+       wide channel's band, the mode change and the wide loop files.
+     - ``tests/post.test``: both mutations fail three and two cases.
+   * - 29
+     - The stored model run that the fit tests read was three releases old.
+     - tests stale
+     - The stored run is taken again from a current tt run of the model bench, and the fit tests'
+       constants follow it.
+     - ``tests/model.test``, ``tests/fit.test`` and ``tests/planted.test`` on the new run.
+   * - 30
+     - The highest supply current (ff_hot) was never printed.
+     - documents incomplete
+     - The idd and idd_wide benches run at the three corners in CI, held as stretch rows
+       (supply_current_corners, supply_current_wide_corners) beside the rows at 1.8 V and 27 C.
+       The datasheet gives each mode's maximum.
+     - the stretch rows in CI's report.
+   * - 31
+     - A wanted-sequence tone at 10 MHz takes the output node's pfet loads out of saturation at
+       about 125 mV per channel at ss, 85 C, 1.62 V, and no limit on blockers was stated.
+     - limit not stated
+     - A blocker record of each sequence at 10 MHz for the 4 MHz channel and at 25 and 80 MHz for
+       the wide channel, at ss_cold and ss_85c_1v62. The datasheet states the largest
+       out-of-channel input of each mode that keeps every device in saturation.
+     - ``make findings``, ``doc/corners/blockers.rst``.
+   * - 32
+     - The biquad's rails were 0.40 um of m1 along 170.7 um (about 53 Ohm), never simulated with
+       resistance.
+     - margin unknown
+     - Both rails widened in m1 (vss 2.4 um, vdd 2.8 um, about 9 and 7 Ohm end to end). An rc
+       extraction of the biquad at ff_hot drops 6.1 mV on vdd and 2.9 mV on vss inside the block.
+     - the rc record in the corners notes.
+   * - 33
+     - vcm_ref ran beside mid_n and outn: 8.74 against 0.28 fF, and 6.40 against 0.51 fF.
+     - minor
+     - A vss track between vcm_ref and mid_n in the channel, and a vss line between the vcm_ref
+       and outn risers in each cmfb: 0.71 against 0.24 fF and 0.83 against 0.49 fF.
+     - ``signoff extract signoff/biquad.toml biquad_loop``, recorded in the biquad layout notes.
+   * - 34
+     - The wrappers joined the split loop pins with no wire, and the loop decks left out the
+       section's wire loads.
+     - minor
+     - The loop benches run the whole section through the fixture, with wrappers that leave each
+       loop open on global nets (``benches/open_loops.spice``), so they carry the section's wire
+       loads. Every join carries an estimate (5 fF a biquad join, 10 fF the bias join), in the
+       wrappers and in the open wrappers alike.
+     - the stability, stability_wide and startup decks.
+   * - 35
+     - Antenna rules were not run, and the datasheet's lists of mismatch rows were incomplete.
+     - documents incomplete
+     - The datasheet's list of what was not run names antenna rules, and its lists of mismatch
+       rows name every row with samples.
+     - the datasheet.
+   * - 36
+     - The wide summer's gain is (gm/Id) times half its load drop, 3 and not 6, which left the
+       wide chain at +4.8 dB against the 6 dB of gain_wide.
+     - blocks gain_wide
+     - Summer gain 3 on the narrow summer's drop; the wide biquad's input cell carries the rest;
+       both networks switched, so the polyphase loses less.
+     - gain_wide at three corners and the crossings.
+   * - 37
+     - A 56 MHz biquad with at least 1.05 pF on node 1 cannot run on 400 uA.
+     - blocks supply_current_wide
+     - Node 1 has no MIM of its own (the pin load, its switch and the cells give about 1.4 pF), a
+       lightly degenerated input cell on a short pair, heavier loop cells and a smaller node 2.
+     - supply_current_wide and im3_wide at three corners.
+   * - 38
+     - With the narrow network fixed on the pins and body-on-vss switches, the wide channel's
+       noise reads about 58.5 nV/rtHz on the schematic.
+     - blocks noise_wide
+     - Both networks behind their own switches, each an nfet_01v8_lvt in an isolated p-well with
+       its body on the pin side (64 um for the wide network, 40 um for the narrow one).
+     - noise_wide at three corners and the crossings; the narrow noise row.
+   * - 39
+     - A transmission gate from nbias to a discharged tail line drops nbias to about 40 mV at a
+       mode change and restarts the constant-gm loop.
+     - risks mode_change and the bias loop
+     - Each channel's tail line has its own pfet mirror branch from the constant-gm loop into
+       two diode-connected reference units, switched with its channel and held at vss while off
+       (``cells/tail_bias.spice``).
+     - mode_change in both directions; the startup bench's mode toggle; bias_loop_stability and
+       bias_loop_stability_wide.
+   * - 40
+     - The wide output switch's resistance adds damping that does not track; the wide centre
+       tracks 1/R more than 1/RC; the summer's load pole bounds its load capacitance; the input
+       switch's resistance is steep about the common mode when its body is on vss.
+     - minor
+     - The wide output switch is 100 um (86 Ohm at ss_cold); the input pair of the wide biquad is
+       short (L = 0.2 um) at about 70 fF a side; the input switches are body-tied.
+     - im3_wide; gain_flatness_wide at three corners and the crossings.
+
 Status after the fifth release
 ------------------------------
 The fifth release draws the biquad and the bias, so every bench of the section runs on three
