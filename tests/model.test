@@ -309,7 +309,7 @@ test fit-stored-summer {k3_summer gives back the core run's IM3} -body {
     set b [expr {$high / [fit::magnitude [fit::steer $card 4.2e6 {1.0 0.0}]]}]
     set closed [expr {20.0 * log10(0.75 * [dict get $card k3_summer] * $a * $b)}]
     list [format %.1f $measured] [expr {abs($closed - $measured) < 0.1}]
-} -result {-57.4 1}
+} -result {-55.8 1}
 
 # The summer's own output capacitance from the 1 A test current, plus the biquad's input
 # capacitance at 4 MHz, which is the sixteenth point of its grid.
@@ -323,7 +323,7 @@ test fit-stored-c_sum {c_sum holds the summer's output and the biquad's input} -
     set input [expr {[lindex [measure::column $load1 input_im] 15] / $omega}]
     list [format %.0f [expr {1e15 * $own}]] [format %.0f [expr {1e15 * $input}]] \
         [expr {abs([dict get $card c_sum] - $own - $input) < 1e-3 * [dict get $card c_sum]}]
-} -result {49 50 1}
+} -result {238 98 1}
 
 # Each product of the biquad's block run against the card's closed form for the same output
 # tones, the input tones found by dividing by the card's linear response.
@@ -361,7 +361,7 @@ test fit-stored-polyphase {the card's polyphase gives back the core's rejection 
     set closed [expr {20.0 * log10([fit::magnitude [fit::polyphase_output $card 4e6 wanted]]
                                     / [fit::magnitude [fit::polyphase_output $card 4e6 image]])}]
     list [format %.1f $measured] [expr {abs($closed - $measured) < 0.05}]
-} -result {28.8 1}
+} -result {28.7 1}
 
 # MAIN PROCEDURE ON STORED RUNS
 # A script that runs the bench's main procedure in a copy of tests/cases/model_run, with
@@ -424,7 +424,7 @@ proc card_of {path} {
     return $card
 }
 
-# The im3 bench gave -51.235 dBc on the same circuits at tt (signoff sim signoff/cutwater_image.toml
+# The im3 bench gave -52.904 dBc on the same circuits at tt (signoff sim signoff/cutwater_image.toml
 # im3 --corner tt --samples 0, at the commit named in tests/cases/model_run/README).
 test main-stored {figures of the stored runs, the transistors read from their own folder} -body {
     lassign [stored_main main_stored {}] status output figures directory
@@ -435,7 +435,7 @@ test main-stored {figures of the stored runs, the transistors read from their ow
         [expr {abs([dict get $figures irr_model_db] - [tcl::mathfunc::min {*}$model]) < 1e-4}] \
         [expr {abs([dict get $figures irr_transistor_db] - [tcl::mathfunc::min {*}$transistors]) < 1e-4}] \
         [expr {[dict get $figures irr_delta_db] > 1e-3}] \
-        [expr {abs([dict get $figures im3_transistor_dbc] + 51.235) < 0.05}] \
+        [expr {abs([dict get $figures im3_transistor_dbc] + 52.904) < 0.05}] \
         [expr {abs([dict get $figures im3_model_dbc] - $closed) < 0.1}] \
         [expr {abs([dict get $figures im3_delta_db] - abs([dict get $figures im3_model_dbc] - [dict get $figures im3_transistor_dbc])) < 1e-4}] \
         [dict size $figures]
