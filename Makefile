@@ -121,8 +121,10 @@ findings: passives
 	($(call table,doc/corners/headroom.rst,headroom build/corners/headroom $(HEADROOM_CORNERS))) || status=1; \
 	exit $$status
 
+# The table names the commit taken before the run, marked -dirty for uncommitted changes.
 fit: layout model
 	@rm -rf build/corners/model && mkdir -p build/corners/model doc/model
+	@git describe --always --dirty --abbrev=7 > build/corners/model/fit.commit 2>/dev/null || true
 	@$(call run,build/corners/model/fit,signoff sim $(CONFIG) model --corner $(subst $() ,$(comma),$(MC_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/model/fit)
 	@$(call table,doc/model/fit.rst,model build/corners/model/fit $(MC_CORNERS))
 

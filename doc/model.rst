@@ -1,15 +1,22 @@
 Verilog-A model
 ===============
 
-``model/cutwater_image.va`` is a behavioural model of the whole section with the section's ports
-(inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss). It holds the same blocks as the
-transistor netlist, written as their equations, and it uses ``ddt`` and nothing else of the
+``model/cutwater_image.va`` is a behavioural model of the section's 4 MHz channel, with the
+section's ports less ``wide`` (inp_i, inn_i, inp_q, inn_q, outp, outn, enable, vdd, vss). It holds
+the same blocks as that channel's transistor netlist, written as their equations, and it uses ``ddt`` and nothing else of the
 analog operators, because OpenVAF builds continuous-time models only. ``make model`` compiles it
 with OpenVAF into ``build/cutwater_image.osdi``, which ngspice loads with ``osdi`` in its
 ``.spiceinit``. A deck places it as an N element with a ``.model`` card of kind
 ``cutwater_image``. The card is never typed in. The model bench writes it at each corner from
 block runs of the transistors, apart from two parameters that are held at fixed values for the
 reasons given below.
+
+In this release the model covers the 4 MHz channel only. It has no wide channel, no input or
+output switches and no mode logic. The cell that stands in for the section in a deck
+(``ngspice::model_cell`` in ``scripts/ngspice.tcl``) takes the ``wide`` pin so that every bench
+of the section can place it, and leaves that pin unconnected. A deck that drives ``wide`` high
+therefore still sees the 4 MHz channel, and no figure of the wide channel can be taken from the
+model.
 
 Equations
 ---------
@@ -24,8 +31,8 @@ Phases are numbered I+, Q+, I-, Q-. For the wanted sequence each phase lags the 
   ρ (-j wanted, +j image) a stage gives U/V = (G + ρ jωC) / (G + jωC + Y_load), so the image
   vanishes at ωRC = 1 whatever the stage drives. Each resistor is drawn as two halves with its
   body capacitance to vss (cb1, cb2) at the middle. The body leaves each null a finite depth,
-  about cb/(8C) of the wanted output, as the drawn resistors' do: the extracted core's nulls
-  are some 51 dB deep at ff_hot, where the schematic's pass 65 dB.
+  about cb/(8C) of the wanted output, as the drawn resistors' do. The deepest grid point of
+  each curve is listed in the record below.
 - Summer: the pairs turn v_I and v_Q into gm_i f_s(v_I) + gm_q f_s(v_Q) and steer it, with the
   tail current i_summer, between the two loads r_load. Each pair compresses as
   f_s(v) = v - k3_summer v³. c_sum holds each summer output to vss and includes the biquad's
@@ -52,6 +59,14 @@ The ``model`` bench (``scripts/model.tcl`` with the fitting in ``scripts/fit.tcl
 bench of ``signoff/cutwater_image.toml``. signoff runs it at each corner with the corner's models
 and the cells as the configuration simulates them, so the core, the biquad and the bias are their
 extracted layouts. It runs two block decks and fits every parameter.
+
+The block decks hold the 4 MHz channel's blocks alone. ``benches/model_core.sp`` drives the
+core's pins from ideal sources, so the input switches in front of the core are not in its run.
+``benches/model_biquad.sp`` loads the biquad (``cells/biquad.spice`` around the extracted
+biquad_loop) directly with 1 pF and then 2 pF per side, so the fit sees the biquad without the
+pfet output switch that stands between it and the pins in the section. Both decks bias their
+block from the bias cell's nbias, where the section feeds the channel's own tail line. The cost
+of these omissions in the comparison is given below.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +135,9 @@ A fit of k3 alone to the magnitude of the worse product, as the first model did,
 biquad's block IM3 but put its products about 65 degrees away from the transistors' in the
 model bench's block runs at every corner. The summer's products then added to them short of in
 phase, and the model's section IM3 read 1.8 to 2.6 dB better than the transistors'. With g3_out
-both products of each block run are met within 0.6 dB and 0.5 degrees, and the section IM3
-within 0.4 dB (table below).
+both products of each block run are met within 0.6 dB and 0.9 degrees (the block files of the
+``make fit`` run at commit 19ce2ac, all three corners), and the section IM3 as the record below
+gives it.
 
 Held parameters
 ---------------
@@ -150,29 +166,69 @@ section's cell and once on the transistors:
   from the small-signal gain, in one transient of 6 us. The products are taken over the window
   from 1 to 6 us, which holds whole periods of both tones and of both products. The tones are not
   rescaled as in the im3 bench. Both products grow as the product of the two tones, so the figure
-  is referred to 100 mV by that product. On the transistors at tt this gives -51.245 dBc
-  against -51.235 dBc from the im3 bench.
+  is referred to 100 mV by that product. On the transistors at tt this gives -52.898 dBc
+  against -52.904 dBc from the im3 bench, both run at commit 19ce2ac with the three drawn blocks
+  extracted.
 
 Any simulation that fails, writes no data or reports an error stops the bench with a non-zero
 exit, and signoff then counts its rows as failed. A two-tone run with a tone more than 1 dB from
 100 mV is the one exception. A section that compresses that far gives no IM3 to compare, so the
 bench prints an IM3 difference of 100 dB, which fails model_im3_agreement, and goes on. With the
-planted gm_in fault the model's tones reach only 71 mV, and the gain rows must still see the
-fault.
+planted gm_in fault the model's tones reach only 79.9 mV (tt, commit 19ce2ac with the patch
+applied, three extracted blocks), and the gain rows must still see the fault.
 
 The fit takes both image zeros of the polyphase and its stage admittances from the same core
 run that the irr deck sees, so the model's worst rejection agrees with the transistors' to a few
 thousandths of a dB by construction. That difference (model_agreement) is a fit residual. It
-does not show a fault that the model cannot take in. We lengthened one phase's stage-2 resistor
-by 25% in a copy of the schematic (the four xr2_ip units at 31.06 um) and ran
-``signoff sim signoff/cutwater_image.toml model --corner tt --samples 0 --schematic`` on it. The
-transistors read 30.38 dB, the model 30.23 dB, and model_agreement still passes. The whole curve shows it. The bench takes the rejection at each of the 201 points of the
-irr deck's grid for both, clips both curves at 50 dB and prints the largest difference
-(irr_curve_delta_db). The clip keeps out the depth of a null that falls inside the band (4.53 MHz
-at ss_cold, 3.26 MHz at ff_hot), which is infinite in the model and about 57 dB in the extracted
-layout. Above 50 dB a mixer would need better than 0.36 degrees and 0.055 dB of I/Q matching for
-the polyphase to show at all. With the resistor fault above the curves differ by 3.13 dB, near
-5 MHz.
+does not show a fault that the model cannot take in. The bench therefore also takes the
+rejection at each of the 201 points of the irr deck's grid for both, clips both curves at 50 dB
+and prints the largest difference (irr_curve_delta_db). The clip keeps out the depth of a null
+that falls inside the band. That depth rests on the resistor bodies and on where the grid falls,
+and above 50 dB a mixer would need better than 0.36 degrees and 0.055 dB of I/Q matching for the
+polyphase to show at all.
+
+The curve row no longer catches a resistor error of one phase. On a copy of the schematic with
+the six xr2_ip units of stage 2 lengthened by 25% (30.59 um), ``signoff sim
+signoff/cutwater_image.toml model --corner tt --samples 0 --schematic`` at commit 19ce2ac reads
+27.38 dB on the transistors and 27.18 dB on the model, and the curves differ by 0.23 dB, so
+model_agreement and model_curve_agreement both pass. The bodies are fitted from the depth of
+each null, and the mismatch fills the stage-2 null, so the fit takes it in as a larger body
+(cb2 of 237 fF against 97 fF on the extracted layout at tt). A slip of that kind is left to the
+irr rows of the transistors.
+
+The switches cost the comparison a little gain and no rejection. Both sit outside the block
+decks, in the section's top cell, so the transistors' section carries them and the model does
+not. In the ``make fit`` run at commit 19ce2ac the model reads 0.067, 0.312 and 0.001 dB of gain
+above the transistors at tt, ss_cold and ff_hot (model_gain_agreement, at most 1 dB), and the
+curves differ by 0.008, 0.007 and 0.064 dB (model_curve_agreement, at most 1.5 dB). The irr deck
+was rerun on the transistors of that run with the narrow switches replaced by wires in a scratch
+copy of the top cell (same commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain at 4 MHz lost to
+     - tt
+     - ss_cold
+     - ff_hot
+   * - the narrow output switch (pfet, 40 um)
+     - 0.019 dB
+     - 0.039 dB
+     - 0.022 dB
+   * - the narrow input switches (nfet_01v8_lvt, 40 um)
+     - 0.049 dB
+     - 0.216 dB
+     - 0.040 dB
+   * - model less transistors, both switches replaced by wires
+     - 0.000 dB
+     - 0.058 dB
+     - -0.061 dB
+
+The output switch works into the 1 pF load only, so it costs at most 0.04 dB. The input switches,
+in series with the 4 kOhm mixer source, cost most at ss_cold, where their resistance is highest,
+and account for most of the gain difference there. Neither changes the curve difference by more
+than 0.016 dB. What is left with both replaced is the fit and the other differences of the block
+decks (the tail line and the wire loads of the top cell), within 0.07 dB.
 
 The rows that judge the model are:
 
@@ -204,8 +260,9 @@ The rows that judge the model are:
 All but the first are our own rows in ``signoff/cutwater_image.toml``.
 
 A planted fault (``tests/faults/gm_in_scale_slip.patch``) sets the biquad's input transconductor
-at a tenth of its scale. The biquad's block run carries it into gm_in, the model's gain at 4 MHz
-falls to about -1.5 dB at tt and model_gain fails.
+at a tenth of its scale. The biquad's block run carries it into gm_in, and the model's gain at
+4 MHz falls to 2.78 dB at tt (commit 19ce2ac with the patch applied, three extracted blocks), so
+model_gain fails.
 
 Tests
 -----
@@ -238,9 +295,17 @@ scripts and runs ``tests/model.test`` there:
 Record
 ------
 
-``make fit`` runs the model bench at the three corners and writes the table below. The two
-image zeros move with the kit's RC product and the biquad's centre follows them, because the
-bias is a constant-gm reference on the polyphase resistor. The curve difference is largest at
-ss_cold (0.73 dB), where the upper null sits at 4.53 MHz and the curves part on its flanks.
+``make fit`` runs the model bench at tt, ss_cold and ff_hot and writes the table below
+(``doc/model/fit.rst``, generated by ``scripts/corners.tcl``), which names the commit and the
+command of its run. Beside the bench's printed figures the generator reads both rejection curves
+of each corner and lists where they differ most and the highest point of each, so that every
+figure of this record comes from one run. It refuses curves whose largest difference is not the
+one that the bench printed.
+
+The two image zeros move with the kit's RC product and the biquad's centre follows them, because
+the bias is a constant-gm reference on the polyphase resistor. At tt the upper zero lies above
+the band, and both curves peak at the 5 MHz edge. At ss_cold the upper null and at ff_hot the
+lower null fall inside the band, and the highest grid points there are the nulls. The model's
+null depths follow the transistors' closely because the bodies are fitted from them.
 
 .. include:: model/fit.rst

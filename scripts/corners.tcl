@@ -28,6 +28,8 @@ namespace eval ::corners {
         im3_transistor_dbc "IM3, 2 x 100 mV out, transistors (dBc)"   1 2
         im3_delta_db       "difference (dB)"                          1 2
     }
+    # clip of both rejection curves, as in scripts/model.tcl
+    variable model_ceiling_db 50.0
     variable drawn {core}
     # headroom groups, first match wins
     variable headroom_groups {
@@ -557,16 +559,86 @@ proc ::corners::card {path} {
     return $result
 }
 
+# Rejection curve of an irr deck's output (frequency, wanted, image): frequencies and dB.
+proc ::corners::rejection_curve {path} {
+    set lines [read_lines $path]
+    if {[join [lindex $lines 0]] ne "frequency wanted image"} {
+        error "corners: $path does not start with the header frequency wanted image"
+    }
+    set frequencies {}
+    set curve {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 3} {
+            error "corners: $path has a line of [llength $line] fields: $line"
+        }
+        lassign [lmap field $line {number $field $path}] frequency wanted image
+        if {$wanted <= 0.0 || $image <= 0.0} {
+            error "corners: $path has no rejection at $frequency Hz"
+        }
+        lappend frequencies $frequency
+        lappend curve [expr {20.0 * log10($wanted / $image)}]
+    }
+    if {[llength $curve] == 0} {
+        error "corners: $path holds no point"
+    }
+    return [list $frequencies $curve]
+}
+
+# Highest point of a curve and its frequency, the first of equals.
+proc ::corners::highest {frequencies curve} {
+    set best 0
+    for {set index 1} {$index < [llength $curve]} {incr index} {
+        if {[lindex $curve $index] > [lindex $curve $best]} {
+            set best $index
+        }
+    }
+    return [list [lindex $curve $best] [lindex $frequencies $best]]
+}
+
+# Where the model's and the transistors' curves of one corner lie furthest apart, both clipped
+# as the bench clips them, and the highest point of each. The distance must equal the printed
+# irr_curve_delta_db, so a table is never written from curves that the bench did not read.
+proc ::corners::model_curves {folder printed} {
+    variable model_ceiling_db
+    lassign [rejection_curve [file join $folder model irr.dat]] frequencies model
+    lassign [rejection_curve [file join $folder transistors irr.dat]] others transistors
+    if {$frequencies ne $others} {
+        error "corners: the model's and the transistors' irr.dat in $folder differ in their grids"
+    }
+    set worst 0.0
+    set at [lindex $frequencies 0]
+    foreach frequency $frequencies a $model b $transistors {
+        set distance [expr {abs(min($a, $model_ceiling_db) - min($b, $model_ceiling_db))}]
+        if {$distance > $worst} {
+            set worst $distance
+            set at $frequency
+        }
+    }
+    if {abs($worst - $printed) > 1e-4 + 1e-4 * $printed} {
+        error "corners: the curves in $folder differ by $worst dB, the bench printed $printed"
+    }
+    return [concat $at [highest $frequencies $transistors] [highest $frequencies $model]]
+}
+
 # Fitted figures and parameters of the model bench, from one signoff sim run over CORNERS whose
-# out folder is RUN, with RUN.command and RUN.log beside it.
+# out folder is RUN, with RUN.command, RUN.log and RUN.commit beside it.
 proc ::corners::model_table {run args} {
     variable model_figures
+    set commit [string trim [join [read_lines $run.commit]]]
+    if {$commit eq ""} {
+        error "corners: $run.commit names no commit"
+    }
     set figures [dict create]
     set cards [dict create]
+    set curves [dict create]
     foreach corner $args {
         set folder [file join $run spec model $corner]
         dict set figures $corner [figures [file join $folder command.log]]
         dict set cards $corner [card [file join $folder cutwater_fit.spice]]
+        if {![dict exists $figures $corner irr_curve_delta_db]} {
+            error "corners: the model run at $corner printed no irr_curve_delta_db"
+        }
+        dict set curves $corner [model_curves $folder [dict get $figures $corner irr_curve_delta_db]]
     }
     set rows {}
     foreach {name words scale digits} $model_figures {
@@ -578,6 +650,24 @@ proc ::corners::model_table {run args} {
             lappend line [format %.${digits}f [expr {[dict get $figures $corner $name] * $scale}]]
         }
         lappend rows $line
+        if {$name ne "irr_curve_delta_db"} {
+            continue
+        }
+
+        # curve rows
+        foreach index {0 1 2 3 4} words {"at (MHz)" "highest rejection on the grid, transistors (dB)" "at (MHz)"
+                                         "highest rejection on the grid, model (dB)" "at (MHz)"} {
+            set line [list $words]
+            foreach corner $args {
+                set value [lindex [dict get $curves $corner] $index]
+                if {$index % 2} {
+                    lappend line [format %.1f $value]
+                } else {
+                    lappend line [format %.2f [expr {1e-6 * $value}]]
+                }
+            }
+            lappend rows $line
+        }
     }
     set parameters {}
     foreach name [dict keys [dict get $cards [lindex $args 0]]] {
@@ -591,7 +681,7 @@ proc ::corners::model_table {run args} {
         lappend parameters $line
     }
     set kinds [netlist_of $run.log]
-    set text [list [generated fit] "" "Run, on the $kinds:" "" "- ``[command_of $run.command]``" "" \
+    set text [list [generated fit] "" "Run at commit $commit, on the $kinds:" "" "- ``[command_of $run.command]``" "" \
                   "Figures of the block runs and of the model against the transistors." ""]
     lappend text [list_table [concat Figure $args] $rows] "" "Parameters of the model card (SI units, k3 in 1/V\\ :sup:`2`, g3_out in A/V\\ :sup:`3`)." ""
     lappend text [list_table [concat Parameter $args] $parameters]

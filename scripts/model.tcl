@@ -245,8 +245,8 @@ proc section_figures {name} {
 }
 
 # Largest difference between two rejection curves on the same grid, both clipped at a
-# ceiling. A null inside the band is infinitely deep in the model and some 57 dB deep in the
-# extracted layout, and that difference says nothing about the model.
+# ceiling. The depth of a null inside the band rests on the resistor bodies and on where the
+# grid falls, and says nothing about the model.
 proc curve_delta {first second ceiling} {
     if {[llength $first] != [llength $second] || [llength $first] == 0} {
         error "model: the rejection curves hold [llength $first] and [llength $second] points"

@@ -430,20 +430,37 @@ test crossings-unmeasured {every judged row is listed, and a bench that left no 
 
 # MODEL RECORD
 
+# An irr.dat with wanted at 1 and the rejection in dB at 3, 4 and 5 MHz.
+proc irr_file {path rejection} {
+    set text " frequency       wanted          image\n"
+    foreach frequency {3e6 4e6 5e6} db $rejection {
+        append text " $frequency 1.0 [expr {pow(10.0, -$db / 20.0)}]\n"
+    }
+    write_file $path $text
+}
+
+# Every figure printed as the corner's place plus 1.5, so irr_curve_delta_db is 1.5 at the
+# first corner. The transistors' curve lies that far under the model's at 4 MHz, and the
+# two differ by 7 dB at 5 MHz above the 50 dB clip.
 proc model_run {directory corners {skip {}}} {
     foreach corner $corners {
         set log ""
+        set figure [expr {[lsearch -exact $corners $corner] + 1.5}]
         foreach {name -} $corners::model_figures {
             if {$name ne $skip} {
-                append log "$name = [expr {[lsearch -exact $corners $corner] + 1.5}]\n"
+                append log "$name = $figure\n"
             }
         }
-        write_file [file join $directory spec model $corner command.log] "fitting done\n$log"
-        write_file [file join $directory spec model $corner cutwater_fit.spice] \
+        set folder [file join $directory spec model $corner]
+        write_file [file join $folder command.log] "fitting done\n$log"
+        write_file [file join $folder cutwater_fit.spice] \
             ".model cutwater_fit cutwater_image\n+ r1=1.2e4\n+ k3=[expr {[lsearch -exact $corners $corner] + 0.25}]\n"
+        irr_file [file join $folder model irr.dat] {30.0 40.0 55.0}
+        irr_file [file join $folder transistors irr.dat] [list 30.0 [expr {40.0 - $figure}] 62.0]
     }
     write_file $directory.command "signoff sim signoff/x.toml model --corner [join $corners ,] --samples 0\n"
     write_file $directory.log "Not a sign-off. Schematic of gm_cell, cmfb, bias; runs in $directory/spec\n"
+    write_file $directory.commit "abc1234\n"
 }
 
 test card-known {parameters of a model card} -body {
@@ -469,12 +486,56 @@ test model_table-known {figures and parameters by corner, with the run named} -s
     model_run $directory {tt ss_cold}
 } -body {
     set text [corners::model_table $directory tt ss_cold]
-    list [string match "*extracted core with the schematic gm_cell, cmfb, bias*" $text] \
+    list [string match "*Run at commit abc1234, on the extracted core with the schematic gm_cell, cmfb, bias*" $text] \
         [regexp {biquad Q\n     - 1.500\n     - 2.500} $text] \
-        [regexp {``k3``\n     - 0.25\n     - 1.25} $text] [string match "*--corner tt,ss_cold*" $text]
+        [regexp {``k3``\n     - 0.25\n     - 1.25} $text] [string match "*--corner tt,ss_cold*" $text] \
+        [regexp {over the curve \(dB\)\n     - 1.500\n     - 2.500\n   \* - at \(MHz\)\n     - 4.00\n     - 4.00\n} $text] \
+        [regexp {transistors \(dB\)\n     - 62.0\n     - 62.0\n   \* - at \(MHz\)\n     - 5.00\n} $text] \
+        [regexp {grid, model \(dB\)\n     - 55.0\n     - 55.0\n   \* - at \(MHz\)\n     - 5.00\n} $text]
+} -cleanup {
+    file delete -force $directory $directory.command $directory.log $directory.commit
+} -result {1 1 1 1 1 1 1}
+
+test model_table-no-commit {a run without its commit fails} -setup {
+    set directory [fresh_directory model_record]
+    model_run $directory {tt}
+    file delete $directory.commit
+} -body {
+    corners::model_table $directory tt
 } -cleanup {
     file delete -force $directory $directory.command $directory.log
-} -result {1 1 1 1}
+} -returnCodes error -match glob -result {*no file*model_record.commit}
+
+test model_table-empty-commit {a commit file without a commit fails} -setup {
+    set directory [fresh_directory model_record]
+    model_run $directory {tt}
+    write_file $directory.commit "\n"
+} -body {
+    corners::model_table $directory tt
+} -cleanup {
+    file delete -force $directory $directory.command $directory.log $directory.commit
+} -returnCodes error -match glob -result {*names no commit}
+
+# The transistors' curve 1 dB further down at 4 MHz than the printed 1.5 dB.
+test model_table-curves-apart {curves that do not give the printed difference fail} -setup {
+    set directory [fresh_directory model_record]
+    model_run $directory {tt}
+    irr_file [file join $directory spec model tt transistors irr.dat] {30.0 37.5 62.0}
+} -body {
+    corners::model_table $directory tt
+} -cleanup {
+    file delete -force $directory $directory.command $directory.log $directory.commit
+} -returnCodes error -match glob -result {*differ by 2.5* dB, the bench printed 1.5}
+
+test model_table-no-curve {a corner without the model's irr.dat fails} -setup {
+    set directory [fresh_directory model_record]
+    model_run $directory {tt}
+    file delete [file join $directory spec model tt model irr.dat]
+} -body {
+    corners::model_table $directory tt
+} -cleanup {
+    file delete -force $directory $directory.command $directory.log $directory.commit
+} -returnCodes error -match glob -result {*no file*model*irr.dat}
 
 test model_table-missing-figure {a corner without one of the figures fails} -setup {
     set directory [fresh_directory model_record]
@@ -482,7 +543,7 @@ test model_table-missing-figure {a corner without one of the figures fails} -set
 } -body {
     corners::model_table $directory tt
 } -cleanup {
-    file delete -force $directory $directory.command $directory.log
+    file delete -force $directory $directory.command $directory.log $directory.commit
 } -returnCodes error -match glob -result {*printed no q*}
 
 test model_table-missing-corner {a corner that did not run fails} -setup {
@@ -491,7 +552,7 @@ test model_table-missing-corner {a corner that did not run fails} -setup {
 } -body {
     corners::model_table $directory tt ff_hot
 } -cleanup {
-    file delete -force $directory $directory.command $directory.log
+    file delete -force $directory $directory.command $directory.log $directory.commit
 } -returnCodes error -match glob -result {*no file*ff_hot*command.log}
 
 cleanupTests
