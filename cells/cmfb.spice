@@ -1,4 +1,4 @@
-.subckt cmfb outp outn vcm_ref pgate sum_drive sum_load nbias en vdd vss load=1 compensation=1 follower=1
+.subckt cmfb outp outn vcm_ref pgate sum_drive sum_load nbias en vdd vss load=1 compensation=1 follower=1 load_length=0.5
 
 * SENSE PAIR P
 xsense_p vdd outp src_pa vss sky130_fd_pr__nfet_01v8_lvt w={2*load} l=0.5 ad={0.58*load} as={0.58*load} pd={2*(2*load+0.58)} ps={2*(2*load+0.58)}
@@ -17,8 +17,9 @@ xtail_n tail_n nbias vss vss sky130_fd_pr__nfet_01v8 w={5*load} l=1 nf={floor(lo
 * REPLICA LOAD
 * The pfet VSG of 1.0 to 1.2 V leaves pgate too low for the drains of the
 * sense pairs, so the replica is diode-connected through a follower. It
-* carries both reference halves, one unit per load.
-xreplica sum_drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w={3.2*load} l=0.5 nf={floor(load+0.5)} ad={0.928*load} as={0.928*load} pd={2*(3.2*load+0.58)} ps={2*(3.2*load+0.58)}  $ one load finger per unit
+* carries both reference halves, one unit per load. Its length and width
+* follow load_length exactly as the gm_cell loads do.
+xreplica sum_drive pgate vdd vdd sky130_fd_pr__pfet_01v8 w={6.4*load*load_length} l={load_length} nf={floor(load+0.5)} ad={1.856*load*load_length} as={1.856*load*load_length} pd={2*(6.4*load*load_length+0.58)} ps={2*(6.4*load*load_length+0.58)}  $ one load finger per unit
 
 * COMPENSATION
 * The MIM sets the dominant pole of the replica-follower loop, and the resistor in series
