@@ -4,7 +4,7 @@ BENCHES := function irr gain noise im3 wake powerdown idd stability startup \
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all section test unit layout model picture signoff clean crossings findings passives fit montecarlo $(BENCHES)
+.PHONY: all section test unit layout model picture signoff clean crossings findings passives blockers fit montecarlo $(BENCHES)
 
 all: section
 
@@ -76,6 +76,8 @@ PASSIVES := ff_rc_high ss_rc_low
 PASSIVES_RC_CONFIG := corners/passives_rc.toml
 NOISE_CORNERS := tt ss_cold ff_hot ff_rc_high
 HEADROOM_CORNERS := tt ss_cold ff_hot ss_85c_1v62 ff_85c_1v62 ff_rc_high ss_rc_low ss_rc_low_1v98
+BLOCKER_CORNERS := ss_cold ss_85c_1v62
+BLOCKER_LEVELS := 25 50 100 150 200 300 400
 MC_CONFIG ?= signoff/cutwater_image.toml
 MC_CORNERS := tt ss_cold ff_hot
 MC_SAMPLES := 200
@@ -108,7 +110,15 @@ passives: layout
 	($(call table,doc/corners/passives_irr_rc.rst,samples passives build/corners/passives_rc irr 20 "25 28" $(PASSIVES))) || status=1; \
 	exit $$status
 
-findings: passives
+# One out-of-channel tone of each sequence at fixed levels, with VDS - VDSAT of every biased
+# device of the channel. Device names follow the schematic, so these runs take --schematic.
+blockers: layout
+	@rm -rf build/corners/blockers && mkdir -p build/corners/blockers doc/corners
+	@$(call run,build/corners/blockers/narrow,signoff sim $(CROSSING_CONFIG) blocker --corner $(subst $() ,$(comma),$(BLOCKER_CORNERS)) --schematic --samples 0 --at level_mv=$(subst $() ,$(comma),$(BLOCKER_LEVELS)) --at sequence=-1$(comma)1 --at tone_mhz=10 -j $(JOBS) --out build/corners/blockers/narrow)
+	@$(call run,build/corners/blockers/wide,signoff sim $(CROSSING_CONFIG) blocker_wide --corner $(subst $() ,$(comma),$(BLOCKER_CORNERS)) --schematic --samples 0 --at level_mv=$(subst $() ,$(comma),$(BLOCKER_LEVELS)) --at sequence=-1$(comma)1 --at tone_mhz=25$(comma)80 -j $(JOBS) --out build/corners/blockers/wide)
+	@$(call table,doc/corners/blockers.rst,blockers build/corners/blockers $(BLOCKER_CORNERS))
+
+findings: passives blockers
 	@rm -rf build/corners/noise build/corners/noise_split build/corners/headroom
 	@mkdir -p build/corners/headroom doc/corners
 	@$(call run,build/corners/noise,signoff sim $(CROSSING_CONFIG) noise_shares --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/noise)

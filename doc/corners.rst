@@ -212,6 +212,34 @@ there and the gm_2 loads see a little more swing than in the fourth release (79 
 because it holds the start-up gate low once the loop runs. Gain is at least 19.7 dB and IM3 at most
 -46.6 dBc at these corners.
 
+Out-of-channel tones
+~~~~~~~~~~~~~~~~~~~~
+``make blockers`` (part of ``make findings``) drives one tone at the same peak level on each
+channel's mixer source, in the wanted sequence (Q lagging I) or the image sequence, with the
+channel selected by ``wide``. The bench saves VDS and VDSAT of every biased device of that
+channel's summer and biquad loop: summer tails and pairs, gm_cell tails, pairs and pfet loads, and
+every cmfb device but the two power-down switches (76 devices in the 4 MHz channel, 108 in the wide
+one). The input and output switches are switches and are left out, as are the bias and the tail
+lines, which carry no signal. The post script prints the least VDS - VDSAT of each device over a
+window of whole periods that opens at 2 us (4 MHz channel) or 1 us (wide channel), and the least of
+them all with its device. Single runs with the window opening later (4 us for the 4 MHz channel,
+2 us for the wide one) gave the same least margin to 0.01 mV at 150 mV and ss_85c_1v62. The 4 MHz
+channel takes a tone at 10 MHz and the wide channel tones at 25 and 80 MHz, at ss_cold and
+ss_85c_1v62, on a fixed list of levels. The runs take ``--schematic`` because the extracted blocks
+rename their devices.
+
+.. include:: corners/blockers.rst
+
+In the 4 MHz channel a wanted-sequence tone at 10 MHz takes the pfet loads of the input gm_cell out
+of saturation first. Every device stays in saturation up to 100 mV per channel at ss_cold (18 mV
+left) and up to 150 mV at ss_85c_1v62 (8 mV left). The polyphase rejects the image sequence, so an
+image-sequence tone at 10 MHz keeps every device in saturation up to 400 mV at both corners. In the
+wide channel a wanted-sequence tone at 25 MHz reaches the output with 11 to 12 dB of gain
+(output_mv of the 25 mV runs), and the pfet loads of gm_2 leave saturation between 50 and 100 mV at
+both corners (19 mV left at 50 mV, ss_cold). A wanted-sequence tone at 80 MHz keeps every device in
+saturation up to 400 mV (10 mV left at ss_cold). An image-sequence tone at either frequency leaves
+the wide channel's margins within 5 mV of their quiescent values.
+
 Long mismatch run
 -----------------
 ``make montecarlo`` runs irr with 200 mismatch samples at tt, ss_cold and ff_hot. The configuration

@@ -43,6 +43,12 @@ namespace eval ::corners {
         "bias replica"                     {hr_bias_core_rep_*}
         "start-up (sense in triode, start off)" {hr_bias_core_sense_* hr_bias_core_start_* hr_bias_core_pullup_*}
     }
+    # blocker runs under the table's root: run, bench, channel
+    variable blocker_runs {
+        narrow blocker       "4 MHz"
+        wide   blocker_wide  "50 MHz"
+    }
+    variable sequences {-1 wanted 1 image}
 }
 
 # READING
@@ -535,6 +541,177 @@ proc ::corners::headroom_table {root args} {
     return [join $text \n]
 }
 
+# BLOCKERS
+
+# Corner and swept parameters of one run folder, CORNER_level_mv_25.0_sequence_-1.0_tone_mhz_10.0.
+proc ::corners::blocker_case {name corners} {
+    set corner {}
+    foreach candidate $corners {
+        if {($name eq $candidate || [string first ${candidate}_ $name] == 0)
+                && [string length $candidate] > [string length $corner]} {
+            set corner $candidate
+        }
+    }
+    if {$corner eq {}} {
+        error "corners: run $name is at none of the corners $corners"
+    }
+    set result [dict create corner $corner]
+    set rest [string range $name [string length $corner] end]
+    while {$rest ne {}} {
+        if {![regexp {^_(level_mv|sequence|tone_mhz)_(-?[0-9.]+(?:e[-+]?[0-9]+)?)(.*)$} $rest -> key value rest]} {
+            error "corners: run $name has an unknown parameter at '$rest'"
+        }
+        dict set result $key [number $value "run $name"]
+    }
+    foreach key {level_mv sequence tone_mhz} {
+        if {![dict exists $result $key]} {
+            error "corners: run $name does not name its $key"
+        }
+    }
+    return $result
+}
+
+# Least margin of one blocker run and the device that sets it, or {} where the run left no
+# device figure. The printed least margin and level must agree with the devices and the folder.
+proc ::corners::blocker_margin {log case} {
+    if {[catch {figures $log} figures]} {
+        return {}
+    }
+    set margins [dict filter $figures key hr_*_mv]
+    if {[dict size $margins] == 0 || ![dict exists $figures margin_mv]} {
+        return {}
+    }
+    set least {}
+    dict for {name value} $margins {
+        if {$least eq {} || $value < [lindex $least 0]} {
+            set least [list $value [string range $name 3 end-3]]
+        }
+    }
+    if {abs([dict get $figures margin_mv] - [lindex $least 0]) > 0.01} {
+        error "corners: $log prints margin_mv [dict get $figures margin_mv] against a least device margin of [lindex $least 0]"
+    }
+    foreach {figure key tolerance} {level_mv level_mv 0.01 tone_mhz tone_mhz 1e-6} {
+        if {![dict exists $figures $figure]} {
+            error "corners: $log has no $figure"
+        }
+        set expected [dict get $case $key]
+        if {abs([dict get $figures $figure] - $expected) > $tolerance * abs($expected)} {
+            error "corners: $log reads $figure [dict get $figures $figure] in a run at $expected"
+        }
+    }
+    return $least
+}
+
+# Least VDS - VDSAT of each channel's biased devices at each blocker level, and the largest
+# level up to which every listed level keeps them all in saturation. ROOT holds one run a
+# channel (narrow, wide) with its .command and .log.
+proc ::corners::blockers_table {root args} {
+    variable blocker_runs
+    variable sequences
+    set commands {}
+    set kinds {}
+    set results [dict create]
+    set levels {}
+    foreach {run bench channel} $blocker_runs {
+        set command [command_of [file join $root $run.command]]
+        if {[lsearch -exact $command --schematic] < 0} {
+            error "corners: the blocker runs must name their devices as the schematic does (--schematic)"
+        }
+        lappend commands $command
+        lappend kinds [netlist_of [file join $root $run.log]]
+        set folders [glob -nocomplain -type d -directory [file join $root $run spec $bench] *]
+        if {[llength $folders] == 0} {
+            error "corners: no run of $bench under [file join $root $run]"
+        }
+        foreach folder $folders {
+            set case [blocker_case [file tail $folder] $args]
+            set sequence [format %g [dict get $case sequence]]
+            if {![dict exists $sequences $sequence]} {
+                error "corners: [file tail $folder] has sequence $sequence, not -1 or 1"
+            }
+            set key [list $channel [dict get $case tone_mhz] [dict get $sequences $sequence] [dict get $case corner]]
+            set level [dict get $case level_mv]
+            if {[dict exists $results $key $level]} {
+                error "corners: two runs of $key at $level mV"
+            }
+            dict set results $key $level [blocker_margin [file join $folder post.log] $case]
+            if {$level ni $levels} {
+                lappend levels $level
+            }
+        }
+    }
+    set levels [lsort -real $levels]
+
+    # rows by channel, tone, sequence, corner
+    set keys {}
+    foreach {run bench channel} $blocker_runs {
+        set tones [lsort -real -unique [lmap key [dict keys $results] {
+            expr {[lindex $key 0] eq $channel ? [lindex $key 1] : [continue]}}]]
+        foreach tone $tones {
+            foreach sequence {wanted image} {
+                foreach corner $args {
+                    set key [list $channel $tone $sequence $corner]
+                    if {![dict exists $results $key]} {
+                        error "corners: no run of the $channel channel at [format %g $tone] MHz, $sequence sequence, $corner"
+                    }
+                    lappend keys $key
+                }
+            }
+        }
+    }
+    set rows {}
+    foreach key $keys {
+        lassign $key channel tone sequence corner
+        set line [list $channel [format %g $tone] $sequence $corner]
+        set largest {}
+        set device {}
+        set open 1
+        foreach level $levels {
+            set result {}
+            if {[dict exists $results $key $level]} {
+                set result [dict get $results $key $level]
+            }
+            if {$result eq {}} {
+                variable unmeasured 1
+                lappend line "no figure"
+                if {$open} {
+                    set largest "no figure"
+                    set device -
+                    set open 0
+                }
+                continue
+            }
+            lassign $result margin name
+            lappend line [format %.0f $margin]
+            if {$open && $margin >= 0} {
+                set largest [format %g $level]
+                set device $name
+            } elseif {$open} {
+                set open 0
+                set device $name
+            }
+        }
+        if {$largest eq {}} {
+            set largest "under [format %g [lindex $levels 0]]"
+        }
+        lappend line $largest "$device[expr {$open ? " (least margin)" : ""}]"
+        lappend rows $line
+    }
+    set header [concat {Channel "Tone (MHz)" Sequence Corner} [lmap level $levels {format "%g mV" $level}] \
+                    {"Largest level (mV)" "Device"}]
+    set text [list [generated blockers] "" "Runs, on the [join [lsort -unique $kinds] { and }]:" ""]
+    foreach command $commands {
+        lappend text "- ``$command``"
+    }
+    lappend text "" "Least VDS - VDSAT in mV over the biased devices of the channel's summer and biquad loop,\
+                     at each peak level of the tone per channel at the input. The largest level is the highest\
+                     listed one up to which every listed level keeps every device in saturation. The device is\
+                     the first to leave saturation, or the one with the least margin at the highest level where\
+                     none does." ""
+    lappend text [list_table $header $rows]
+    return [join $text \n]
+}
+
 # Model card written by the model bench: ".model NAME KIND" and one "+ name=value" a line.
 proc ::corners::card {path} {
     set lines [read_lines $path]
@@ -600,12 +777,12 @@ proc ::corners::model_table {run args} {
 
 proc ::corners::main {arguments} {
     set usage "usage: corners.tcl crossings CONFIG ROOT SKIP CASE... | samples TARGET ROOT ROW COUNT THRESHOLDS CORNER...\
-               | noise ROOT CORNER... | headroom ROOT CORNER... | model RUN CORNER..."
+               | noise ROOT CORNER... | headroom ROOT CORNER... | blockers ROOT CORNER... | model RUN CORNER..."
     set arguments [lassign $arguments table]
     switch -- $table {
         crossings { set minimum 4 }
         samples { set minimum 6 }
-        noise - headroom - model { set minimum 2 }
+        noise - headroom - blockers - model { set minimum 2 }
         default {
             puts stderr $usage
             return 2
@@ -621,6 +798,7 @@ proc ::corners::main {arguments} {
             samples { set text [samples_table {*}$arguments] }
             noise { set text [noise_table {*}$arguments] }
             headroom { set text [headroom_table {*}$arguments] }
+            blockers { set text [blockers_table {*}$arguments] }
             model { set text [model_table {*}$arguments] }
         }
     } message]} {

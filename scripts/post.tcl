@@ -19,6 +19,7 @@ namespace eval ::post {
         mode_change {mode_change_us 1000}
         headroom {im3_dbc 0}
         noise_shares {vn_nv 1000}
+        blocker {margin_mv -1000}
     }
     # block of each noise generator, first match wins
     variable noise_blocks {
@@ -52,12 +53,14 @@ namespace eval ::post {
     # loops that the stability bench opens
     variable loops {int1 int2 rep1 rep2 bias}
     variable band_points 201
-    # band, centre and tones of each channel; a bench named NAME_wide runs NAME on the wide one
+    # band, centre, tones and biased blocks of each channel; a bench named NAME_wide runs NAME on the wide one
     variable channels {
         narrow {band_start 3e6 band_stop 5e6 centre 4e6 im3_tones {3.8e6 4.2e6}
-            function_tones {3.5e6 4.5e6} loop_prefix {}}
+            function_tones {3.5e6 4.5e6} loop_prefix {}
+            biased_blocks {xbench.xdut.xcore.xsummer xbench.xdut.xbiquad.xloop}}
         wide {band_start 40e6 band_stop 60e6 centre 50e6 im3_tones {47.5e6 52.5e6}
-            function_tones {43.75e6 56.25e6} loop_prefix wide_}
+            function_tones {43.75e6 56.25e6} loop_prefix wide_
+            biased_blocks {xbench.xdut.xwide_core.xsummer xbench.xdut.xwide_biquad.xloop}}
     }
     variable band_start
     variable band_stop
@@ -65,6 +68,7 @@ namespace eval ::post {
     variable im3_tones
     variable function_tones
     variable loop_prefix
+    variable biased_blocks
 }
 
 proc ::post::channel {name} {
@@ -174,16 +178,82 @@ proc ::post::noise_shares {directory} {
     }
 }
 
-# Least VDS - VDSAT of every saved device over the IM3 waveform, named by its instance path
-# without the bench levels and the leading x of each level.
+# A device's instance path without the bench levels, the leading x of each level and the
+# kit's model instance at the end.
+proc ::post::device_name {path} {
+    regsub {^xbench\.xdut\.} $path {} name
+    return [join [lmap level [lrange [split $name .] 0 end-1] {string range $level 1 end}] _]
+}
+
+# Least VDS - VDSAT of every saved device over the IM3 waveform, by device name.
 proc ::post::headroom {directory} {
     im3 $directory
     set margins [measure::headroom [measure::read_table [file join $directory headroom.dat] 1]]
     dict for {path margin} $margins {
-        regsub {^xbench\.xdut\.} $path {} name
-        set name [join [lmap level [lrange [split $name .] 0 end-1] {string range $level 1 end}] _]
+        emit hr_[device_name $path]_mv [expr {1e3 * $margin}]
+    }
+}
+
+# The least of a dict of margins, as {name margin}. The first of equal margins is kept.
+proc ::post::least_margin {margins} {
+    if {[dict size $margins] == 0} {
+        error "post: no margin to compare"
+    }
+    set least {}
+    dict for {name margin} $margins {
+        if {$least eq {} || $margin < [lindex $least 1]} {
+            set least [list $name $margin]
+        }
+    }
+    return $least
+}
+
+# One out-of-channel tone: its level at the input and the output, and VDS - VDSAT of each
+# saved device over the window. Every device must sit in a biased block of the bench's own
+# channel and every such block must have one, so a deck saving the other channel fails.
+proc ::post::blocker {directory} {
+    variable biased_blocks
+    set table [table $directory blocker.dat]
+    set times [measure::column $table time]
+    lassign [span $times] t0 t1
+    set frequencies [lsort -unique -real [measure::column $table frequency]]
+    if {[llength $frequencies] != 1} {
+        error "post: the tone frequency column is not constant"
+    }
+    set frequency [lindex $frequencies 0]
+    set level [lindex [measure::tone $times [measure::column $table vin] $frequency $t0 $t1] 0]
+    set output [lindex [measure::tone $times [measure::column $table vout] $frequency $t0 $t1] 0]
+
+    set margins [dict create]
+    set found [dict create]
+    dict for {path margin} [measure::headroom [measure::read_table [file join $directory blocker_devices.dat] 1]] {
+        set block {}
+        foreach candidate $biased_blocks {
+            if {[string match $candidate.* $path]} {
+                set block $candidate
+            }
+        }
+        if {$block eq {}} {
+            error "post: device $path is in no biased block of the channel"
+        }
+        dict set found $block 1
+        dict set margins [device_name $path] $margin
+    }
+    foreach block $biased_blocks {
+        if {![dict exists $found $block]} {
+            error "post: no device of $block was saved"
+        }
+    }
+    lassign [least_margin $margins] device least
+
+    emit tone_mhz [expr {$frequency / 1e6}]
+    emit level_mv [expr {1e3 * $level}]
+    emit output_mv [expr {1e3 * $output}]
+    dict for {name margin} $margins {
         emit hr_${name}_mv [expr {1e3 * $margin}]
     }
+    puts "least margin in $device"
+    emit margin_mv [expr {1e3 * $least}]
 }
 
 # Every loop file is read before any figure is printed, so a missing one leaves only failing values.

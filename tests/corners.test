@@ -408,6 +408,123 @@ test headroom_table-extracted {a headroom run without --schematic fails} -setup 
     file delete -force $directory
 } -returnCodes error -match glob -result {*--schematic*}
 
+# One signoff sim run of a blocker bench under ROOT/RUN: cases of {corner sequence tone level
+# margins}, margins as device and mV pairs. A case without margins leaves the failing value alone.
+proc blocker_run {directory run bench command cases} {
+    write_file [file join $directory $run.command] "$command\n"
+    write_file [file join $directory $run.log] "Not a sign-off. Schematic of core, bias_core, biquad_loop; runs in $run/spec\n"
+    foreach case $cases {
+        lassign $case corner sequence tone level margins
+        set name [format "%s_level_mv_%.1f_sequence_%.1f_tone_mhz_%.1f" $corner $level $sequence $tone]
+        if {[llength $margins] == 0} {
+            write_file [file join $directory $run spec $bench $name post.log] "margin_mv = -1000\n"
+            continue
+        }
+        set log "tone_mhz = $tone\nlevel_mv = [expr {0.9998 * $level}]\noutput_mv = 300\n"
+        set least {}
+        foreach {device margin} $margins {
+            append log "hr_${device}_mv = $margin\n"
+            if {$least eq {} || $margin < $least} {
+                set least $margin
+            }
+        }
+        append log "margin_mv = $least\n"
+        write_file [file join $directory $run spec $bench $name post.log] $log
+    }
+}
+
+proc blocker_set {directory {narrow_command {signoff sim x.toml blocker --schematic --at tone_mhz=10}}} {
+    blocker_run $directory narrow blocker $narrow_command {
+        {ss_cold -1 10 25 {core_summer_tail_i_1 120 biquad_loop_gm_in_load_p 180}}
+        {ss_cold -1 10 50 {core_summer_tail_i_1 40 biquad_loop_gm_in_load_p 60}}
+        {ss_cold -1 10 100 {core_summer_tail_i_1 30 biquad_loop_gm_in_load_p -20}}
+        {ss_cold 1 10 25 {biquad_loop_gm_2_load_n 150 core_summer_tail_q_3 170}}
+        {ss_cold 1 10 50 {biquad_loop_gm_2_load_n 100 core_summer_tail_q_3 90}}
+        {ss_cold 1 10 100 {biquad_loop_gm_2_load_n 60 core_summer_tail_q_3 75}}
+    }
+    blocker_run $directory wide blocker_wide "signoff sim x.toml blocker_wide --schematic" {
+        {ss_cold -1 25 25 {wide_biquad_loop_gm_2_load_n -5}}
+        {ss_cold -1 25 50 {wide_biquad_loop_gm_2_load_n -40}}
+        {ss_cold -1 25 100 {wide_biquad_loop_gm_2_load_n -90}}
+        {ss_cold 1 25 25 {wide_biquad_loop_gm_in_load_p 80}}
+        {ss_cold 1 25 50 {}}
+        {ss_cold 1 25 100 {wide_biquad_loop_gm_in_load_p -10}}
+    }
+}
+
+proc table_rows {text} {
+    set lines [split $text \n]
+    lmap index [lsearch -all $lines {   \* - *}] {
+        set row [list [string range [lindex $lines $index] 7 end]]
+        for {set next [expr {$index + 1}]} {[string match {     - *} [lindex $lines $next]]} {incr next} {
+            lappend row [string range [lindex $lines $next] 7 end]
+        }
+        set row
+    }
+}
+
+test blocker_case-corners {the longest corner that prefixes the run is taken, with each parameter} -body {
+    corners::blocker_case ss_rc_low_1v98_level_mv_150.0_sequence_-1.0_tone_mhz_80.0 {ss_rc_low ss_rc_low_1v98}
+} -result {corner ss_rc_low_1v98 level_mv 150.0 sequence -1.0 tone_mhz 80.0}
+
+test blocker_case-no-tone {a run that does not name its tone fails} -body {
+    corners::blocker_case ss_cold_level_mv_150.0_sequence_-1.0 {ss_cold}
+} -returnCodes error -match glob -result {*tone_mhz*}
+
+test blockers_table-known {margins at each level, the largest level in saturation and the device that leaves first} -setup {
+    set directory [fresh_directory blockers]
+    set corners::unmeasured 0
+} -body {
+    blocker_set $directory
+    list [table_rows [corners::blockers_table $directory ss_cold]] $corners::unmeasured
+} -cleanup {
+    file delete -force $directory
+} -result {{{Channel {Tone (MHz)} Sequence Corner {25 mV} {50 mV} {100 mV} {Largest level (mV)} Device} {{4 MHz} 10 wanted ss_cold 120 40 -20 50 biquad_loop_gm_in_load_p} {{4 MHz} 10 image ss_cold 150 90 60 100 {biquad_loop_gm_2_load_n (least margin)}} {{50 MHz} 25 wanted ss_cold -5 -40 -90 {under 25} wide_biquad_loop_gm_2_load_n} {{50 MHz} 25 image ss_cold 80 {no figure} -10 {no figure} -}} 1}
+
+test blockers_table-extracted {a blocker run without --schematic fails} -setup {
+    set directory [fresh_directory blockers]
+} -body {
+    blocker_set $directory "signoff sim x.toml blocker --at tone_mhz=10"
+    corners::blockers_table $directory ss_cold
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*--schematic*}
+
+test blockers_table-missing-corner {a corner with no run fails} -setup {
+    set directory [fresh_directory blockers]
+} -body {
+    blocker_set $directory
+    corners::blockers_table $directory ss_cold ss_85c_1v62
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*no run of the 4 MHz channel at 10 MHz, wanted sequence, ss_85c_1v62}
+
+test blockers_table-wrong-least {a printed least margin that no device holds fails} -setup {
+    set directory [fresh_directory blockers]
+} -body {
+    blocker_set $directory
+    set path [file join [glob [file join $directory narrow spec blocker ss_cold_level_mv_50.0_sequence_1.0_*]] post.log]
+    set channel [open $path a]
+    puts $channel "margin_mv = 95"
+    close $channel
+    corners::blockers_table $directory ss_cold
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*margin_mv 95*}
+
+test blockers_table-level-mismatch {a level figure 2 percent off its run's level fails} -setup {
+    set directory [fresh_directory blockers]
+} -body {
+    blocker_set $directory
+    set path [file join [glob [file join $directory wide spec blocker_wide ss_cold_level_mv_100.0_sequence_1.0_*]] post.log]
+    set channel [open $path a]
+    puts $channel "level_mv = 102"
+    close $channel
+    corners::blockers_table $directory ss_cold
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {*reads level_mv 102*}
+
 test crossings-unmeasured {every judged row is listed, and a bench that left no row is marked} -setup {
     set directory [fresh_directory crossings]
     set corners::unmeasured 0

@@ -678,4 +678,116 @@ test post-stability-wide {stability_wide reads the wide biquad's loop files besi
     removeDirectory stability_wide
 } -result {0 {{int1 79.3} {int2 68.5} {rep1 46.9} {rep2 90.1} {bias 57.7}}}
 
+# BLOCKER
+
+# One tone over whole periods at the input and output, a tail whose VDS swings 50 mV about
+# 0.3 V on a VDSAT of 0.1 V, and a pfet load whose |VDS| swings 0.2 V about 0.25 V on a
+# |VDSAT| of 0.15 V. Offsets move each device's VDS. One device is saved in each block given.
+proc blocker_data {directory blocks {tail_offset 0.0} {load_offset 0.0} {frequency 10e6} {stop 1e-6} {step 1e-9}} {
+    lassign $blocks summer loop
+    set tail "@m.xbench.xdut.$summer.xtail_i_1.msky130_fd_pr__nfet_01v8"
+    set load "@m.xbench.xdut.$loop.xgm_in.xload_p.msky130_fd_pr__pfet_01v8"
+    set w [expr {2 * acos(-1) * $frequency}]
+    set rows {}
+    set device_rows {}
+    set count [expr {round($stop / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {2e-6 + $i * $step}]
+        lappend rows [list $t [expr {0.15 * sin($w * $t)}] [expr {0.5 * sin($w * $t + 0.3)}] $frequency]
+        lappend device_rows [list $t [expr {0.3 + $tail_offset + 0.05 * sin($w * $t)}] 0.1 \
+                                 [expr {-(0.25 + $load_offset + 0.2 * sin($w * $t))}] -0.15 $t]
+    }
+    write_columns [file join $directory blocker.dat] {time vin vout frequency} $rows
+    write_columns [file join $directory blocker_devices.dat] \
+        [list time "$tail\[vds\]" "$tail\[vdsat\]" "$load\[vds\]" "$load\[vdsat\]" time] $device_rows
+}
+
+test least_margin-both-orders {the least of unequal margins is found whichever comes first} -body {
+    list [post::least_margin {a 0.20 b -0.05 c 0.10}] [post::least_margin {c 0.10 b -0.05 a 0.20}] \
+        [post::least_margin {b 0.30 a 0.25}]
+} -result {{b -0.05} {b -0.05} {a 0.25}}
+
+test least_margin-empty {no margin at all fails} -body {
+    post::least_margin {}
+} -returnCodes error -match glob -result {*no margin*}
+
+test post-blocker-known {150 mV in, 500 mV out, the load 100 mV out of saturation and the tail 150 mV in} -body {
+    set directory [fresh_directory blocker_known]
+    blocker_data $directory {xcore.xsummer xbiquad.xloop}
+    lassign [run_post blocker $directory] code output
+    list $code [figures $output {tone_mhz level_mv output_mv hr_core_summer_tail_i_1_mv hr_biquad_loop_gm_in_load_p_mv margin_mv}] \
+        [regexp -inline {least margin in \S+} $output]
+} -cleanup {
+    removeDirectory blocker_known
+} -result {0 {10.000 150.000 500.000 150.000 -100.000 -100.000} {{least margin in biquad_loop_gm_in_load_p}}}
+
+test post-blocker-tail-worse {the tail is picked when its margin is the smaller, the other order} -body {
+    set directory [fresh_directory blocker_tail]
+    blocker_data $directory {xcore.xsummer xbiquad.xloop} -0.2 0.3
+    lassign [run_post blocker $directory] code output
+    list $code [figures $output {hr_core_summer_tail_i_1_mv hr_biquad_loop_gm_in_load_p_mv margin_mv}] \
+        [regexp -inline {least margin in \S+} $output]
+} -cleanup {
+    removeDirectory blocker_tail
+} -result {0 {-50.000 200.000 -50.000} {{least margin in core_summer_tail_i_1}}}
+
+test post-blocker-wide {blocker_wide takes the wide summer and loop at 80 MHz} -body {
+    set directory [fresh_directory blocker_wide]
+    blocker_data $directory {xwide_core.xsummer xwide_biquad.xloop} 0.0 0.0 80e6 0.4e-6 0.125e-9
+    lassign [run_post blocker_wide $directory] code output
+    list $code [figures $output {tone_mhz level_mv hr_wide_biquad_loop_gm_in_load_p_mv margin_mv}]
+} -cleanup {
+    removeDirectory blocker_wide
+} -result {0 {80.000 150.000 -100.000 -100.000}}
+
+test post-blocker-other-channel {the 4 MHz channel's devices under blocker_wide print the failing value} -body {
+    set directory [fresh_directory blocker_other]
+    blocker_data $directory {xcore.xsummer xbiquad.xloop}
+    run_post blocker_wide $directory
+} -cleanup {
+    removeDirectory blocker_other
+} -match glob -result {1 {*in no biased block*margin_mv = -1000}}
+
+test post-blocker-one-block {a run saving the loop alone prints the failing value} -body {
+    set directory [fresh_directory blocker_one]
+    blocker_data $directory {xbiquad.xloop xbiquad.xloop}
+    run_post blocker $directory
+} -cleanup {
+    removeDirectory blocker_one
+} -match glob -result {1 {*no device of xbench.xdut.xcore.xsummer*margin_mv = -1000}}
+
+test post-blocker-part-period {a window of 9.5 periods prints the failing value} -body {
+    set directory [fresh_directory blocker_part]
+    blocker_data $directory {xcore.xsummer xbiquad.xloop} 0.0 0.0 9.5e6
+    run_post blocker $directory
+} -cleanup {
+    removeDirectory blocker_part
+} -match glob -result {1 {*periods*margin_mv = -1000}}
+
+test post-blocker-no-devices {a run without its device file prints the failing value} -body {
+    set directory [fresh_directory blocker_missing]
+    blocker_data $directory {xcore.xsummer xbiquad.xloop}
+    file delete [file join $directory blocker_devices.dat]
+    run_post blocker $directory
+} -cleanup {
+    removeDirectory blocker_missing
+} -match glob -result {1 {*no file*margin_mv = -1000}}
+
+test post-blocker-garbled {a garbled VDSAT sample prints the failing value} -body {
+    set directory [fresh_directory blocker_garbled]
+    blocker_data $directory {xcore.xsummer xbiquad.xloop}
+    set path [file join $directory blocker_devices.dat]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set fields [lindex $lines 40]
+    lset lines 40 [join [lreplace [regexp -all -inline {\S+} $fields] 4 4 nan] " "]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    run_post blocker $directory
+} -cleanup {
+    removeDirectory blocker_garbled
+} -match glob -result {1 {*bad number*margin_mv = -1000}}
+
 cleanupTests

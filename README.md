@@ -186,7 +186,8 @@ with tcllib, the SKY130 kit under `PDK_ROOT` and `signoff`):
 | `make picture` | redraws the three layout pictures in `doc/` from those GDS files |
 | `make crossings` | every bench once at each crossing, table in `doc/corners/` |
 | `make passives` | image rejection at the two passives crossings with 20 samples, capacitance only and with wire resistance |
-| `make findings` | the review's corner cases (runs `make passives`, then noise shares and headroom) |
+| `make findings` | the review's corner cases (runs `make passives` and `make blockers`, then noise shares and headroom) |
+| `make blockers` | headroom of every biased device under one out-of-channel tone of each sequence, in each channel at ss_cold and ss_85c_1v62, table in `doc/corners/blockers.rst` |
 | `make montecarlo` | 200 mismatch samples of irr on the whole section at each corner |
 | `make fit` | the model bench at the three corners, figures and cards in `doc/model/fit.rst` |
 | `make sweeps` | the model's mixer-error and IM3 records with their transistor checks, in `doc/sweeps.rst` and `doc/sweeps/` |
