@@ -378,3 +378,86 @@ output node's loop far enough: with a third of the cmfb's degeneration, pm_int1 
 to 59 degrees extracted, so the biquad's layout fault is caught by LVS alone. In the bias, Rb's
 units typed at the whole resistor's length are caught by LVS and by the extracted startup row
 (1.08 to 1.67 us), and the fault is planted for both, as the core's is.
+
+The kit's isolation junction leaked through the mixer source
+------------------------------------------------------------
+The first input switches carried their p-well to deep n-well junction as the kit's diodes
+(diode_pw2nd_05v5, then the pw2dn parasitic). In ngspice both read 5.4 uA of reverse current at
+0.72 V, which lifted the pins by up to 100 mV through the mixer's 4 kOhm, and pw2nd_05v5 is the
+n+ diffusion diode with about 3.5 times the p-well junction's area capacitance. Each junction is
+now an estimated capacitance to vdd, the pw2dn junction at 0.72 V reverse on the estimated
+p-well (44 fF at 64 um), and the cell says so (schematic block runs at tt).
+
+Tail lines sat below nbias on short mirror fingers
+--------------------------------------------------
+The first tail lines took their current from pfet fingers of 5/2 and 2.5/1 um, to spare load on
+the constant-gm loop's mirror gate, and sat 20 to 40 mV below nbias. Every tail of the 4 MHz
+channel was signed off on nbias, so each line now uses the bias mirror's own w=10 l=4 finger,
+eight a line into two reference units, and sits within 0.2 mV. A third diode unit slowed the
+bias start-up through the added gate load, so each line keeps two (schematic block runs at tt,
+ss_cold and ff_hot).
+
+The 4 MHz centre fell 1.7% behind the output switch
+---------------------------------------------------
+With the pins behind the pfet switch, node 1 of the 4 MHz biquad still sees the 1 pF load at
+4 MHz, and also the junctions and overlaps of both output switches, about 0.11 pF a side. The
+centre fell 1.7% at every corner and Q rose from 0.693 to 0.702. The C1 units went from 21.84 to
+21.21 um, which brings the centre back to 4.040 MHz and Q to 0.691 (extracted biquad, scratch
+section with both switches, tt).
+
+Shielding the channel track left vcm_ref coupled to outn
+--------------------------------------------------------
+A vss track between vcm_ref and mid_n in the biquad's channel brought that coupling from 8.74 to
+0.71 fF, but vcm_ref kept 6.4 fF to outn, because most of it came from cmfb_1's vcm_ref riser
+running about 80 um beside the outn riser. A vss line between the two risers in each cmfb brings
+it to 0.83 fF against 0.49 fF to outp (``signoff extract signoff/biquad.toml biquad_loop``).
+
+The wide biquad's output node came out larger than planned
+----------------------------------------------------------
+Node 1 of the wide biquad was planned at 1.05 pF. The on output switch adds its channel and
+junctions on both sides (about 0.26 pF at 160 um) and the cells about 0.2 pF, so the node is
+1.4 to 1.5 pF and Gd rises with it. Node 1 has no MIM of its own, and the output switch went
+from 160 to 100 um (86 Ohm at ss_cold, 35 fF on each pin when off). The peak gain reaches +7.4
+dB, not the +8 dB of the plan, because the 0p69 degeneration resistor's ends (about 0.6 kOhm)
+hold the input cell's gm*Rdeg/2 near 1.4. The chain still has 3.8 dB over the 6 dB of gain_wide
+at its worst corner (schematic section runs at tt, ss_cold and ff_hot).
+
+A 0.15 um input pair damped the wide biquad
+-------------------------------------------
+The wide biquad's input pair at L = 0.15 um had 254 uS of output conductance a device, damping
+that does not track the resistor. At L = 0.2 um it is 116 uS, which the damping resistor then
+takes into account (schematic block runs at tt).
+
+The wide output node's loops had no margin on the narrow settings
+-----------------------------------------------------------------
+Node 1's cmfb at the 4 MHz design's settings read 15 degrees on the common-mode loop and 12 on
+the replica loop: its loads carry about 40 times the replica current and put 0.95 pF of gate on
+pg1, and the follower's pole sat near 180 MHz, close to both crossovers. A stronger follower and
+a larger compensation capacitor brought both loops only to 41 to 44 degrees. Running every load
+and replica of the wide biquad at L = 0.25 um with the drawn W/L cuts the gate on pg1 to 0.26 pF
+and moves the follower's pole far above the crossovers; the loops now read at least 59.6
+degrees on 10 mismatch samples at each corner. The short loads add about 55 uS a side on node 1,
+which pulled Q to 0.645, so the damping resistor went from 6.4 to 8 um and the node-2 units from
+13.2 to 14 um (Q 0.70 and f0 55.6 MHz at tt) (``signoff sim signoff/cutwater_image.toml
+stability_wide --corner tt,ss_cold,ff_hot --samples 10``, schematic wide channel).
+
+The wide channel's noise sat on its limit at ff_hot
+---------------------------------------------------
+Three attempts, each on the section with its wide chain as a schematic at ff_hot
+(``signoff sim signoff/cutwater_image.toml noise_wide idd_wide --corner tt,ff_hot --samples 0``):
+
+- With the wide summer at 320 uA on 2.5 kOhm loads, the first integrated section read 50.28
+  nV/rtHz against 50. The shares were the wide polyphase 38.4, the wide summer 25.3, the source
+  12.6 and the biquad's cells 16 together (``noise_shares_wide`` of ``corners/crossings.toml``).
+- The wide biquad's shorter loads changed it to 50.03.
+- A 480 uA summer (three load units a side) read 48.96, but put the wide channel at 1.410 mA at
+  tt, over its own limit of 1.4.
+
+The summer now runs 400 uA on 2 kOhm a side, five strings of two of the replica's 5 kOhm unit,
+so the drop stays 0.4 V. The wide channel reads 49.21 nV/rtHz at ff_hot and 1.332 mA at tt.
+
+The startup bench lost its enable trigger
+-----------------------------------------
+Once the loop benches ran the whole section through the fixture, the enable pin sat inside the
+fixture behind its 1 kOhm, and the startup deck's ``v(enable)`` named no node, so ngspice stopped
+with "no such vector trigger". The deck now reads ``v(xbench.enable)``, the same node as before.
