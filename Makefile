@@ -119,15 +119,17 @@ blockers: layout
 	@$(call table,doc/corners/blockers.rst,blockers build/corners/blockers $(BLOCKER_CORNERS))
 
 findings: passives blockers
-	@rm -rf build/corners/noise build/corners/noise_split build/corners/headroom
+	@rm -rf build/corners/noise build/corners/noise_split build/corners/noise_wide build/corners/headroom
 	@mkdir -p build/corners/headroom doc/corners
 	@$(call run,build/corners/noise,signoff sim $(CROSSING_CONFIG) noise_shares --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/noise)
 	@$(call run,build/corners/noise_split,signoff sim $(CROSSING_CONFIG) noise_shares --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --schematic --samples 0 -j $(JOBS) --out build/corners/noise_split)
+	@$(call run,build/corners/noise_wide,signoff sim $(CROSSING_CONFIG) noise_shares_wide --corner $(subst $() ,$(comma),$(NOISE_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/noise_wide)
 	@$(call run,build/corners/headroom/margins,signoff sim $(CROSSING_CONFIG) headroom --corner $(subst $() ,$(comma),$(HEADROOM_CORNERS)) --schematic --samples 0 -j $(JOBS) --out build/corners/headroom/margins)
 	@$(call run,build/corners/headroom/rows,signoff sim $(CROSSING_CONFIG) gain im3 --corner $(subst $() ,$(comma),$(HEADROOM_CORNERS)) --samples 0 -j $(JOBS) --out build/corners/headroom/rows)
 	@status=0; \
-	($(call table,doc/corners/noise_shares.rst,noise build/corners/noise $(NOISE_CORNERS))) || status=1; \
-	($(call table,doc/corners/noise_shares_split.rst,noise build/corners/noise_split $(NOISE_CORNERS))) || status=1; \
+	($(call table,doc/corners/noise_shares.rst,noise noise_shares build/corners/noise $(NOISE_CORNERS))) || status=1; \
+	($(call table,doc/corners/noise_shares_split.rst,noise noise_shares build/corners/noise_split $(NOISE_CORNERS))) || status=1; \
+	($(call table,doc/corners/noise_shares_wide.rst,noise noise_shares_wide build/corners/noise_wide $(NOISE_CORNERS))) || status=1; \
 	($(call table,doc/corners/headroom.rst,headroom build/corners/headroom $(HEADROOM_CORNERS))) || status=1; \
 	exit $$status
 

@@ -453,11 +453,12 @@ proc ::corners::seed_of {folder corner sample} {
 }
 
 # Input noise of each block at each corner, from the noise_shares bench under ROOT.
-proc ::corners::noise_table {root args} {
+# Noise shares of one channel's bench (noise_shares, or noise_shares_wide at 50 MHz).
+proc ::corners::noise_table {bench root args} {
     set columns {}
     set blocks {}
     foreach corner $args {
-        set figures [figures [file join $root spec noise_shares $corner post.log]]
+        set figures [figures [file join $root spec $bench $corner post.log]]
         dict set columns $corner $figures
         foreach name [dict keys $figures] {
             if {[regexp {^vn_(\w+)_nv$} $name -> block] && $block ni $blocks} {
@@ -482,12 +483,13 @@ proc ::corners::noise_table {root args} {
         lappend rows $line
     }
     set verdicts [verdicts [file join $root spec]]
-    if {![dict exists $verdicts noise_shares_total]} {
-        error "corners: the noise run has no noise_shares_total row"
+    if {![dict exists $verdicts ${bench}_total]} {
+        error "corners: the noise run has no ${bench}_total row"
     }
     set kinds [netlist_of $root.log]
+    set centre [expr {$bench eq "noise_shares_wide" ? "50 MHz" : "4 MHz"}]
     set text [list [generated findings] "" "Run, on the $kinds: ``[command_of $root.command]``" "" \
-                  "Input-referred nV/rtHz at 4 MHz and share of the noise power." ""]
+                  "Input-referred nV/rtHz at $centre and share of the noise power." ""]
     lappend text [list_table [concat Block $args] $rows]
     return [join $text \n]
 }
@@ -867,12 +869,13 @@ proc ::corners::model_table {run args} {
 
 proc ::corners::main {arguments} {
     set usage "usage: corners.tcl crossings CONFIG ROOT SKIP CASE... | samples TARGET ROOT ROW COUNT THRESHOLDS CORNER...\
-               | noise ROOT CORNER... | headroom ROOT CORNER... | blockers ROOT CORNER... | model RUN CORNER..."
+               | noise BENCH ROOT CORNER... | headroom ROOT CORNER... | blockers ROOT CORNER... | model RUN CORNER..."
     set arguments [lassign $arguments table]
     switch -- $table {
         crossings { set minimum 4 }
         samples { set minimum 6 }
-        noise - headroom - blockers - model { set minimum 2 }
+        noise { set minimum 3 }
+        headroom - blockers - model { set minimum 2 }
         default {
             puts stderr $usage
             return 2
