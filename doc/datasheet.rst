@@ -2,35 +2,40 @@ cutwater-image datasheet
 ========================
 
 cutwater-image is the image-reject IF section of a low-IF GNSS L1 receiver on SKY130. It takes
-the quadrature mixers' differential I and Q outputs at a 4 MHz IF with a 2 MHz channel and hands
-one image-free differential channel to the ADC driver. A two-stage passive RC polyphase network
-removes the image sequence, and an active summer adds its four outputs into one differential
-signal. Together they form the drawn core. A low-Q gm-C biquad band-limits the summer's output,
-and a constant-gm reference on the same poly resistor biases the summer and the biquad. One
+the quadrature mixers' differential I and Q outputs and hands one image-free differential channel
+to the ADC driver, in one of two modes on the same pins. With ``wide`` low it passes the 2 MHz
+channel at a 4 MHz IF, and with ``wide`` high a 20 MHz channel at a 50 MHz IF. In each mode a
+two-stage passive RC polyphase network removes the image sequence, and an active summer adds its
+four outputs into one differential signal. A low-Q gm-C biquad band-limits the summer's output,
+and a constant-gm reference on the same poly resistor biases both summers and both biquads. One
 enable pin takes the whole section down to leakage, and the section wakes within a microsecond,
 for a tracker that sleeps between short position fixes.
 
 Its main figure is image rejection from 3 to 5 MHz, at least 25 dB at every corner on the worst
-mismatch sample, untrimmed, with the core extracted from its layout.
+mismatch sample, untrimmed, with the core extracted from its layout. The wide channel holds the
+project's own limit of 25 dB from 40 to 60 MHz in the same way, on its schematic.
 
 ::
 
-    inp_i inn_i ──┐   ┌────────────┐  4  ┌─────────┐  2  ┌─────────────────┐
-    inp_q inn_q ──┴──►│ polyphase  ├────►│ summer  ├────►│ biquad          ├──► outp outn
-                      │ 2 RC stages│     │ 2 lvt   │     │ 2 integrators   │
-                      │ zeros 2.575│     │ pairs,  │     │ f0 4 MHz, Q 0.7 │
-                      │ 5.625 MHz  │     │ gain 3.6│     │ peak +8 dB      │
-                      └────────────┘     └────▲────┘     └──▲──────────▲───┘
-                      └─────────── core ──────┘             │ nbias    │ vcm_ref
-    enable ──────────────────────────►┌─────────────────────┴──────────┴───┐
-                                      │ bias: constant-gm, start-up, enable │
-                                      │ buffer, power-down, replica of the  │
-                                      │ summer drop                         │
-                                      └─────────────────────────────────────┘
+                    ┌────────┐  ┌──────────────┐ 4 ┌────────┐ 2 ┌──────────────────┐  ┌──────┐
+    inp_i inn_i ──┬►│ nfet   ├─►│ polyphase    ├──►│ summer ├──►│ biquad_loop      ├─►│ pfet ├──┬─► outp
+    inp_q inn_q   │ │ switch │  │ zeros 2.575, │   │ gain   │   │ f0 4 MHz, Q 0.7, │  │      │  │   outn
+                  │ └────────┘  │ 5.625 MHz    │   │ 3.6    │   │ peak +8 dB       │  └──────┘  │
+                  │             └──── core ────┴───┴────────┘   └──────────────────┘            │
+                  │ ┌────────┐  ┌──────────────┐ 4 ┌────────┐ 2 ┌──────────────────┐  ┌──────┐  │
+                  └►│ nfet   ├─►│ wide         ├──►│ wide   ├──►│ wide biquad      ├─►│ pfet ├──┘
+                    │ switch │  │ polyphase    │   │ summer │   │ f0 56 MHz, Q 0.7 │  │      │
+                    └────────┘  │ zeros 33, 70 │   │ gain 3 │   │                  │  └──────┘
+                                └──────────────┘   └────────┘   └──────────────────┘
+    enable ─►┌──────────────────────────────┐ nbias_narrow, nbias_wide, vcm_ref
+    wide ───►│ bias, mode gates, tail lines ├──────────────────────────────────────► both chains
+             └──────────────────────────────┘
 
-The section is drawn as three blocks, each extracted in every bench: the core (the polyphase
-network and the summer, a common-centroid array of 173.3 by 218.7 um), the biquad (170.7 by 153.6 um)
-and the bias (54.3 by 47.1 um). Their layout notes give the floor plans and the matching.
+The 4 MHz chain is drawn as three blocks, each extracted in every bench: the core (the polyphase
+network and the summer, a common-centroid array of 173.3 by 218.7 um), the biquad (170.7 by 153.6
+um) and the bias (54.3 by 47.1 um). Their layout notes give the floor plans and the matching. The
+wide chain, the input and output switches, the mode gates and the tail lines are schematics with
+estimated wire loads in this release.
 
 .. image:: core_layout.png
    :width: 320
@@ -62,6 +67,10 @@ Ports
    * - enable
      - input
      - high to run, low for power-down, CMOS levels on VDD
+   * - wide
+     - input
+     - high for the 20 MHz channel at 50 MHz IF, low for the 2 MHz channel at 4 MHz, CMOS levels
+       on VDD
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -84,11 +93,12 @@ mixer's own 4 kOhm is inside every gain and noise figure.
    * - input drive
      - 4 kOhm and 1 pF to vss per pin, at 0.9 V common mode
    * - wanted signal
-     - Q lagging I by 90 degrees, 3 to 5 MHz (the image has Q leading)
+     - Q lagging I by 90 degrees, 3 to 5 MHz with wide low and 40 to 60 MHz with wide high (the
+       image has Q leading)
    * - output load
      - 1 pF to vss per side
-   * - enable drive
-     - through 1 kOhm, 1 ns edge
+   * - enable and wide drive
+     - through 1 kOhm each, 1 ns edge
 
 Gain refers to the differential source voltage of one channel, with the other channel driven in
 quadrature at equal amplitude. Input noise is referred to each channel's own differential source,
@@ -270,6 +280,11 @@ Generated by ``make datasheet`` from the signoff run of commit 5844fa1. Rerun it
 Wide channel
 ------------
 
+The wide channel's rows are the project's own, with the limits of the plan, marked (own). They
+run on the wide chain's schematic beside the three extracted blocks of the 4 MHz chain, which are
+present and off. The rows with samples take 20 (irr_wide) or 10 (the four loop margins and the
+bias loop) mismatch samples at each corner.
+
 .. wide results: begin, generated by make datasheet
 .. wide results: end
 
@@ -372,6 +387,131 @@ zeros over process and temperature, and the band-pass stays over the band that t
 rejects. The summer gain gm·RL is a ratio of like devices under the same bias and holds over
 corners. The gain curves above show the centre moving with the corners, from near 3 MHz at ss_cold
 to above 4 MHz at ff_hot.
+
+The wide channel
+----------------
+
+The multi-band front end of the first reference runs a 20 MHz channel near 50 MHz IF beside the
+2 MHz channel, each with its own polyphase set, selected by switches ("Design of a 0.18 um CMOS
+multi-band compatible low power GNSS receiver RF frontend", section 2). We add the same second
+channel on the same pins, selected by ``wide``. The 4 MHz chain keeps its drawn blocks and every
+locked row, with the wide chain present and off.
+
+Both networks behind switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each polyphase network reaches the four pins through its own four switches, on in its own mode.
+A network left on the pins loads the other one: with the 4 MHz network fixed there, the wide
+channel's passive noise alone reads about 47 nV/rtHz on a nodal model at 85 C against about 38
+with both switched (Design review, case 38). A series switch does not move the image zeros,
+because the rejection of a rotationally symmetric network does not depend on a symmetric source
+impedance.
+
+At the 0.9 V input common mode the body effect rules an nfet switch. A 40 um nfet_01v8_lvt with
+its body on vss reads 2.9 kOhm at ss_cold, and the same device with its body tied to its pin side
+379 Ohm (kit operating points). Every input switch is therefore an nfet_01v8_lvt in an isolated
+p-well on deep n-well, its body on the pin. The wide network's switches are 64 um (147 Ohm at ss,
+85 C, 1.62 V) and the 4 MHz network's 40 um (234 Ohm), because the 4 MHz network has four times
+the impedance and a smaller off switch loads the pins less in the wide mode. The p-well to deep
+n-well junction of each switch is in the netlist as an estimated capacitance to vdd (44 fF at
+64 um), because the kit's junction diodes read 5.4 uA of reverse current in ngspice (Design
+failures notes). The switch gates follow ``wide`` alone, not enable, so the selected network stays
+on the pins in power-down and the 4 MHz wake is unchanged.
+
+pfet output switches
+~~~~~~~~~~~~~~~~~~~~
+
+Each biquad reaches outp and outn through its own pfet_01v8 series switch, on in its own mode.
+The output common mode sits near VDD - 0.4 V, where a pfet with its gate on vss has 1.1 to 1.5 V
+of drive at every corner and an nfet almost none. The wide channel's switch is 100 um, 86 Ohm at
+ss_cold, 53 Ohm at tt and 40 Ohm at ff_hot, because its resistance in series with the pin load adds
+damping that does not track. The 4 MHz channel's is 20 um (431 Ohm at ss_cold), which the 1 pF
+load does not notice at 4 MHz. Each switch puts 7 fF (20 um) or 35 fF (100 um) on each pin when
+off. Each biquad keeps its capacitors, its damping and its cmfb sense on its own side of its switch,
+and the drawn biquad's integrating capacitors were re-centred for the switches (Design failures
+notes).
+
+Wide polyphase and summer
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wide network has the 4 MHz network's rotation and stage order: the 70 MHz zero first on
+3 kOhm with 0.758 pF, the 33 MHz zero second on 6 kOhm with 0.804 pF. Over the kit's RC range of
+0.726 to 1.332 its ideal worst rejection from 40 to 60 MHz is 29.2 dB. The mixer's 4 kOhm and
+1 pF per pin put a pole near 40 MHz inside the band, which tilts the network's output by about
+1.6 dB across it.
+
+The wide summer is two nfet_01v8_lvt pairs (48 um by 0.25 um a device) on their own res_high_po
+loads, each load carrying one device of each pair. Each load is five strings of two of the
+replica's 5 kOhm unit, 2 kOhm at 200 uA, so the drop is the 4 MHz summer's 0.4 V and both chains
+sit at the common mode that vcm_ref copies. The gain is (gm/Id) times half the drop, about 3. Its
+current, 400 uA, is set by noise: each nV/rtHz at its input costs about 2.9 nV/rtHz per channel
+behind the network's loss.
+
+Wide biquad
+~~~~~~~~~~~
+
+The wide biquad is the 4 MHz loop's topology from the same gm_cell and cmfb cells, centred at
+55.6 MHz at tt with a Q of 0.70, moving to 47.4 and 66.9 MHz at ss_cold and ff_hot. The centre sits
+above 50 MHz because the source pole tilts the network's output. Node 1, the output node in front
+of its switch, carries the pin load through the switch and the cells' own capacitance, about
+1.4 pF, so it has no MIM of its own. Its damping is a res_high_po resistor on its own side of the
+switch. The input cell runs a short pair (L = 0.2 um) with light degeneration. The 0p69
+degeneration resistor's ends hold its gm*Rdeg/2 near 1.4, so the peak gain is +7.4 dB rather than
+the plan's +8. Every load and replica runs at L = 0.25 um with the drawn cell's W/L, which keeps
+the gate on node 1's load line at 0.26 pF and both common-mode loops and both replica loops at 59.6
+degrees or more on 10 mismatch samples (Design failures notes).
+
+Mode gates and tail lines
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mode cell is static CMOS with no state. It makes en_narrow = enable and not wide, en_wide =
+enable and wide, and the two switch-gate lines from wide alone. Each channel's tails hang from a
+line of their own, set by two diode-connected reference units fed by eight fingers of the
+constant-gm loop's pfet mirror, switched on with the channel and held at vss while it is off. A
+transmission gate from nbias would join the discharged 3.4 pF of a channel's tails to nbias's
+0.2 pF and force the constant-gm loop to restart at every mode change (Design review, case 39).
+The lines add 16 fingers to the mirror gate, which takes the constant-gm loop's margin from 97 to
+90 degrees, and each line sits within 0.2 mV of nbias.
+
+Budgets as built
+~~~~~~~~~~~~~~~~
+
+Nominal runs of ``signoff sim signoff/cutwater_image.toml BENCH --corner tt,ss_cold,ff_hot
+--samples 0`` at commit 2a2301f, wide chain schematic beside the three extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plan budget
+     - As built, tt
+     - Worst of three corners
+   * - supply current with wide high (own limit 1.4 mA at tt)
+     - 1.04 to 1.12 mA
+     - 1.332 mA (summer 400 uA, biquad about 896 uA)
+     - 1.819 mA at ff_hot
+   * - input noise at 50 MHz per channel (own limit 50 nV/rtHz)
+     - 44.5 nV/rtHz at 85 C
+     - 45.1 nV/rtHz
+     - 49.2 nV/rtHz at ff_hot
+   * - gain at 50 MHz (own limit 6 dB)
+     - +11 dB
+     - 10.5 dB
+     - 9.8 dB at ff_hot
+   * - image rejection, 40 to 60 MHz, nominal (own limit 25 dB)
+     - 28 dB with parasitics
+     - 29.25 dB
+     - 29.24 dB at ff_hot
+   * - IM3, tones at 47.5 and 52.5 MHz (own limit -36 dBc)
+     - not budgeted
+     - -45.5 dBc
+     - -42.0 dBc at ss_cold
+
+The supply current misses the plan's budget because the wide biquad's output node came out at
+about 1.4 pF, not 1.05 pF, and because the summer runs 400 uA rather than 320 uA to bring the noise
+under 50 nV/rtHz at ff_hot. It meets the 1.4 mA limit but not the goal of 1.2 mA. The noise misses
+the goal of 45 nV/rtHz at every corner but ss_cold. The noise notes in the corners records split it
+by block.
 
 Power-down and wake
 -------------------
