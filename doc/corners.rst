@@ -89,6 +89,92 @@ input noise at ff_rc_high (42.4 against 45 nV/rtHz, and above the design's own g
 ss_85c_1v62 and 10.9% at ss_rc_low, and stays under 4% at the other crossings (limit 20%). The
 replica-follower loops keep at least 67.0 and 73.3 degrees and the bias loop 96.7 degrees.
 
+The 4 MHz channel beside the wide channel
+----------------------------------------
+The sixth release puts the 4 MHz chain behind its own input and output switches, hangs its tails
+from a tail line of their own, and adds the wide chain on the same pins, off in this mode. The
+table holds the 4 MHz figures that these changes can move, at the three corners without mismatch,
+before (the fifth release's section on its three extracted blocks, ``signoff sim
+signoff/cutwater_image.toml gain irr im3 noise wake --corner tt,ss_cold,ff_hot --samples 0``) and
+after (the same command at commit 2a2301f, three extracted blocks and the schematic wide chain,
+switches, mode gates and tail lines).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fifth release (tt / ss_cold / ff_hot)
+     - Sixth release (tt / ss_cold / ff_hot)
+     - Cause of the change
+   * - gain at 4 MHz (dB)
+     - 20.67 / 19.91 / 20.45
+     - 20.57 / 19.64 / 20.36
+     - The input switches take 0.05, 0.22 and 0.04 dB and the output switch 0.02 to 0.04 dB.
+       The input switch is at its highest resistance at ss_cold (364 Ohm for 40 um).
+   * - gain flatness (dB)
+     - 0.99 / 1.56 / 0.72
+     - 1.00 / 1.58 / 0.70
+     - the biquad re-centred for its switches, within 0.02 dB
+   * - image rejection, nominal (dB)
+     - 28.58 / 28.62 / 28.54
+     - 28.58 / 28.63 / 28.54
+     - none: a symmetric series switch and a symmetric load on the pins leave the zeros alone
+   * - IM3 (dBc)
+     - -52.96 / -48.21 / -54.65
+     - -52.90 / -47.96 / -54.60
+     - the switches' resistance, within 0.25 dB
+   * - input noise at 4 MHz (nV/rtHz)
+     - 38.36 / 33.79 / 42.03
+     - 38.71 / 34.75 / 42.35
+     - The input switches' resistance sits in series with the mixer's 4 kOhm, and the off wide
+       network and both switches load the pins. The rise is largest at ss_cold, where the switch
+       is slowest. Our own goal of 42 nV/rtHz is missed at ff_hot by 0.35.
+   * - wake (us)
+     - 0.57 / 0.61 / 0.55
+     - 0.62 / 0.73 / 0.54
+     - The tail line charges from its own mirror branch after enable, 62 to 86 ns later than
+       nbias, and the mode gates add their delay to the cmfb enable.
+
+The supply current at tt rose from 0.650 to 0.659 mA, the tail line and its mirror branch. The
+constant-gm loop's margin fell from about 97 to 90 degrees, because the two tail lines add 16
+mirror fingers to its gate, and the start-up at ss_cold rose from 0.64 us on the worst sample of
+the fifth release to 0.76 us nominal, for the same reason.
+
+rc extraction of the biquad at ff_hot
+-------------------------------------
+The biquad's rails were widened in m1 (vss 2.4 um, vdd 2.8 um, about 9 and 7 Ohm end to end
+against 53 Ohm before). A copy of ``signoff/biquad.toml`` with ``parasitics = "rc"`` was run at
+ff_hot with the section at its operating point (0.873 mA). The figures below come from that run
+and from the capacitance-only extraction that CI uses, both on the drawn biquad at the commit of
+the rail change (55180c1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old rails, rc
+     - New rails, rc
+     - New rails, capacitance only
+   * - worst vdd drop inside the biquad
+     - 20.0 mV
+     - 6.1 mV
+     - not extracted
+   * - worst vss rise inside the biquad
+     - 8.1 mV
+     - 2.9 mV
+     - not extracted
+   * - pm_int1, int2, rep1, rep2, bias (degrees)
+     - not run
+     - 67.15, 85.43, 67.28, 76.79, 97.36
+     - 67.85, 85.17, 70.13, 77.00, 97.17
+   * - gain at 4 MHz and flatness (dB)
+     - not run
+     - 20.450 and 0.686
+     - 20.437 and 0.718
+
+The wire and via resistance costs at most 2.9 degrees of margin (the output node's replica loop)
+and moves the gain by 0.013 dB.
+
 Drawn biquad and bias
 ---------------------
 The fifth release draws the biquad and the bias. The table holds the figures that their wiring
