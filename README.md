@@ -179,8 +179,9 @@ drawn alike. A chip's metal fill must keep out of all three blocks (each layout 
 
 ## Verilog-A model
 
-`model/cutwater_image.va` is a behavioural model of the whole section for system runs, written
-for OpenVAF with `ddt` only. Its parameters come from block runs of the core and the biquad at
+`model/cutwater_image.va` is a behavioural model of the 4 MHz channel for system runs, written
+for OpenVAF with `ddt` only. In this release it has no wide channel, and the `wide` pin of its
+wrapper is left unconnected. Its parameters come from block runs of the core and the biquad at
 each corner, never from typed numbers, apart from two common-mode and enable parameters that are
 held fixed with their reasons. The `model` bench of `signoff/cutwater_image.toml` runs the blocks,
 fits the card, checks it against the parameters that the Verilog-A file declares, and compares
