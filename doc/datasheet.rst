@@ -138,8 +138,11 @@ Results
 
 The table holds every row of the specification and our own rows, each against its limit. The tt
 column is the typical corner, and the last column is the worst of tt, ss_cold and ff_hot with the
-place where it occurs. Rows with mismatch samples (20 for image rejection, 10 for the phase
-margins and the start-up) give the worst sample. The status column is the run's own verdict on
+place where it occurs. Rows with mismatch samples give the worst sample: 20 for image rejection
+(irr, irr_stretch and the core configuration's irr), and 10 for the common-mode loops
+(cm_stability_1 and _2, and the biquad configuration's cm_stability_1), the replica-follower
+loops (replica_stability_1 and _2), the constant-gm loop (bias_loop_stability), the start-up
+(startup, and the bias configuration's startup) and IM3 (im3_mismatch). The status column is the run's own verdict on
 each row (met, missed, or pending when the row stands in the pending list). A stretch row is
 printed and gates nothing, and its status says whether the goal was met. The run column names
 the commit that the run was made from.
@@ -292,8 +295,8 @@ Curves
 ------
 
 The curves come from ``make plots``, which runs each bench again with ``signoff sim`` at nominal
-devices (no mismatch samples) and draws it with gnuplot. Every curve is of the three extracted
-blocks.
+devices (no mismatch samples) and draws it with gnuplot. Every curve of the 4 MHz channel is of
+the three extracted blocks, and every curve of the wide channel of its schematic beside them.
 
 .. figure:: plots/irr_vs_frequency.png
 
@@ -309,8 +312,20 @@ stage's, on short strings, passes 70 dB.
 .. figure:: plots/gain_vs_frequency.png
 
    Gain against frequency from 1 to 10 MHz at tt, ss_cold and ff_hot (``make plots``, bench
-   gain_wide of ``scripts/plots/plots.toml``, the gain bench with a wider sweep,
+   gain_sweep of ``scripts/plots/plots.toml``, the gain bench with a wider sweep,
    ``--corner tt,ss_cold,ff_hot --samples 0``). The grey band is 3 to 5 MHz.
+
+.. figure:: plots/irr_wide_vs_frequency.png
+
+   Image rejection of the wide channel against frequency at tt, ss_cold and ff_hot (``make
+   plots``, bench irr_wide, ``signoff sim signoff/cutwater_image.toml irr_wide --corner
+   tt,ss_cold,ff_hot --samples 0``, wide chain schematic).
+
+.. figure:: plots/gain_wide_vs_frequency.png
+
+   Gain of the wide channel from 40 to 60 MHz at tt, ss_cold and ff_hot (``make plots``, bench
+   gain_wide, ``signoff sim signoff/cutwater_image.toml gain_wide --corner tt,ss_cold,ff_hot
+   --samples 0``, wide chain schematic).
 
 .. figure:: plots/wake.png
 
@@ -539,8 +554,9 @@ only the excursion past the settled level.
 Verilog-A model
 ---------------
 
-A Verilog-A model of the section (``model/cutwater_image.va``) is delivered for system runs that
-are too long for transistors, such as the image rejection against mixer error above. It is
+A Verilog-A model of the 4 MHz channel (``model/cutwater_image.va``) is delivered for system runs
+that are too long for transistors, such as the image rejection against mixer error above. It has
+no wide channel in this release, and the ``wide`` pin of its wrapper is left unconnected. It is
 written for OpenVAF with ``ddt`` only, and ``make model`` compiles it to
 ``build/cutwater_image.osdi``. In ngspice it is loaded with ``osdi`` in ``.spiceinit`` and placed
 as an N element with the ports in the order of the port table and a ``.model`` card of kind
@@ -655,13 +671,19 @@ What was not run
   block.
 - Supply rejection, input common-mode range and loads other than 1 pF were not simulated. Every
   bench drives the inputs at 0.9 V common mode.
-- Mismatch samples are run only for image rejection, the common-mode phase margins and the
-  start-up. Every other row is taken at nominal devices, and so are the curves.
+- Mismatch samples are run only for the rows listed with the results: image rejection of both
+  channels, every common-mode, replica-follower and constant-gm loop margin of both channels, the
+  start-up and the 4 MHz IM3. Every other row is taken at nominal devices, and so are the curves.
+- Antenna rules were not run. signoff does not check antennas, and no antenna check was run on
+  this release's drawings. The review of the fifth release found Magic's antenna check clean on
+  its three drawn blocks.
+- The wide channel is a schematic with estimated wire loads, and its switches, mode gates and
+  tail lines too. The isolation junction of each input switch is an estimated capacitance.
+- The wide channel has no Verilog-A model, so its figures have no model comparison.
 - The crossings, the review cases, the 200-sample record and the model sweeps are make targets
   (``make crossings``, ``make findings``, ``make montecarlo``, ``make sweeps``) and are not part of
   each CI run.
 - The model carries no noise, so it cannot stand in for the transistors in a noise budget.
-- The 20 MHz-wide channel near 50 MHz IF is not part of this release.
 
 References
 ----------
