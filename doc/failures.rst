@@ -456,6 +456,15 @@ Three attempts, each on the section with its wide chain as a schematic at ff_hot
 The summer now runs 400 uA on 2 kOhm a side, five strings of two of the replica's 5 kOhm unit,
 so the drop stays 0.4 V. The wide channel reads 49.21 nV/rtHz at ff_hot and 1.332 mA at tt.
 
+``make crossings`` then read 50.88 nV/rtHz at ss_85c_1v62, the slow hot crossing at low supply.
+There the wide polyphase gives 37.8 and the source 12.6, which leaves 30 nV/rtHz for the
+summer, the biquad and the switches together, and they take 27.6, 16 and 4.0. A fourth attempt
+ran the summer at 480 uA (six strings a side) with the biquad's input cell at scale 7.5 to pay
+for it: 50.16 nV/rtHz at ss_85c_1v62 and 48.79 at ff_hot, for 1.385 mA at tt (``signoff sim
+corners/crossings.toml noise_wide idd_wide --corner tt,ss_85c_1v62,ff_hot --samples 0``). It
+still misses the crossing, so the 400 uA summer stays, and the crossing stands in the pending
+list. Closing it needs a lever on the wide network itself, whose share alone is 38 of the 50.
+
 The startup bench lost its enable trigger
 -----------------------------------------
 Once the loop benches ran the whole section through the fixture, the enable pin sat inside the
