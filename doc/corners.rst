@@ -67,7 +67,8 @@ is negligible at -40 C.
 The irr, stability and startup rows run only with mismatch samples, so the crossings
 configuration repeats them for nominal devices with the same limits (``irr_nominal``,
 ``cm_stability_1_nominal``, ``cm_stability_2_nominal``, ``replica_stability_1_nominal``,
-``replica_stability_2_nominal``, ``bias_loop_stability_nominal``, ``startup_nominal``). The
+``replica_stability_2_nominal``, ``bias_loop_stability_nominal``, ``startup_nominal``, and the
+wide channel's ``irr_wide_nominal`` and loop rows). The
 function_tt row repeats the function row and is left out of the table. The specification states
 the supply current at 1.8 V and 27 C only, so its figure at a crossing is a record rather than a
 row that must hold, and the table prints it against the same limit.
@@ -77,17 +78,23 @@ and judges each row with signoff.
 
 .. include:: corners/crossings.rst
 
-Every row of the specification is met at every crossing, and no block stopped working there, so
-no case needed a mended block or a row of its own beyond the nominal rows above. The one figure
-over its limit is the supply current at ff_85c_1v62, 0.869 mA against the 0.8 mA that the
-specification states at 1.8 V and 27 C. The constant-gm reference sets its current as 1/R², and
-there the poly resistors are at their low end. At ff_rc_high, the same transistors with high
-resistors, the section draws 0.612 mA. The closest figures of the rows that must hold are the
-input noise at ff_rc_high (42.4 against 45 nV/rtHz, and above the design's own goal of 42 by
-0.4), IM3 at ss_rc_low_1v98 (-46.6 against -36 dBc) and the function rejection at ff_85c_1v62
-(28.8 against 25 dB). The common-mode overshoot at wake reaches 16.5% at ff_85c_1v62, 12.4% at
-ss_85c_1v62 and 10.9% at ss_rc_low, and stays under 4% at the other crossings (limit 20%). The
-replica-follower loops keep at least 67.0 and 73.3 degrees and the bias loop 96.7 degrees.
+Every row of the specification is met at every crossing, in the run of the table above (commit
+2a2301f), and no block stopped working there. The figures over their limits are these:
+
+- The wide channel's noise (an own row) reads 50.88 nV/rtHz at ss_85c_1v62 and 50.46 at
+  ff_rc_high against 50, hot with high resistors. It is met at the three corners of CI. Four
+  attempts are recorded in the design-failure notes, and the case stands in ``signoff/pending``.
+- The supply current, which the specification states at 1.8 V and 27 C only, reaches 0.882 mA
+  with wide low and 1.774 mA with wide high at ff_85c_1v62, where the constant-gm reference runs
+  on low resistors. With wide high it also reads 1.413 mA at ss_rc_low_1v98. These are records
+  against the limits at tt, not rows that must hold there.
+
+The closest figures of the rows that must hold are the 4 MHz noise at ss_85c_1v62 (43.0 against
+45 nV/rtHz, and above our own goal of 42, as at ff_rc_high and ff_85c_1v62), the wide channel's
+IM3 at ss_rc_low (-37.6 against -36 dBc), the 4 MHz IM3 at ss_rc_low (-46.7 dBc) and the function
+rejection at ff_85c_1v62 (28.8 against 25 dB). The common-mode overshoot at wake reaches 9.8% at
+ff_85c_1v62 (limit 20%). The wide channel's loops keep at least 60 degrees and the bias loop 90
+degrees at every crossing, and a mode change settles within 0.44 us.
 
 The 4 MHz channel beside the wide channel
 ----------------------------------------
