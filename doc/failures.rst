@@ -456,7 +456,8 @@ Three attempts, each on the section with its wide chain as a schematic at ff_hot
 The summer now runs 400 uA on 2 kOhm a side, five strings of two of the replica's 5 kOhm unit,
 so the drop stays 0.4 V. The wide channel reads 49.21 nV/rtHz at ff_hot and 1.332 mA at tt.
 
-``make crossings`` then read 50.88 nV/rtHz at ss_85c_1v62, the slow hot crossing at low supply.
+``make crossings`` then read 50.88 nV/rtHz at ss_85c_1v62, the slow hot crossing at low supply,
+and 50.46 at ff_rc_high.
 There the wide polyphase gives 37.8 and the source 12.6, which leaves 30 nV/rtHz for the
 summer, the biquad and the switches together, and they take 27.6, 16 and 4.0. A fourth attempt
 ran the summer at 480 uA (six strings a side) with the biquad's input cell at scale 7.5 to pay
