@@ -22,15 +22,22 @@ unit:
 
 # signoff records no commit, so the commit taken before the runs is left in each run folder
 # for make datasheet. A tree with uncommitted changes is marked -dirty there.
+# The configurations run side by side, because the section's longest transients would otherwise
+# leave most cores idle at the end of its run. Each run's output is printed once all have ended.
 SIGNOFF_FLAGS ?=
 
 signoff:
 	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@mkdir -p build
 	@commit=$$(git describe --always --dirty --abbrev=7 2>/dev/null || true); \
 	test -n "$$commit" || echo "signoff: no git commit found, so make datasheet will refuse these runs"; \
-	status=0; for config in $(CONFIGS); do \
-	    signoff run $$config $(SIGNOFF_FLAGS) || status=1; \
-	    folder=build/signoff/$$(basename $$config .toml); \
+	pids=; for config in $(CONFIGS); do \
+	    signoff run $$config $(SIGNOFF_FLAGS) > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+	    folder=build/signoff/$$name; \
 	    if [ -n "$$commit" ] && [ -d $$folder ]; then echo $$commit > $$folder/commit; fi; \
 	done; exit $$status
 
