@@ -238,7 +238,10 @@ dB at both passives crossings. The irr bench runs there with 20 mismatch samples
 
 .. include:: corners/passives_irr.rst
 
-The worst sample at ff_rc_high is 28.60 dB and at ss_rc_low 28.06 dB. With the full m4 cover
+The worst sample at ff_rc_high is 28.67 dB and at ss_rc_low 27.93 dB, the one sample of the 40
+under the stretch goal of 28 dB (the fifth release read 28.60 and 28.06 dB). The input switches
+are slowest at ss_rc_low, and their mismatch puts a different resistance in series with each
+phase, which the rotation no longer cancels. With the full m4 cover
 that the kit's generator gives each top plate, extraction put 4.4% of every capacitor again in
 parallel with it and ff_rc_high read 26.5 dB (a note in the design failures). The top plates are
 now contacted by a narrow strip, which leaves 0.9% in parallel.
@@ -344,7 +347,17 @@ there is recorded as such, counted under every threshold, and makes the target f
 
 .. include:: corners/montecarlo.rst
 
-No sample of the 600 falls under 28 dB. The worst is 28.40 dB at ff_hot (seed 136), and the
-standard deviation is near 0.04 dB at every corner, well inside the 0.2 dB that the budget gives to
-mismatch. signoff gives sample N the seed N at every corner and so draws the same mismatch at each,
-which is why one seed can be the worst at two corners. No sample failed.
+No sample of the 600 falls under 28 dB. The worst is 28.42 dB at ss_cold (seed 58), and the
+standard deviation is 0.04 to 0.08 dB, well inside the 0.2 dB that the budget gives to mismatch.
+signoff gives sample N the seed N at every corner and so draws the same mismatch at each, which is
+why one seed can be the worst at two corners. No sample failed.
+
+The same target runs irr_wide, the wide channel's rejection from 40 to 60 MHz, with 200 samples at
+each corner, on the wide chain's schematic beside the three extracted blocks.
+
+.. include:: corners/montecarlo_wide.rst
+
+No sample of the 600 falls under 28 dB either. The worst is 28.67 dB at ff_hot (seed 3), against
+an ideal worst of 29.2 dB, and the standard deviation is 0.22 to 0.26 dB. The wide network's
+units are smaller than the 4 MHz network's (3 kOhm and 0.76 to 0.80 pF), so mismatch spreads it
+more, and each input switch adds its own mismatch in series with a phase.

@@ -350,11 +350,18 @@ stage's, on short strings, passes 70 dB.
    plots``, bench irr_wide, ``signoff sim signoff/cutwater_image.toml irr_wide --corner
    tt,ss_cold,ff_hot --samples 0``, wide chain schematic).
 
+The wide channel's rejection has its floor near 29.2 dB. At tt both zeros (33 and 70 MHz) lie
+outside the band. At ss_cold the 70 MHz zero comes down to about 55 MHz, and at ff_hot the 33 MHz
+zero rises to about 41 MHz.
+
 .. figure:: plots/gain_wide_vs_frequency.png
 
    Gain of the wide channel from 40 to 60 MHz at tt, ss_cold and ff_hot (``make plots``, bench
    gain_wide, ``signoff sim signoff/cutwater_image.toml gain_wide --corner tt,ss_cold,ff_hot
    --samples 0``, wide chain schematic).
+
+The wide gain falls toward 60 MHz at tt and ss_cold, because the mixer source's pole near 40 MHz
+tilts the network's output and the biquad's centre falls to 47 MHz at ss_cold.
 
 .. figure:: plots/wake.png
 
