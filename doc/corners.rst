@@ -283,9 +283,21 @@ summer 14.7 (budget 13) and the three biquad cells with the damping resistor 18.
 The summer is over its share by 1.7 nV/rtHz and the polyphase and biquad under theirs. At ff_hot
 the polyphase is the largest share, 30.1 nV/rtHz and 59% of the noise power. The extracted blocks
 keep no block names inside, so the first table lumps the polyphase and summer into the core
-(34.6 nV/rtHz at ff_rc_high) and the biquad's cells into one group (21.1 nV/rtHz, a quarter of
+(35.0 nV/rtHz at ff_rc_high) and the biquad's cells into one group (21.4 nV/rtHz, a quarter of
 the noise power). The common-mode loops and the bias add nothing that shows, since their noise
-reaches the output as common mode.
+reaches the output as common mode. The 4 MHz input switches add 1.1 to 2.7 nV/rtHz and the
+output switch 0.4, and the total at ff_rc_high rose from 42.4 to 43.0 nV/rtHz with them.
+
+The wide channel's shares come from the noise_shares_wide bench, the same body at 50 MHz with
+``wide`` high, on the wide chain's schematic.
+
+.. include:: corners/noise_shares_wide.rst
+
+The wide polyphase is the largest share at every corner, 31 to 38 nV/rtHz and 55 to 61% of the
+noise power, against the plan's passive part of 37.8 with the source. The wide summer gives 21 to
+27 and the biquad's cells together 13 to 16, against budgets of 22 and 8. The biquad is over its
+share because its input cell is less degenerated than planned, which the summer's gain of 3 does
+not hide, and the total at ff_rc_high (50.5 nV/rtHz) is over the own limit of 50.
 
 Headroom over the IM3 waveform
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -330,11 +342,11 @@ In the 4 MHz channel a wanted-sequence tone at 10 MHz takes the pfet loads of th
 of saturation first. Every device stays in saturation up to 100 mV per channel at ss_cold (18 mV
 left) and up to 150 mV at ss_85c_1v62 (8 mV left). The polyphase rejects the image sequence, so an
 image-sequence tone at 10 MHz keeps every device in saturation up to 400 mV at both corners. In the
-wide channel a wanted-sequence tone at 25 MHz reaches the output with 11 to 12 dB of gain
-(output_mv of the 25 mV runs), and the pfet loads of gm_2 leave saturation between 50 and 100 mV at
-both corners (19 mV left at 50 mV, ss_cold). A wanted-sequence tone at 80 MHz keeps every device in
-saturation up to 400 mV (10 mV left at ss_cold). An image-sequence tone at either frequency leaves
-the wide channel's margins within 5 mV of their quiescent values.
+wide channel a wanted-sequence tone at 25 MHz reaches the output with 11 to 12 dB of gain, and the
+pfet loads of gm_2 leave saturation between 50 and 100 mV at both corners (18 mV left at 50 mV,
+ss_cold). A wanted-sequence tone at 80 MHz takes the input cell's loads out of saturation between
+200 and 300 mV at ss_cold (35 mV left at 200 mV) and between 300 and 400 mV at ss_85c_1v62. An
+image-sequence tone at either frequency keeps every device in saturation up to 400 mV.
 
 Long mismatch run
 -----------------

@@ -320,6 +320,38 @@ These are the nominal runs of ``signoff sim signoff/cutwater_image.toml idd idd_
 tt,ss_cold,ff_hot --samples 0`` at commit 2a2301f, the same circuits as the results tables. At the
 crossings of ``make crossings`` the highest is at ff_85c_1v62 (0.882 and 1.774 mA).
 
+Out-of-channel inputs
+---------------------
+
+The largest out-of-channel tone that keeps every biased device of the selected channel in
+saturation was recorded on the schematic at ss_cold and at ss, 85 C, 1.62 V, with the tone at 25,
+50, 100, 150, 200, 300 and 400 mV peak per channel at the input (``make blockers``, the corners
+notes). Limits between the listed levels were not resolved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Tone
+     - Wanted sequence
+     - Image sequence
+   * - wide low
+     - 10 MHz
+     - 100 mV (the biquad's input-cell loads, ss_cold)
+     - at least 400 mV
+   * - wide high
+     - 25 MHz
+     - 50 mV (the second integrator's cell loads)
+     - at least 400 mV
+   * - wide high
+     - 80 MHz
+     - 200 mV (the input-cell loads, ss_cold)
+     - at least 400 mV
+
+A wanted-sequence tone passes the polyphase network and is gained up by the summer and the biquad
+before the band-pass rolls it off, so it sets each mode's limit. The image sequence is rejected
+ahead of the first active stage.
+
 Curves
 ------
 
