@@ -295,9 +295,9 @@ The wide channel's shares come from the noise_shares_wide bench, the same body a
 
 The wide polyphase is the largest share at every corner, 31 to 38 nV/rtHz and 55 to 61% of the
 noise power, against the plan's passive part of 37.8 with the source. The wide summer gives 21 to
-27 and the biquad's cells together 13 to 16, against budgets of 22 and 8. The biquad is over its
-share because its input cell is less degenerated than planned, which the summer's gain of 3 does
-not hide, and the total at ff_rc_high (50.5 nV/rtHz) is over the own limit of 50.
+27 and the biquad's cells together 13 to 16, against budgets of 22 and 8. The biquad's share was
+not taken apart further in this release. The total at ff_rc_high (50.5 nV/rtHz) is over the own
+limit of 50, and the design-failure notes hold the attempts on it.
 
 Headroom over the IM3 waveform
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
