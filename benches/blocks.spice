@@ -1,6 +1,8 @@
 * Leaf cells of the section and the bench fixture, without the wrappers that close its loops
 .include benches/fixture.spice
 .include cells/core.spice
+.include cells/polyphase.spice
+.include cells/summer.spice
 .include cells/biquad_loop.spice
 .include cells/bias_core.spice
 .include cells/gm_cell.spice
