@@ -471,3 +471,12 @@ The startup bench lost its enable trigger
 Once the loop benches ran the whole section through the fixture, the enable pin sat inside the
 fixture behind its 1 kOhm, and the startup deck's ``v(enable)`` named no node, so ngspice stopped
 with "no such vector trigger". The deck now reads ``v(xbench.enable)``, the same node as before.
+
+The block configurations lost the core's schematic
+--------------------------------------------------
+Once every deck took its cells from ``benches/blocks.spice``, the configurations of the drawn
+biquad and bias dropped their own list of schematic cells. Those lists had also brought in the
+polyphase and summer that the core's schematic instantiates, and the bench list had not, so
+every stability run of ``signoff/biquad.toml`` and every startup run of ``signoff/bias.toml``
+stopped with "unknown subckt" in the first CI run of this release. The section's configuration
+did not show it, because there the core is extracted. The bench list now includes both cells.
