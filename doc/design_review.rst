@@ -395,7 +395,7 @@ and every own row of the wide channel holds at the three corners with its sample
 that the README's results tables name. The wide channel's noise misses its own limit at two hot
 crossings of ``make crossings`` and stands in ``signoff/pending`` with its attempts. Case 14's cover
 is weaker than it was: a stage-2 resistor 25% long now moves the transistors to 27.38 dB and the
-model to 27.18 dB (``make fit`` at commit 19ce2ac, tt), because the fitted body capacitance takes
+model to 27.18 dB (the model bench at tt on a patched copy of commit 19ce2ac), because the fitted body capacitance takes
 in the filled null, so only the transistors' own irr rows would catch that slip. The model notes
 say so.
 
