@@ -389,15 +389,15 @@ built.
 
 Status after the sixth release
 ------------------------------
-The sixth release builds the wide channel as the plan and cases 36 to 40 left it, and repairs
-cases 27 to 35. Every locked row of the 4 MHz channel holds with the wide channel present and off,
-and every own row of the wide channel holds at the three corners with its samples, in the CI run
-that the README's results tables name. The wide channel's noise misses its own limit at two hot
-crossings of ``make crossings`` and stands in ``signoff/pending`` with its attempts. Case 14's cover
-is weaker than it was: a stage-2 resistor 25% long now moves the transistors to 27.38 dB and the
-model to 27.18 dB (the model bench at tt on a patched copy of commit 19ce2ac), because the fitted body capacitance takes
-in the filled null, so only the transistors' own irr rows would catch that slip. The model notes
-say so.
+The sixth release builds the wide channel as the plan and cases 36 to 40 left it, and repairs cases
+27 to 35. Every locked row of the 4 MHz channel holds with the wide channel present and off, and
+every own row of the wide channel holds at the three corners with its samples, in the CI run that
+the README's results tables name. The wide channel's noise misses its own limit at two hot
+crossings of ``make crossings`` and stands in ``signoff/pending`` with its attempts. Case 14's
+cover is weaker than it was: a stage-2 resistor 25% long now moves the transistors to 27.38 dB and
+the model to 27.18 dB (the model bench at tt on a patched copy of commit 19ce2ac), because the
+fitted body capacitance takes in the filled null, so only the transistors' own irr rows would catch
+that slip. The model notes say so.
 
 Status after the fifth release
 ------------------------------
