@@ -255,8 +255,8 @@ was re-centred on the rc result.
 
 .. include:: corners/passives_irr_rc.rst
 
-With wire resistance the worst samples read 28.32 dB at ff_rc_high and 28.35 dB at ss_rc_low,
-0.28 dB under and 0.29 dB over the capacitance-only figures, so the zeros sit where the
+With wire resistance the worst samples read 28.31 dB at ff_rc_high and 28.30 dB at ss_rc_low,
+0.36 dB under and 0.37 dB over the capacitance-only figures, so the zeros sit where the
 capacitance-only runs put them to within the spread of the two crossings.
 
 Noise shares
