@@ -276,16 +276,16 @@ one group. The same bench with ``--schematic`` splits it into the polyphase and 
 .. include:: corners/noise_shares_split.rst
 
 Every figure is referred per channel, the output density over the root sum of squares of the two
-single-channel gains. At the hot res-high crossing the total is 42.4 nV/rtHz extracted (39.3 on
-the schematic), against a limit of 45 and the plan's budget of 39.9 on the schematic. On the
-schematic there the source gives 12.6 nV/rtHz (budget 12.6), the polyphase 28.8 (budget 30), the
-summer 14.7 (budget 13) and the three biquad cells with the damping resistor 18.5 (budget 19).
-The summer is over its share by 1.7 nV/rtHz and the polyphase and biquad under theirs. At ff_hot
-the polyphase is the largest share, 30.1 nV/rtHz and 59% of the noise power. The extracted blocks
-keep no block names inside, so the first table lumps the polyphase and summer into the core
-(35.0 nV/rtHz at ff_rc_high) and the biquad's cells into one group (21.4 nV/rtHz, a quarter of
-the noise power). The common-mode loops and the bias add nothing that shows, since their noise
-reaches the output as common mode. The 4 MHz input switches add 1.1 to 2.7 nV/rtHz and the
+single-channel gains. At the hot res-high crossing the total is 43.0 nV/rtHz extracted (39.8 on the
+schematic), against a limit of 45 and the plan's budget of 39.9 on the schematic. On the schematic
+there the source gives 12.6 nV/rtHz (budget 12.6), the polyphase 29.1 (budget 30), the summer 14.8
+(budget 13), the three biquad cells with the damping resistor 18.7 (budget 19) and the input
+switches 2.0. The summer is over its share by 1.8 nV/rtHz and the polyphase and biquad under
+theirs. At ff_hot the polyphase is the largest share, 30.4 nV/rtHz and 59% of the noise power. The
+extracted blocks keep no block names inside, so the first table lumps the polyphase and summer into
+the core (35.0 nV/rtHz at ff_rc_high) and the biquad's cells into one group (21.4 nV/rtHz, a
+quarter of the noise power). The common-mode loops and the bias add nothing that shows, since their
+noise reaches the output as common mode. The 4 MHz input switches add 1.1 to 2.7 nV/rtHz and the
 output switch 0.4, and the total at ff_rc_high rose from 42.4 to 43.0 nV/rtHz with them.
 
 The wide channel's shares come from the noise_shares_wide bench, the same body at 50 MHz with

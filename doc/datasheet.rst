@@ -535,9 +535,9 @@ summer a gain of 3.6 (11.1 dB). The peak gain sits in the biquad rather than the
 halves the summer's swing, which the summer's IM3 needs at ss_cold, where the constant-gm bias
 lowers the summer current. With the gain split of the plan's first draft, IM3 reached -36.1 dBc
 there (Design review, case 3). The summer's gain ahead of the biquad divides the biquad's noise
-when it is referred to the input. The drawn biquad gives 21.1 of the 42.4 nV/rtHz at the hot
-res-high crossing (about a quarter of the noise power), and its cells and damping 18.5 nV/rtHz on
-the schematic against a budget of 19 (Corners notes).
+when it is referred to the input. The drawn biquad gives 21.4 of the 43.0 nV/rtHz at the hot
+res-high crossing (about a quarter of the noise power), and its cells and damping 18.7 nV/rtHz on
+the schematic against a budget of 19 (Corners notes, sixth release).
 
 Transconductors biased from the polyphase resistor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
