@@ -232,19 +232,19 @@ with tcllib, the SKY130 kit under `PDK_ROOT` and `signoff`):
 
 | Target | What it does |
 |---|---|
-| `make` | draws the core, then runs every bench of the section at tt on it, figures as printed |
+| `make` | draws the three blocks, then runs every bench of both channels at tt on them, figures as printed |
 | `make test` | the tcltest suite, the core layout, the model, then `signoff run` on every configuration in `signoff/`, with the commit left in each run folder |
 | `make layout` | draws the core, the biquad and the bias from `layout/core.tcl`, `biquad.tcl` and `bias.tcl` into `build/` |
 | `make model` | compiles the Verilog-A model into `build/cutwater_image.osdi` |
 | `make picture` | redraws the three layout pictures in `doc/` from those GDS files |
 | `make crossings` | every bench once at each crossing, table in `doc/corners/` |
 | `make passives` | image rejection at the two passives crossings with 20 samples, capacitance only and with wire resistance |
-| `make findings` | the review's corner cases (runs `make passives` and `make blockers`, then noise shares and headroom) |
+| `make findings` | the review's corner cases (runs `make passives` and `make blockers`, then the noise shares of both channels and headroom) |
 | `make blockers` | headroom of every biased device under one out-of-channel tone of each sequence, in each channel at ss_cold and ss_85c_1v62, table in `doc/corners/blockers.rst` |
-| `make montecarlo` | 200 mismatch samples of irr on the whole section at each corner |
+| `make montecarlo` | 200 mismatch samples of irr and irr_wide on the whole section at each corner |
 | `make fit` | the model bench at the three corners, figures and cards in `doc/model/fit.rst` |
 | `make sweeps` | the model's mixer-error and IM3 records with their transistor checks, in `doc/sweeps.rst` and `doc/sweeps/` |
-| `make plots` | the datasheet's curves in `doc/plots/` (installs gnuplot-nox if it is missing) |
+| `make plots` | the datasheet's curves in `doc/plots/`, both channels (installs gnuplot-nox if it is missing) |
 | `make datasheet` | results tables of the datasheet and this README from the run folders of the last `make signoff` (`RUN_FOLDER`, `CORE_RUN_FOLDER`) |
 
 `.ci/run` installs what is missing and calls `make test`. The targets from `make crossings` on
@@ -264,10 +264,10 @@ key `second_mode`), which the specification leaves for later.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: polyphase, summer, core, gm_cell, cmfb, biquad_loop, biquad (the wrapper that joins its split loop pins), bias_core, bias (its wrapper), cutwater_image |
+| `cells/` | one block a file: polyphase, summer, core, gm_cell, cmfb, biquad_loop, biquad (the wrapper that joins its split loop pins), bias_core, bias (its wrapper), input_switch, output_switch, wide_polyphase, wide_summer, wide_core, wide_biquad_loop, wide_biquad (its wrapper), mode, tail_bias, cutwater_image |
 | `layout/` | `core.tcl`, `biquad.tcl` and `bias.tcl`, the Magic scripts that draw the three blocks, `draw.tcl` with the procedures that they share, and the picture generator |
 | `model/` | the Verilog-A model |
-| `benches/` | ngspice decks, one per bench, the mixer and load fixture they share, the model's block runs and the sweep decks |
+| `benches/` | ngspice decks, one per bench, the bodies in `benches/bodies/` that the decks of both channels share, the mixer and load fixture, the cell lists (`section.spice`, `blocks.spice`) and the open wrappers of the loop benches, the model's block runs and the sweep decks |
 | `scripts/` | Tcl: `measure.tcl` (curves, tones, settling, phase margin, overshoot, headroom, noise shares), `post.tcl` (figures of each bench), `model.tcl` and `fit.tcl` (the model bench and its fitting), `sweeps.tcl` (the model records), `ngspice.tcl` (running ngspice and placing the model), `corners.tcl` (tables of the long runs), `datasheet.tcl` (the results tables) and `plots/` (curves) |
 | `corners/`, `sweeps/` | configurations of the long runs, kept out of CI |
 | `tests/` | tcltest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
