@@ -423,21 +423,19 @@ proc ::post::mode_change {directory} {
     emit mode_change_us $worst
 }
 
-proc ::post::supply {directory name scale} {
-    set table [table $directory idd.dat]
+# Mean supply current over the last microsecond of a current file.
+proc ::post::supply {directory file} {
+    set table [table $directory $file]
     set times [measure::column $table time]
     set end [lindex $times end]
-    emit $name [expr {$scale * [measure::average $times [measure::column $table idd] [expr {$end - 1e-6}] $end]}]
+    return [measure::average $times [measure::column $table idd] [expr {$end - 1e-6}] $end]
 }
 
 # Both states of wide, since the switch gates follow it with enable low. The larger is printed.
 proc ::post::powerdown {directory} {
     set worst 0.0
     foreach {name file} {narrow idd.dat wide idd_wide.dat} {
-        set table [table $directory $file]
-        set times [measure::column $table time]
-        set end [lindex $times end]
-        set current [expr {1e6 * [measure::average $times [measure::column $table idd] [expr {$end - 1e-6}] $end]}]
+        set current [expr {1e6 * [supply $directory $file]}]
         emit idd_off_${name}_ua $current
         set worst [expr {max($worst, $current)}]
     }
@@ -445,7 +443,7 @@ proc ::post::powerdown {directory} {
 }
 
 proc ::post::idd {directory} {
-    supply $directory idd_ma 1e3
+    emit idd_ma [expr {1e3 * [supply $directory idd.dat]}]
 }
 
 # Start-up: each case's final current against the reference taken with the start-up device cut off.
