@@ -55,14 +55,7 @@ proc ::prepare::rows {args} {
 }
 
 proc ::prepare::irr_rows {run bench corner} {
-    set table [bench_table $run $bench $corner irr.dat]
-    set frequencies [measure::column $table frequency]
-    set rejection [lmap wanted [measure::column $table wanted] image [measure::column $table image] {
-        if {$wanted <= 0 || $image <= 0} {
-            error "prepare: $run at $corner has a gain that is not positive"
-        }
-        expr {20.0 * log10($wanted / $image)}
-    }]
+    lassign [corners::rejection_curve [file join $run spec $bench $corner irr.dat]] frequencies rejection
     return [rows [lmap f $frequencies {expr {$f / 1e6}}] $rejection]
 }
 
